@@ -1,0 +1,62 @@
+# kouri-cells. 'make' is the main job: it builds every layout from source
+# and runs signoff on each configuration. 'make test' is what CI runs: the
+# layouts, the unit tests and the whole sign-off run.
+SHELL := /bin/bash
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds the sky130A kit)
+endif
+
+B       := build
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3
+CONFIGS := primitives
+LIB     := $(wildcard kouri/*.tcl)
+
+.PHONY: all layout signoff pending test test-unit test-tcl test-magic clean
+
+all: layout signoff
+
+# ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
+layout: $(CELLS:%=$(B)/gds/%.gds)
+
+$(B)/gds/%.gds: cells/%.tcl $(LIB) scripts/build_cell.tcl
+	@mkdir -p $(B)/log
+	@echo "layout $*"
+	@KOURI_CELL=$* KOURI_OUT=$(B) $(MAGIC) scripts/build_cell.tcl </dev/null \
+	    >$(B)/log/layout_$*.log 2>&1 || { tail -n 40 $(B)/log/layout_$*.log; exit 1; }
+
+# ---- sign-off: signoff run, whole, on each configuration -----------------
+# Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means
+# every failing item is on signoff/pending, which is printed after.
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || status=1; done; \
+	    $(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "---- signoff/pending"; cat signoff/pending
+
+# ---- tests ---------------------------------------------------------------
+# Each suite writes build/tests/SUITE.result; the summary closes with
+# 'N passed, N failed' and fails on any failure that tests/misses.txt does
+# not list, or on a suite that did not run.
+test-tcl:
+	@rm -f $(B)/tests/tcl.result
+	@tclsh tests/runner.tcl tcl $(B)/tests || true
+
+test-magic:
+	@rm -f $(B)/tests/magic.result
+	@mkdir -p $(B)/tests
+	@KOURI_SUITE=magic KOURI_OUT=$(B)/tests $(MAGIC) tests/runner.tcl </dev/null \
+	    >$(B)/tests/magic.log 2>&1 || true
+	@grep -h '^suite magic' $(B)/tests/magic.log || tail -n 20 $(B)/tests/magic.log
+
+test-unit: test-tcl test-magic
+	@tclsh tests/summary.tcl $(B)/tests tcl magic
+
+test: layout
+	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s signoff || status=1; exit $$status
+
+clean:
+	rm -rf $(B)
