@@ -13,8 +13,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3
 CONFIGS := primitives
 LIB     := $(wildcard kouri/*.tcl)
+PY      := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout signoff pending test test-unit test-tcl test-magic clean
+.PHONY: all layout checks check-centroid signoff pending test test-unit test-tcl test-magic clean
 
 all: layout signoff
 
@@ -26,6 +27,15 @@ $(B)/gds/%.gds: cells/%.tcl $(LIB) scripts/build_cell.tcl
 	@echo "layout $*"
 	@KOURI_CELL=$* KOURI_OUT=$(B) $(MAGIC) scripts/build_cell.tcl </dev/null \
 	    >$(B)/log/layout_$*.log 2>&1 || { tail -n 40 $(B)/log/layout_$*.log; exit 1; }
+
+# ---- own checks on the built layouts --------------------------------------
+# Centroid check (checks/centroid.py): the nets of each matched array share
+# one centroid; the probe is the unit's emitter pad, from its cell's origin.
+checks: check-centroid
+
+check-centroid: $(B)/gds/kc_pnp_cc3x3.gds
+	@$(PY) checks/centroid.py $(B)/gds/kc_pnp_cc3x3.gds \
+	    --device sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 --probe 3.35,3.35 --nets E1,E2
 
 # ---- sign-off: signoff run, whole, on each configuration -----------------
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means
@@ -56,7 +66,8 @@ test-unit: test-tcl test-magic
 	@tclsh tests/summary.tcl $(B)/tests tcl magic
 
 test: layout
-	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s signoff || status=1; exit $$status
+	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
+	    $(MAKE) -s signoff || status=1; exit $$status
 
 clean:
 	rm -rf $(B)

@@ -1,14 +1,19 @@
 # Adds up the suites' results and closes with 'N passed, N failed'.
-#   tclsh tests/summary.tcl OUT SUITE ...
+#   tclsh tests/summary.tcl OUT SUITE ... [MISSES=FILE]
+# (MISSES= names another miss list than tests/misses.txt; its tests use it.)
 # Exit status 1 when a suite has no result (it could not run), when a test
 # fails that tests/misses.txt does not list, or when a listed miss passes
 # now (the list must then lose that row). Listed misses are printed and do
 # not fail the run.
-lassign $argv out
-set suites [lrange $argv 1 end]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set misses [dict create]
 set mf [file join $root tests misses.txt]
+set args {}
+foreach a $argv {
+    if {[string match MISSES=* $a]} { set mf [string range $a 7 end] } else { lappend args $a }
+}
+set out [lindex $args 0]
+set suites [lrange $args 1 end]
+set misses [dict create]
 if {[file exists $mf]} {
     set f [open $mf r]
     foreach line [split [read $f] \n] {
@@ -30,6 +35,16 @@ foreach s $suites {
         continue
     }
     set f [open $r r]; set d [read $f]; close $f
+    if {[catch {
+        foreach k {passed failed skipped} {
+            if {![string is integer -strict [dict get $d $k]]} { error "$k is not a count" }
+        }
+        dict get $d names
+    } err]} {
+        puts "suite $s: garbled result ($err)"
+        set status 1
+        continue
+    }
     incr passed [dict get $d passed]
     incr failed [dict get $d failed]
     if {[dict get $d skipped]} {

@@ -34,14 +34,16 @@ with the project; the locked specification is `signoff/*.limits.toml`.
 
 Every matched unit is its own instance in the schematic, never `m` or
 `mult` (the kit draws mismatch once per instance); `checks/units.tcl`
-checks it and the unit tests run it on every schematic.
+checks it and the unit tests run it on every schematic. `checks/centroid.py`
+(`make check-centroid`) checks on the built GDS that the nets of a matched
+array share one centroid, which LVS cannot see.
 
 ## Use
 
     make          # main job: every layout from source, then signoff run on each configuration
     make test     # what CI runs: layouts, unit tests (closing 'N passed, N failed'), signoff run
 
-Other targets: `make layout`, `make signoff`, `make test-unit`, `make pending`,
+Other targets: `make layout`, `make checks`, `make signoff`, `make test-unit`, `make pending`,
 `make clean`. `PDK_ROOT` must name the folder that holds sky130A. CI is
 `.ci/run`: it installs the Debian packages it uses, then runs `make test`.
 
@@ -56,14 +58,14 @@ every row, cell, bench, view and fault of the specification not built yet.
 
 | configuration | cells | benches | faults |
 |---|---|---|---|
-| signoff/primitives.toml | kc_ptap_ring, kc_nwell_ring, kc_pnp_cc3x3 | pnp (pnp.dveb_mv) | pnp_out_of_centroid (must fail lvs) |
+| signoff/primitives.toml | kc_ptap_ring, kc_nwell_ring, kc_pnp_cc3x3 | pnp (pnp.dveb_mv) | pnp_out_of_centroid (2:7, must fail lvs), pnp_swapped_centroid (1:8 with Q1 in a corner, must fail the centroid check) |
 
 ## Layout of the repository
 
     kouri/      Tcl package kouri (package require kouri inside Magic)
     cells/      NAME.tcl (layout script), NAME.spice (hand-written schematic)
     benches/    ngspice decks
-    checks/     own checks (units.tcl)
+    checks/     own checks (units.tcl, centroid.py)
     signoff/    NAME.toml, NAME.limits.toml (locked copies), pending
     scripts/    build_cell.tcl (Magic: cell script -> build/mag, build/gds)
     tests/      tcltest suites: tcl/ (tclsh), magic/ (inside Magic); cases/ own inputs;

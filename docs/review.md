@@ -31,5 +31,5 @@ built parts allow.
 | id | case, in our words | what was run | state |
 |---|---|---|---|
 | R2-1 | A start-up stage that releases on leg current can let go while only the dividers conduct (PNPs off, both taps equal), so the OTA's offset alone steers the loop and an adverse sign holds VREF near 150 mV. The corner rows run without mismatch and the mismatch row is an .op, so every row can pass with such parts. | Nothing: kc_bandgap is not built. The rule is in `docs/bandgap.md` (release only once the PNPs conduct; start-up transient over mismatch samples and forced offset of both signs at 0 and 100 C). | not built yet; `todo:runs:startup_mismatch` |
-| R2-2 | LVS merges parallel units and the kit's mismatch ignores position, so an array whose centre unit is swapped with a corner unit keeps its 1:8 count and passes every check while losing its gradient cancellation; the planned fault (2:7) is caught by count alone and says nothing of placement. | Run "second-review case 2 probe" (2026-12-25, signoff 1.6c, `signoff run signoff/primitives.toml --only lvs,drc,spec` on a copy whose `kouri::pnp_net` puts E1 on unit (0, 0) and E2 on the centre): lvs passed (9 devices, 3 ports), drc passed, pnp_dveb read 54.387 mV at sf, the same as the clean design. The case holds. | open; the placement check and the fault pnp_swapped_centroid are `todo:checks:centroid_check` and `todo:faults:pnp_swapped_centroid` |
+| R2-2 | LVS merges parallel units and the kit's mismatch ignores position, so an array whose centre unit is swapped with a corner unit keeps its 1:8 count and passes every check while losing its gradient cancellation; the planned fault (2:7) is caught by count alone and says nothing of placement. | Run "second-review case 2 probe" (2026-12-25, signoff 1.6c, `signoff run signoff/primitives.toml --only lvs,drc,spec` on a copy whose `kouri::pnp_net` puts E1 on unit (0, 0) and E2 on the centre): lvs passed (9 devices, 3 ports), drc passed, pnp_dveb read 54.387 mV at sf, the same as the clean design; the case held. Fix: the own centroid check `checks/centroid.py` (`make check-centroid`, run by `make test`) traces each unit's emitter to its port label in the GDS and requires coincident centroids; tests in `tests/tcl/centroid.test`. The swap is now the fault pnp_swapped_centroid of `signoff/primitives.toml`, which the check catches ('centroid FAIL'), beside pnp_out_of_centroid (2:7), which lvs catches. | fixed for PNP arrays; resistor strings and MOS arrays (interdigitation patterns) get their rule when `kouri::res_string` and `kouri::mos_array` are built |
 | R2-3 | VREF is a divider tap fed by M3, so its output resistance is some 35 to 150 kOhm; a model of VREF(T, VDD) alone shows an ideal source, and the unloaded model_err grid cannot see a 1 uA load dropping VREF by tens of mV. | Nothing: the model and kc_bandgap are not built. The rule is in `docs/bandgap.md` (fitted output resistance per corner and temperature; model vs extracted netlist under a small DC load; resistance and permitted load in the datasheet). | not built yet; `todo:views:verilog_a`, `todo:views:datasheet` |
