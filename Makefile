@@ -14,10 +14,29 @@ CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3
 CONFIGS := primitives
 LIB     := $(wildcard kouri/*.tcl)
 PY      := $(or $(PYTHON_EXE),python3)
+VENV    := $(B)/venv
+JOBS    ?= 2
 
-.PHONY: all layout checks check-centroid signoff pending test test-unit test-tcl test-magic clean
+.PHONY: all venv size layout checks check-centroid signoff pending test test-unit test-tcl \
+        test-magic test-sizing test-sizing-suite clean
 
-all: layout signoff
+all: size layout signoff
+
+# ---- sizing: fits from ngspice sweeps, the geometric program, refits ----
+# The solver (CVXPY with Clarabel) lives in a virtual environment made from
+# sizing/requirements.txt.
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: sizing/requirements.txt
+	@echo "venv $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(VENV)/bin/pip install -q --disable-pip-version-check -r sizing/requirements.txt
+	@touch $@
+
+# Runs the sweeps (JOBS ngspice runs at once), solves, refits, and writes
+# sizing/solution.tcl and docs/sizing.md.
+size: venv
+	tclsh sizing/size.tcl -jobs $(JOBS) -local 1 -rounds 6
 
 # ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
 layout: $(CELLS:%=$(B)/gds/%.gds)
@@ -62,8 +81,16 @@ test-magic:
 	    >$(B)/tests/magic.log 2>&1 || true
 	@grep -h '^suite magic' $(B)/tests/magic.log || tail -n 20 $(B)/tests/magic.log
 
-test-unit: test-tcl test-magic
-	@tclsh tests/summary.tcl $(B)/tests tcl magic
+test-sizing-suite: venv
+	@rm -f $(B)/tests/sizing.result
+	@tclsh tests/runner.tcl sizing $(B)/tests || true
+
+# The sizing tests alone.
+test-sizing: test-sizing-suite
+	@tclsh tests/summary.tcl $(B)/tests sizing
+
+test-unit: test-tcl test-magic test-sizing-suite
+	@tclsh tests/summary.tcl $(B)/tests tcl magic sizing
 
 test: layout
 	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
