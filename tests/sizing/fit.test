@@ -141,7 +141,7 @@ test fit-4.3 {a missing sweep file errors} -body {
     fit::read_sweep [file join $fcases no_such_sweep.tsv] nfet_01v8
 } -returnCodes error -match glob -result {*does not exist}
 test fit-4.4 {ngspice output with one value missing for a point errors} -body {
-    set f [open [file join $fcases ngspice_missing.log] r]
+    set f [open [file join $fcases ngspice_missing.txt] r]
     set text [read $f]
     close $f
     fit::parse_run nfet_01v8 {{1 1 1} {1 1 4}} $text "case"
