@@ -130,24 +130,24 @@ sizing step.
 ## The run
 
 Made by `tclsh sizing/size.tcl -jobs 4 -local 1 -rounds 6` (through `make size`).
-Fits: made by sizing/fit.tcl in this run, wall time 103.9 s.
+Fits: made by sizing/fit.tcl in this run, wall time 108.7 s.
 Refit rounds: 3.
-- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {71.72 286.9} -L {0.25 1} -I {0.25 1} (28.3 s)
-- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {71.72 312.9} -L {0.25 1} -I {0.25 1} (27.98 s)
-- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.181 12.72} -L {3.101 12.4} -I {0.25 1} (27.98 s)
-- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (30.23 s)
-- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7872 3.149} -L {0.3837 1.535} -I {0.5 2} (30.23 s)
-- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (31.06 s)
-- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {12.08 48.31} -L {1.443 5.772} -I {2.298 9.19} (31.5 s)
-- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.61 58.45} -L {1.443 5.772} -I {2.78 11.12} (31.5 s)
-- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {1.011 4.045} (31.5 s)
-- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (25.38 s)
-- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7872 5.096} -L {0.3837 4.598} -I {0.5 2} (33.43 s)
-- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (33.43 s)
-Solve of round 0: 0.147 s in the solver (1.994 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 1: 0.1459 s in the solver (1.894 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 2: 0.1516 s in the solver (2.01 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 3: 0.08931 s in the solver (1.493 s with start-up), CVXPY 1.9.3, CLARABEL.
+- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {71.72 286.9} -L {0.25 1} -I {0.25 1} (34.74 s)
+- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {71.72 312.9} -L {0.25 1} -I {0.25 1} (31.36 s)
+- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.181 12.72} -L {3.101 12.4} -I {0.25 1} (31.36 s)
+- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (31.91 s)
+- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7872 3.149} -L {0.3837 1.535} -I {0.5 2} (31.91 s)
+- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (33.45 s)
+- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {12.08 48.31} -L {1.443 5.772} -I {2.298 9.19} (33.45 s)
+- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.61 58.45} -L {1.443 5.772} -I {2.78 11.12} (33.45 s)
+- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {1.011 4.045} (33.45 s)
+- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (33.83 s)
+- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7872 5.096} -L {0.3837 4.598} -I {0.5 2} (33.83 s)
+- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (34.82 s)
+Solve of round 0: 0.1727 s in the solver (2.329 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 1: 0.09664 s in the solver (1.452 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 2: 0.1278 s in the solver (1.683 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 3: 0.1267 s in the solver (1.84 s with start-up), CVXPY 1.9.3, CLARABEL.
 
 ## Parameters
 
