@@ -205,8 +205,9 @@ proc gp::coeff {quantity device} {
 }
 
 # The leg multiplier h(I_Q) = 1 + VEB / (T0 |dVEB/dT|) of the core (see
-# docs/sizing.md), fitted as a monomial c I_Q^e over the PNP fit's range
-# from the fitted VEB and slope; returns {c e rms_pct max_pct Imin Imax}.
+# docs/sizing.md), fitted as a monomial c I_Q^e (fit::monomial) over the PNP
+# fit's range from the fitted VEB and slope; returns
+# {c e rms_pct max_pct Imin Imax}.
 proc gp::leg_multiplier {} {
     variable fits
     variable params
@@ -216,37 +217,30 @@ proc gp::leg_multiplier {} {
     set lo [expr {max([dict get $rv Imin], [dict get $rs Imin])}]
     set hi [expr {min([dict get $rv Imax], [dict get $rs Imax])}]
     if {!($hi > $lo)} { error "gp: the PNP fits of veb and dveb_dt share no current range" }
-    set xs {}; set ys {}; set hs {}
+    set pts {}
     set n 21
     for {set k 0} {$k < $n} {incr k} {
         set i [expr {$lo * pow($hi / $lo, double($k) / ($n - 1))}]
         set h [expr {1 + [fit::eval $rv 1 1 $i] / ($T0 * [fit::eval $rs 1 1 $i])}]
-        lappend xs [expr {log($i)}]; lappend ys [expr {log($h)}]; lappend hs [list $i $h]
+        lappend pts [list $h - - $i]
     }
-    lassign [gp::line $xs $ys] a b
-    set c [expr {exp($a)}]
-    set worst 0.0; set ss 0.0
-    foreach p $hs {
-        lassign $p i h
-        set r [expr {($c * pow($i, $b) - $h) / $h}]
-        set worst [expr {max($worst, abs($r))}]
-        set ss [expr {$ss + $r * $r}]
-    }
-    return [list $c $b [expr {100 * sqrt($ss / $n)}] [expr {100 * $worst}] $lo $hi]
+    lassign [fit::monomial $pts I] c eW eL eI rms mx
+    return [list $c $eI $rms $mx $lo $hi]
 }
 
-# Least-squares line y = a + b x.
-proc gp::line {xs ys} {
-    set n [llength $xs]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+# Sheet resistance of res_xhigh_po in MOhm per square as a monomial in the
+# width W_R: the fit's c W^eW. Its length exponent is left out, which holds
+# only while it is small: above 0.02 in size it is an error.
+proc gp::rsh {W_R} {
+    variable fits
+    variable params
+    set row [fit::lookup $fits all xhigh_po [dict get $params corner] [dict get $params temp] rsh]
+    if {abs([dict get $row eL]) > 0.02} {
+        error "gp: the sheet resistance's length exponent [dict get $row eL] is too large to leave out"
     }
-    set d [expr {$n * $sxx - $sx * $sx}]
-    if {$d == 0} { error "gp: a line through points of one abscissa" }
-    set b [expr {($n * $sxy - $sx * $sy) / $d}]
-    return [list [expr {($sy - $b * $sx) / $n}] $b]
+    set m [posy::const [expr {[dict get $row c] * 1e-6}]]
+    if {[dict get $row eW] != 0} { set m [posy::mul $m [posy::pow $W_R [dict get $row eW]]] }
+    return $m
 }
 
 # ---- closed forms the constraints rest on (tested against the thesis) -----
@@ -333,14 +327,14 @@ proc gp::build {fittable p {objective area}} {
     gp::le d_max [posy::scale $D [expr {1.0 / [dict get $p d_max]}]] $one "thesis constraint 2: D <= [dict get $p d_max]"
 
     # Resistors: R = rsh L / W, so area W L = R W^2 / rsh.
-    set rsh [expr {[gp::coeff rsh xhigh_po] * 1e-6}]
+    set rsh [gp::rsh $W_R]
     set ar [expr {sqrt(2) * [gp::coeff ar xhigh_po]}]
     set amin [gp::resistor_area_min $ar [dict get $p sigma_r]]
     dict set exprs r_area_min $amin
     # 3. resistor area >= (A_R / sigma)^2, for every resistor that the
     #    program sizes as one variable (Ra alone is R_ab - R_b).
     foreach r {R_1 R_b R_3b R_ab} {
-        gp::le r_area_$r [posy::div [posy::const [expr {$amin * $rsh}]] [posy::mul [set $r] [posy::pow $W_R 2]]] $one \
+        gp::le r_area_$r [posy::div [posy::scale $rsh $amin] [posy::mul [set $r] [posy::pow $W_R 2]]] $one \
             "thesis constraint 3: area of $r >= (A_R / sigma_r)^2 = [format %.3g $amin] um^2"
     }
     gp::le wr_min [posy::div [posy::const [dict get $p wr_min]] $W_R] $one "W_R >= [dict get $p wr_min] um (res_xhigh_po)"
@@ -440,7 +434,7 @@ proc gp::build {fittable p {objective area}} {
     # Area: transistors and resistors (the PNP array and Cc are left out).
     set terms {}
     foreach {t dev w l i} $transistors { lappend terms [posy::mul [set $w] [set $l]] }
-    set rarea [posy::scale [posy::mul [posy::pow $W_R 2] [posy::add [posy::scale $R_ab 2] $R_1 $R_3]] [expr {1.0 / $rsh}]]
+    set rarea [posy::div [posy::mul [posy::pow $W_R 2] [posy::add [posy::scale $R_ab 2] $R_1 $R_3]] $rsh]
     set area [posy::add {*}$terms $rarea]
     dict set exprs area $area
     gp::le area [posy::scale $area [expr {1.0 / [dict get $p a_max]}]] $one "area <= [dict get $p a_max] um^2"

@@ -8,8 +8,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set mf [file join $root tests misses.txt]
 set args {}
+set given 0
 foreach a $argv {
-    if {[string match MISSES=* $a]} { set mf [string range $a 7 end] } else { lappend args $a }
+    if {[string match MISSES=* $a]} { set mf [string range $a 7 end]; set given 1 } else { lappend args $a }
+}
+if {$given && ![file exists $mf]} {
+    puts "no miss list at $mf"
+    exit 1
 }
 set out [lindex $args 0]
 set suites [lrange $args 1 end]

@@ -81,6 +81,26 @@ test gp-3.4 {the PTAT equation holds at a point by hand: I_Q R_1 = (kT/q) D} -bo
     expr {abs([posy::eval [dict get $pc lhs] $v] / [posy::eval [dict get $pc rhs] $v] - 1) < 1e-3}
 } -result 1
 
+# The sheet resistance: its width exponent is used, its length exponent left
+# out only while small.
+proc with_rsh {table eW eL} {
+    set out {}
+    foreach r $table {
+        if {[dict get $r quantity] eq "rsh"} { dict set r eW $eW; dict set r eL $eL }
+        lappend out $r
+    }
+    return $out
+}
+test gp-3.5 {rsh at W_R = 2 um with eW = -0.1: 2000 x 2^-0.1 = 1866 ohm/sq by hand} -body {
+    gp::build [with_rsh $made_up -0.1 0] [gp::params {}]
+    format %.0f [expr {[posy::eval [gp::rsh [posy::var W_R]] {W_R 2}] * 1e6}]
+} -result 1866
+test gp-3.6 {a length exponent of 0.02 is left out; 0.025 is an error} -body {
+    set a [catch {gp::build [with_rsh $made_up 0 0.02] [gp::params {}]}]
+    set b [catch {gp::build [with_rsh $made_up 0 -0.025] [gp::params {}]} e]
+    list $a $b [string match "*too large to leave out*" $e]
+} -result {0 1 1}
+
 # ---- range check ------------------------------------------------------------
 proc point {args} {
     set v {W_M 10 L_M 2 W_M3 10 W_P1 1 W_P2 1 W_P3 1 L_P2 1 W_A1 10 L_A1 1 W_A3 5 L_A3 2 W_A5 5 L_A5 1

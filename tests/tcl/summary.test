@@ -44,3 +44,11 @@ test summary-2.2 {a skipped test fails the run} -body {
 test summary-2.3 {a garbled result fails the run} -body {
     lindex [summary_run garbled {a {passed three}}] 0
 } -result 1
+test summary-2.4 {a miss list that is named but missing fails the run} -body {
+    global kt_root kt_out
+    set dir [file join $kt_out summary nolist]
+    file delete -force $dir; file mkdir $dir
+    set f [open [file join $dir a.result] w]; puts $f {passed 1 failed 0 names {} skipped 0}; close $f
+    catch {exec tclsh [file join $kt_root tests summary.tcl] $dir a MISSES=[file join $dir none.txt]} out
+    string match "*no miss list*" $out
+} -result 1

@@ -129,25 +129,25 @@ sizing step.
 
 ## The run
 
-Made by `tclsh sizing/size.tcl -jobs 4 -local 1 -rounds 6` (through `make size`).
-Fits: made by sizing/fit.tcl in this run, wall time 108.7 s.
+Made by `tclsh sizing/size.tcl -jobs 4 -local 1 -rounds 6` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 100.5 s.
 Refit rounds: 3.
-- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {71.72 286.9} -L {0.25 1} -I {0.25 1} (34.74 s)
-- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {71.72 312.9} -L {0.25 1} -I {0.25 1} (31.36 s)
-- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.181 12.72} -L {3.101 12.4} -I {0.25 1} (31.36 s)
-- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (31.91 s)
-- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7872 3.149} -L {0.3837 1.535} -I {0.5 2} (31.91 s)
-- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (33.45 s)
-- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {12.08 48.31} -L {1.443 5.772} -I {2.298 9.19} (33.45 s)
-- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.61 58.45} -L {1.443 5.772} -I {2.78 11.12} (33.45 s)
-- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {1.011 4.045} (33.45 s)
-- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (33.83 s)
-- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7872 5.096} -L {0.3837 4.598} -I {0.5 2} (33.83 s)
-- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (34.82 s)
-Solve of round 0: 0.1727 s in the solver (2.329 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 1: 0.09664 s in the solver (1.452 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 2: 0.1278 s in the solver (1.683 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 3: 0.1267 s in the solver (1.84 s with start-up), CVXPY 1.9.3, CLARABEL.
+- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {71.72 286.9} -L {0.25 1} -I {0.25 1} (40.16 s)
+- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {71.72 312.9} -L {0.25 1} -I {0.25 1} (37.8 s)
+- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.182 12.73} -L {3.101 12.4} -I {0.25 1} (37.8 s)
+- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (37.8 s)
+- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7874 3.149} -L {0.3837 1.535} -I {0.5 2} (37.8 s)
+- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (35.97 s)
+- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {12.08 48.3} -L {1.443 5.772} -I {2.297 9.19} (35.97 s)
+- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.61 58.44} -L {1.443 5.772} -I {2.78 11.12} (36.07 s)
+- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {1.011 4.045} (36.07 s)
+- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (30 s)
+- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7874 5.096} -L {0.3837 4.597} -I {0.5 2} (31.01 s)
+- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (32.16 s)
+Solve of round 0: 0.1658 s in the solver (2.123 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 1: 0.1585 s in the solver (2.209 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 2: 0.09497 s in the solver (1.938 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 3: 0.1001 s in the solver (1.653 s with start-up), CVXPY 1.9.3, CLARABEL.
 
 ## Parameters
 
@@ -180,13 +180,13 @@ Solve of round 3: 0.1267 s in the solver (1.84 s with start-up), CVXPY 1.9.3, CL
 | I_2 | 1 | uA: OTA second-stage current |
 | I_3 | 5.285 | uA: current of M3 into the output divider |
 | I_B | 0.25 | uA: OTA bias current |
-| I_L | 4.733 | uA: current of each core leg, M1 and M2 |
+| I_L | 4.732 | uA: current of each core leg, M1 and M2 |
 | I_Q | 2.086 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
 | I_T | 1 | uA: OTA tail current |
 | L_A1 | 0.5 | um: OTA input pair, length |
-| L_A3 | 7.774 | um: OTA load mirror, length (thesis constraint 5) |
+| L_A3 | 7.773 | um: OTA load mirror, length (thesis constraint 5) |
 | L_A5 | 0.5 | um: length of A5, A7, A8 (thesis constraint 5) |
-| L_A6 | 1.615 | um: OTA second stage A6, length |
+| L_A6 | 1.614 | um: OTA second stage A6, length |
 | L_M | 3.777 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
 | L_P2 | 0.5 | um: start-up, length of P2 and P3 (thesis constraint 5) |
 | R_1 | 0.05685 | MOhm: R1, in series with Q2 |
@@ -195,23 +195,23 @@ Solve of round 3: 0.1267 s in the solver (1.84 s with start-up), CVXPY 1.9.3, CL
 | R_ab | 0.2641 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
 | R_b | 0.1731 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
 | W_A1 | 186.6 | um: OTA input pair A1, A2 (PMOS), width |
-| W_A3 | 7.323 | um: OTA load mirror A3, A4 (NMOS), width |
-| W_A5 | 6.647 | um: OTA tail A5 (PMOS), width |
-| W_A6 | 3.042 | um: OTA second stage A6 (NMOS), width |
-| W_A7 | 6.647 | um: OTA second-stage source A7 (PMOS), width |
-| W_A8 | 1.662 | um: OTA bias A8 (PMOS, diode), width |
+| W_A3 | 7.325 | um: OTA load mirror A3, A4 (NMOS), width |
+| W_A5 | 6.646 | um: OTA tail A5 (PMOS), width |
+| W_A6 | 3.041 | um: OTA second stage A6 (NMOS), width |
+| W_A7 | 6.646 | um: OTA second-stage source A7 (PMOS), width |
+| W_A8 | 1.661 | um: OTA bias A8 (PMOS, diode), width |
 | W_M | 21.24 | um: width of M1 and M2, the core mirror |
 | W_M3 | 23.72 | um: width of M3, the output mirror |
 | W_P1 | 1 | um: start-up, width of P1 |
 | W_P2 | 1 | um: start-up, width of P2 |
 | W_P3 | 1 | um: start-up, width of P3 |
-| W_R | 1.308 | um: width of every resistor (thesis constraint 6) |
+| W_R | 1.296 | um: width of every resistor (thesis constraint 6) |
 
 ## Derived figures
 
 - N = e^D = 98 (the layout of this release is the 3 x 3 array, N = 8).
 - Ra = Rc = R_ab - R_b = 90.99 kOhm; Rb = Rd = 173.1 kOhm; R1 = 56.85 kOhm; R3a = 18.69 kOhm; R3b = 113.5 kOhm.
-- Resistor lengths at W_R = 1.308 um and 2258 ohm/sq (L = R W / rsh): Ra 52.7 um, Rb 100.3 um, R1 32.92 um, R3a 10.82 um, R3b 65.75 um.
+- Resistor lengths at W_R = 1.296 um and 2216 ohm/sq (L = R W / rsh): Ra 53.2 um, Rb 101.2 um, R1 33.23 um, R3a 10.93 um, R3b 66.37 um.
 - Gain from the OTA's input offset to VREF: 4.135 (the thesis's design had 17.8); sigma of the OTA's input offset 1.209 mV; their product 5 mV against vrefos_max = 5 mV.
 - Supply current 17 uA; area of transistors and resistors 1111 um^2 (PNP array and Cc left out).
 - OTA input common mode budget 1.3 V and output budget 1.3 V, each against VDD_min = 1.3 V (tt fits).
@@ -223,45 +223,45 @@ Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its values at the solution
 
 | name | form | lhs | rhs | lhs/rhs | binds | what |
 |---|---|---|---|---|---|---|
-| w_min_W_M | le | 0.04707 | 1 | 0.0471 | no | thesis constraint 1: W_M >= 1 um |
+| w_min_W_M | le | 0.04708 | 1 | 0.0471 | no | thesis constraint 1: W_M >= 1 um |
 | l_min_L_M | le | 0.1324 | 1 | 0.1324 | no | thesis constraint 1: L_M >= 0.5 um |
-| w_min_W_M3 | le | 0.04215 | 1 | 0.0422 | no | thesis constraint 1: W_M3 >= 1 um |
+| w_min_W_M3 | le | 0.04216 | 1 | 0.0422 | no | thesis constraint 1: W_M3 >= 1 um |
 | w_min_W_P1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P1 >= 1 um |
 | w_min_W_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P2 >= 1 um |
 | l_min_L_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_P2 >= 0.5 um |
 | w_min_W_P3 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P3 >= 1 um |
 | w_min_W_A1 | le | 0.005359 | 1 | 0.0054 | no | thesis constraint 1: W_A1 >= 1 um |
 | l_min_L_A1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A1 >= 0.5 um |
-| w_min_W_A3 | le | 0.1366 | 1 | 0.1366 | no | thesis constraint 1: W_A3 >= 1 um |
-| l_min_L_A3 | le | 0.06431 | 1 | 0.0643 | no | thesis constraint 1: L_A3 >= 0.5 um |
-| w_min_W_A5 | le | 0.1504 | 1 | 0.1504 | no | thesis constraint 1: W_A5 >= 1 um |
+| w_min_W_A3 | le | 0.1365 | 1 | 0.1365 | no | thesis constraint 1: W_A3 >= 1 um |
+| l_min_L_A3 | le | 0.06432 | 1 | 0.0643 | no | thesis constraint 1: L_A3 >= 0.5 um |
+| w_min_W_A5 | le | 0.1505 | 1 | 0.1505 | no | thesis constraint 1: W_A5 >= 1 um |
 | l_min_L_A5 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A5 >= 0.5 um |
 | w_min_W_A6 | le | 0.3288 | 1 | 0.3288 | no | thesis constraint 1: W_A6 >= 1 um |
-| l_min_L_A6 | le | 0.3097 | 1 | 0.3097 | no | thesis constraint 1: L_A6 >= 0.5 um |
-| w_min_W_A7 | le | 0.1504 | 1 | 0.1504 | no | thesis constraint 1: W_A7 >= 1 um |
-| w_min_W_A8 | le | 0.6018 | 1 | 0.6018 | no | thesis constraint 1: W_A8 >= 1 um |
+| l_min_L_A6 | le | 0.3098 | 1 | 0.3098 | no | thesis constraint 1: L_A6 >= 0.5 um |
+| w_min_W_A7 | le | 0.1505 | 1 | 0.1505 | no | thesis constraint 1: W_A7 >= 1 um |
+| w_min_W_A8 | le | 0.6019 | 1 | 0.6019 | no | thesis constraint 1: W_A8 >= 1 um |
 | d_min | le | 0.4535 | 1 | 0.4535 | no | thesis constraint 2: D >= 2.0794 (N >= 8) |
 | d_max | le | 1 | 1 | 1.0000 | yes | thesis constraint 2: D <= 4.585 |
 | r_area_R_1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
 | r_area_R_b | le | 0.3283 | 1 | 0.3283 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
 | r_area_R_3b | le | 0.5007 | 1 | 0.5007 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
 | r_area_R_ab | le | 0.2152 | 1 | 0.2152 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| wr_min | le | 0.2676 | 1 | 0.2676 | no | W_R >= 0.35 um (res_xhigh_po) |
-| wr_max | le | 0.2282 | 1 | 0.2282 | no | W_R <= 5.73 um (res_xhigh_po) |
+| wr_min | le | 0.2701 | 1 | 0.2701 | no | W_R >= 0.35 um (res_xhigh_po) |
+| wr_max | le | 0.2261 | 1 | 0.2261 | no | W_R <= 5.73 um (res_xhigh_po) |
 | mirror_M1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 4: sigma of M1's current <= 0.01 |
 | mirror_M3 | le | 0.8954 | 1 | 0.8954 | no | thesis constraint 4: sigma of M3's current <= 0.01 |
 | ptat | eq | 0.1186 | 0.1186 | 1.0000 | yes | PTAT current: I_Q R_1 = (kT/q) D |
 | tc | eq | 0.0001044 | 0.0001044 | 1.0000 | yes | first-order TC: R_ab (k/q) D = R_1 |dVEB/dT| |
-| leg | eq | 4.733 | 4.733 | 1.0000 | yes | leg current: I_L = I_Q (1 + VEB / (T0 |dVEB/dT|)), fitted as a monomial |
+| leg | eq | 4.732 | 4.732 | 1.0000 | yes | leg current: I_L = I_Q (1 + VEB / (T0 |dVEB/dT|)), fitted as a monomial |
 | vref | eq | 0.6 | 0.6 | 1.0000 | yes | VREF = I_3 R_3b |
 | mirror_ratio | eq | 112.3 | 112.3 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
 | drain_match | eq | 0.6988 | 0.6988 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
 | r3_tap | le | 0.8586 | 1 | 0.8586 | no | R_3b <= R_3 |
 | rb_tap | le | 0.6555 | 1 | 0.6555 | no | R_b <= R_ab |
 | av_gain | le | 0.02522 | 1 | 0.0252 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b |
-| ota_balance | eq | 23.65 | 23.65 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
-| bias_tail | eq | 1.662 | 1.662 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
-| bias_stage2 | eq | 1.662 | 1.662 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
+| ota_balance | eq | 23.64 | 23.64 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
+| bias_tail | eq | 1.661 | 1.661 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
+| bias_stage2 | eq | 1.661 | 1.661 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
 | floor_I_T | le | 1 | 1 | 1.0000 | yes | I_T >= 1 uA (stand-in for the phase-margin bound) |
 | floor_I_2 | le | 1 | 1 | 1.0000 | yes | I_2 >= 1 uA (stand-in for the phase-margin bound) |
 | floor_I_B | le | 1 | 1 | 1.0000 | yes | I_B >= 0.25 uA (stand-in for the phase-margin bound) |
@@ -277,19 +277,19 @@ Thesis constraints 5 (equal lengths) and 6 (equal resistor widths) hold by const
 
 | scope | device | quantity | c | eW | eL | eI | rms % | max % | W range | L range | I range |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | pfet_01v8 | gm_id | 10.37 | 0.28348 | -0.28862 | -0.28358 | 6.158 | 27.945 | 12.08..48.31 | 1.443..5.772 | 2.298..9.19 |
-| M3 | pfet_01v8 | gm_id | 10.37 | 0.28352 | -0.28865 | -0.28361 | 6.161 | 27.954 | 14.61..58.45 | 1.443..5.772 | 2.78..11.12 |
+| M1 | pfet_01v8 | gm_id | 10.37 | 0.28346 | -0.28859 | -0.28355 | 6.159 | 27.945 | 12.08..48.3 | 1.443..5.772 | 2.297..9.19 |
+| M3 | pfet_01v8 | gm_id | 10.37 | 0.28354 | -0.28867 | -0.28362 | 6.160 | 27.953 | 14.61..58.44 | 1.443..5.772 | 2.78..11.12 |
 | all | pnp_05v5 | dveb_dt | 0.001901 | 0.00000 | 0.00000 | -0.04715 | 0.018 | 0.031 | -..- | -..- | 1.011..4.045 |
 | all | pnp_05v5 | veb | 0.6797 | 0.00000 | 0.00000 | 0.03761 | 0.011 | 0.017 | -..- | -..- | 1.011..4.045 |
 | A1 | pfet_01v8 | gm | 10.93 | 0.10510 | -0.04787 | 0.89512 | 1.062 | 3.218 | 71.72..312.9 | 0.25..1 | 0.25..1 |
 | A1 | pfet_01v8 | gds | 0.02864 | 0.05359 | -1.97191 | 0.94624 | 8.517 | 15.293 | 71.72..312.9 | 0.25..1 | 0.25..1 |
-| A3 | nfet_01v8 | gds | 0.08038 | 0.33314 | -0.55517 | 0.71045 | 7.777 | 24.687 | 3.181..12.72 | 3.101..12.4 | 0.25..1 |
-| A3 | nfet_01v8 | gm | 16.97 | 0.17895 | -0.17695 | 0.83155 | 4.950 | 26.715 | 3.181..12.72 | 3.101..12.4 | 0.25..1 |
-| A6 | nfet_01v8 | gm | 14.94 | 0.24936 | -0.19555 | 0.78171 | 10.758 | 57.733 | 0.7872..5.096 | 0.3837..4.598 | 0.5..2 |
-| A6 | nfet_01v8 | gds | 0.1149 | 0.15463 | -0.62976 | 0.76748 | 15.701 | 45.900 | 0.7872..5.096 | 0.3837..4.598 | 0.5..2 |
+| A3 | nfet_01v8 | gds | 0.08038 | 0.33302 | -0.55506 | 0.71049 | 7.774 | 24.679 | 3.182..12.73 | 3.101..12.4 | 0.25..1 |
+| A3 | nfet_01v8 | gm | 16.98 | 0.17888 | -0.17689 | 0.83161 | 4.950 | 26.717 | 3.182..12.73 | 3.101..12.4 | 0.25..1 |
+| A6 | nfet_01v8 | gm | 14.94 | 0.24933 | -0.19554 | 0.78174 | 10.756 | 57.719 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
+| A6 | nfet_01v8 | gds | 0.1149 | 0.15460 | -0.62976 | 0.76749 | 15.698 | 45.897 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
 | A7 | pfet_01v8 | gds | 0.0223 | 0.13086 | -1.97689 | 0.90199 | 8.838 | 21.857 | 2..33.71 | 0.25..1 | 0.5..2 |
 | A1 | pfet_01v8 | gm_id | 10.93 | 0.10510 | -0.04787 | -0.10488 | 1.062 | 3.218 | 71.72..312.9 | 0.25..1 | 0.25..1 |
 | A1 | pfet_01v8 | vgs | 1.226 | -0.06582 | 0.21040 | 0.06635 | 2.527 | 5.280 | 71.72..312.9 | 0.25..1 | 0.25..1 |
 | A5 | pfet_01v8 | gm_id | 14.21 | 0.05977 | -0.00898 | -0.07073 | 5.376 | 34.662 | 2..33.71 | 0.25..1 | 0.5..2 |
-| M1 | pfet_01v8 | vgs | 1.177 | -0.06967 | 0.08347 | 0.07179 | 0.678 | 3.957 | 12.08..48.31 | 1.443..5.772 | 2.298..9.19 |
-| A6 | nfet_01v8 | gm_id | 14.94 | 0.24936 | -0.19555 | -0.21829 | 10.758 | 57.733 | 0.7872..5.096 | 0.3837..4.598 | 0.5..2 |
+| M1 | pfet_01v8 | vgs | 1.177 | -0.06967 | 0.08347 | 0.07178 | 0.678 | 3.958 | 12.08..48.3 | 1.443..5.772 | 2.297..9.19 |
+| A6 | nfet_01v8 | gm_id | 14.94 | 0.24933 | -0.19554 | -0.21826 | 10.756 | 57.719 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
