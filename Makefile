@@ -17,10 +17,18 @@ PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv
 JOBS    ?= 2
 
-.PHONY: all venv size layout checks check-centroid signoff pending test test-unit test-tcl \
+.PHONY: all venv models size layout checks check-centroid signoff pending test test-unit test-tcl \
         test-magic test-sizing test-sizing-suite clean
 
-all: size layout signoff
+all: models size layout signoff
+
+# ---- models: the corrected res_xhigh_po body ---------------------------------
+# Written at each build from the installed kit's own card (benches/kit.tcl);
+# every deck of the project loads it ahead of the kit's models.
+models: $(B)/spice/kc_res_xhigh_po.spice
+
+$(B)/spice/kc_res_xhigh_po.spice: benches/kit.tcl
+	@tclsh benches/kit.tcl xhigh_po -out $@
 
 # ---- sizing: fits from ngspice sweeps, the geometric program, refits ----
 # The solver (CVXPY with Clarabel) lives in a virtual environment made from
@@ -33,8 +41,9 @@ $(VENV)/.installed: sizing/requirements.txt
 	@$(VENV)/bin/pip install -q --disable-pip-version-check -r sizing/requirements.txt
 	@touch $@
 
-# Runs the sweeps (JOBS ngspice runs at once), solves, refits, and writes
-# sizing/solution.tcl and docs/sizing.md.
+# Runs the sweeps (JOBS ngspice runs at once; every deck loads the
+# corrected res_xhigh_po body, which fit.tcl writes into its work folder),
+# solves, refits, and writes sizing/solution.tcl and docs/sizing.md.
 size: venv
 	tclsh sizing/size.tcl -jobs $(JOBS) -local 1 -rounds 6
 

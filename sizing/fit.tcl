@@ -6,18 +6,28 @@
 # and writes a fit table (TSV).
 #
 #   tclsh sizing/fit.tcl -out FILE [-jobs N] [-corners {tt:27 sf:0 ...}]
+#       [-slope_corners {tt:50 ...}]
 #       [-devices {nfet_01v8 pfet_01v8 pnp_05v5 xhigh_po}] [-scope all|M1]
 #       [-W {1 100}] [-L {0.5 20}] [-I {0.25 16}] [-points 6]
 #       [-work build/sizing/fit] [-sweeps DIR]
 #
+# -corners are run for every device; -slope_corners only for the PNP and
+# the resistor (cheap runs: the PNP's slopes and R(T) at every corner).
+# Every deck loads the models through benches/kit.tcl: the corrected
+# res_xhigh_po body (written into the work folder from the installed kit
+# at each run), then the kit's section for the corner, resistors and
+# capacitors high at ss and low at ff as the locked corner table has them.
+#
 # Sourced by another script it gives the procs fit::monomial,
-# fit::read_table, fit::lookup and fit::eval; the command-line main runs
-# only when this file is the script tclsh was started with.
+# fit::read_table, fit::lookup, fit::eval and fit::worst; the command-line
+# main runs only when this file is the script tclsh was started with.
 #
 # Units: W, L in um; I in uA; gm, gds in uS; V in V; R in kOhm; noise PSD
-# in V^2/Hz; rsh in ohm/sq; avt in V*um; abeta, ar in fraction*um.
+# in V^2/Hz (sres in V^2/Hz per kOhm); cgg in fF; rsh in ohm/sq; avt in
+# V*um; abeta, ar in fraction*um.
 package require Tcl 8.6
 package require math::linearalgebra
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches kit.tcl]
 
 namespace eval fit {
     variable columns {scope device corner temp quantity c eW eL eI rms_pct
@@ -26,21 +36,25 @@ namespace eval fit {
     variable corners {tt ss ff sf fs}
     # Quantities of each device; the Pelgrom rows come last.
     variable dev_quantities {
-        nfet_01v8 {gm gds gm_id vgs vth sfl sth avt abeta}
-        pfet_01v8 {gm gds gm_id vgs vth sfl sth avt abeta}
-        pnp_05v5  {veb dveb_dt}
-        xhigh_po  {rsh ar}
+        nfet_01v8 {gm gds gds_lo gm_id vgs vth cgg sfl sth avt abeta}
+        pfet_01v8 {gm gds gds_lo gm_id vgs vth cgg sfl sth avt abeta}
+        pnp_05v5  {veb dveb_dt dveb_dt_ptat}
+        xhigh_po  {rsh sres ar}
     }
-    variable quantities {gm gds gm_id vgs vth sfl sth veb dveb_dt rsh avt abeta ar}
+    variable quantities {gm gds gds_lo gm_id vgs vth cgg sfl sth veb dveb_dt dveb_dt_ptat rsh sres avt abeta ar}
     # Columns of the raw sweep files, one file a device/corner/temp run.
     #   mos: W L (um), I (uA), gm gds (S), id (A), vgs vth (V, magnitudes),
-    #        sid_1k sid_white (drain-current noise, A^2/Hz)
-    #   pnp: I (uA), veb (V at T), dveb (V, VEB(T-step/2) - VEB(T+step/2)), step (K)
-    #   res: W L (um), V (V across), I (A through)
+    #        cgg (F, intrinsic and overlap), vds_lo (V, magnitude) and gds_lo (S) of a copy at the
+    #        low drain voltage, sid_1k sid_white (drain-current noise, A^2/Hz)
+    #   pnp: I (uA), veb (V at T), dveb (V, VEB(T-step/2) - VEB(T+step/2)
+    #        at the fixed current I), dveb_ptat (the same with the current
+    #        following the core's law), step (K)
+    #   res: W L (um), V (V across), I (A through), snoise (V^2/Hz at 1 kHz
+    #        across an unbiased copy)
     variable sweep_columns {
-        mos {W L I gm gds id vgs vth sid_1k sid_white}
-        pnp {I veb dveb step}
-        res {W L V I}
+        mos {W L I gm gds id vgs vth cgg vds_lo gds_lo sid_1k sid_white}
+        pnp {I veb dveb dveb_ptat step}
+        res {W L V I snoise}
     }
     # The kit's allowed xhigh_po widths (um) and the subcircuit of each.
     variable res_widths {0.35 0.69 1.41 2.85 5.73}
@@ -53,7 +67,14 @@ namespace eval fit {
     # floor is the smallest PSD at or above 1 MHz.
     variable white_fmin 1e6
     variable temp_step 1.0
-    variable lib_rel {sky130A/libs.tech/combined/sky130.lib.spice}
+    # MOS points in one ngspice run
+    variable chunk 36
+    # Reference resistor of the PNP's bias law: one corrected unit of
+    # this width and length (um), its current V/R(T) times T/T0.
+    variable ref_res {1.41 20}
+    # Physical constants: Boltzmann (J/K), electron charge (C).
+    variable k_B 1.380649e-23
+    variable q_e 1.602176634e-19
 }
 
 # ---------------------------------------------------------------------------
@@ -80,6 +101,14 @@ proc fit::logspace {lo hi n} {
     for {set i 0} {$i < $n} {incr i} {
         set v [expr {exp(log($lo) + (log($hi) - log($lo)) * $i / ($n - 1))}]
         lappend out [format %.4g $v]
+    }
+    return $out
+}
+# A list cut into parts of at most n elements.
+proc fit::chunks {items n} {
+    set out {}
+    for {set i 0} {$i < [llength $items]} {incr i $n} {
+        lappend out [lrange $items $i [expr {$i + $n - 1}]]
     }
     return $out
 }
@@ -196,6 +225,7 @@ proc fit::read_table {path} {
         }
         set d [dict create]
         foreach k $columns v $cells { dict set d $k $v }
+        set row "row [dict get $d device] [dict get $d quantity] at [dict get $d corner] [dict get $d temp] C"
         if {[dict get $d device] ni $devices} {
             error "fit table '$path' line $n: unknown device '[dict get $d device]'"
         }
@@ -207,13 +237,13 @@ proc fit::read_table {path} {
         }
         foreach k {temp c eW eL eI} {
             if {![is_num [dict get $d $k]]} {
-                error "fit table '$path' line $n: $k '[dict get $d $k]' is not a number"
+                error "fit table '$path' line $n, $row: $k '[dict get $d $k]' is not a number"
             }
         }
         foreach k {rms_pct max_pct Wmin Wmax Lmin Lmax Imin Imax points} {
             set v [dict get $d $k]
             if {$v ne "-" && ![is_num $v]} {
-                error "fit table '$path' line $n: $k '$v' is neither a number nor '-'"
+                error "fit table '$path' line $n, $row: $k '$v' is neither a number nor '-'"
             }
         }
         lappend rows $d
@@ -234,6 +264,23 @@ proc fit::lookup {table scope device corner temp quantity} {
         }
     }
     error "no fit for $device $quantity at $corner $temp C in scope '$scope' or 'all'"
+}
+# The corner at which a fitted quantity is worst at one point: sense max
+# takes the largest value, min the least; on a tie the first corner given.
+# corners: list of {corner temp}. Returns {corner temp value}.
+proc fit::worst {table scope device quantity corners W L I sense} {
+    if {$sense ni {max min}} { error "fit::worst: sense is max or min, got '$sense'" }
+    if {![llength $corners]} { error "fit::worst: no corner given" }
+    set best ""
+    foreach ct $corners {
+        lassign $ct corner temp
+        set v [eval [lookup $table $scope $device $corner $temp $quantity] $W $L $I]
+        if {$best eq "" || ($sense eq "max" && $v > [lindex $best 2])
+            || ($sense eq "min" && $v < [lindex $best 2])} {
+            set best [list $corner $temp $v]
+        }
+    }
+    return $best
 }
 proc fit::eval {row W L I} {
     set v [dict get $row c]
@@ -290,13 +337,12 @@ proc fit::read_sweep {path device} {
     if {![llength $rows]} { error "sweep file '$path' has no data" }
     return [list $meta $rows]
 }
-proc fit::write_sweep {path device corner temp section ngver rows} {
+proc fit::write_sweep {path device corner temp models ngver rows} {
     variable sweep_columns
     set cols [dict get $sweep_columns [kind $device]]
     set tmp $path.tmp
     set f [open $tmp w]
-    puts $f "# raw sweep written by sizing/fit.tcl: $device, corner $corner, [fmt_temp $temp] C,\
-        section $section of \$PDK_ROOT/$fit::lib_rel"
+    puts $f "# raw sweep written by sizing/fit.tcl: $device, corner $corner, [fmt_temp $temp] C, $models"
     puts $f "# ngspice: $ngver"
     puts $f [join $cols \t]
     foreach r $rows {
@@ -307,27 +353,28 @@ proc fit::write_sweep {path device corner temp section ngver rows} {
 }
 
 # ---------------------------------------------------------------------------
-# ngspice decks. Each run has its own folder with a .spiceinit of one thread.
-proc fit::section {device corner} {
-    # The combined lib's ss/ff sections keep nominal resistors; the
-    # resistor follows the MOS corner at the extremes through the hh
-    # (parameters_res_high) and ll (parameters_res_low) sections.
-    if {$device eq "xhigh_po"} {
-        switch -- $corner { ss { return hh } ff { return ll } default { return $corner } }
-    }
-    return $corner
-}
+# ngspice decks. Each run has its own folder with a .spiceinit of one
+# thread; head is the models part that kit::head writes for the corner.
 proc fit::subckt {device} {
     return sky130_fd_pr__$device
+}
+proc fit::res_subckt {W} {
+    return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $W]]
 }
 # MOS bench, one point k: replica R diode-connected at I; measured M with
 # its drain held at the replica's VGS by a VCVS through a 0 V ammeter, its
 # gate at the replica's VGS through a noiseless 1 MOhm / 1 F low-pass
 # (pole 0.16 uHz), so only M's own drain-current noise reaches the CCVS Ho.
-proc fit::deck_mos {device lib section temp grid} {
+# A third copy Xl shares M's gate; after the first .op its drain source
+# is set to the drain voltage that a low supply leaves a device in
+# saturation, 2/(gm/I) + 4 kT/q from M's own gm/I, and its gds read.
+proc fit::deck_mos {device head temp grid} {
+    variable k_B
+    variable q_e
     set sub [subckt $device]
-    set out "* fit.tcl sweep: $device section $section at $temp C\n"
-    append out ".lib $lib $section\n.temp $temp\n.option noinit\n"
+    set sign [expr {$device eq "nfet_01v8" ? "" : "-"}]
+    set out "* fit.tcl sweep: $device at $temp C\n$head"
+    append out ".temp $temp\n.option noinit\n"
     set k 0
     foreach p $grid {
         lassign $p W L I
@@ -341,54 +388,86 @@ proc fit::deck_mos {device lib section temp grid} {
         append out "Eg$k gf$k 0 x$k 0 1\nRg$k gf$k g$k 1e6 noisy=0\nCg$k g$k 0 1\n"
         append out "Ed$k dd$k 0 x$k 0 1\nVm$k dd$k d$k 0\n"
         append out "Xm$k d$k g$k 0 0 $sub W=$W L=$L\nHo$k o$k 0 Vm$k 1\n"
+        append out "Vl$k l$k 0 0\nXl$k l$k g$k 0 0 $sub W=$W L=$L\n"
     }
+    set vt [expr {4.0 * $k_B * ($temp + 273.15) / $q_e}]
     append out ".control\nop\n"
     for {set i 1} {$i <= $k} {incr i} {
         set m "@m.xm$i.m$sub"
-        append out "echo \"OP $i \$&$m\[gm\] \$&$m\[gds\] \$&$m\[id\] \$&v(x$i) \$&$m\[vth\]\"\n"
+        append out "let vlo$i = ${sign}(2*abs($m\[id\])/$m\[gm\] + $vt)\n"
+        append out "alter vl$i dc = \$&vlo$i\n"
     }
+    append out "op\n"
+    # BSIM4's cgg is the intrinsic part: the overlaps are added
     for {set i 1} {$i <= $k} {incr i} {
-        set pl [expr {2 * $i - 1}]
-        append out "noise v(o$i) I$i dec 1 1e3 1e12\n"
-        if {$i == 1} { append out "echo \"FREQ 1 \$&noise1.frequency\"\n" }
-        append out "echo \"NZ $i \$&noise$pl.onoise_spectrum\"\n"
+        set m "@m.xm$i.m$sub"
+        set l "@m.xl$i.m$sub"
+        append out "let cg$i = $m\[cgg\] + $m\[cgso\] + $m\[cgdo\] + $m\[cgbo\]\n"
+        append out "echo \"OP $i \$&$m\[gm\] \$&$m\[gds\] \$&$m\[id\] \$&v(x$i) \$&$m\[vth\]\
+            \$&cg$i \$&v(l$i) \$&$l\[gds\]\"\n"
+    }
+    # ngspice numbers plots past the two .op ones, so each noise spectrum
+    # is read as the plot before the integrated noise that ends its run.
+    for {set i 1} {$i <= $k} {incr i} {
+        append out "noise v(o$i) I$i dec 1 1e3 1e12\nsetplot previous\n"
+        if {$i == 1} { append out "echo \"FREQ 1 \$&frequency\"\n" }
+        append out "echo \"NZ $i \$&onoise_spectrum\"\n"
     }
     append out "echo \"DONE\"\n.endc\n.end\n"
     return $out
 }
-proc fit::deck_pnp {lib section temp grid} {
+# PNP bench, one point k: a unit Xq at the fixed current I and a unit Xp
+# fed by Bp with the core's bias law, I (T/T0) R(T0)/R(T), R one corrected
+# resistor unit Xref with 1 V across. Vn holds R(T0)'s current, set by a
+# first .op at T0, so that Bp gives I at T0. One .dc over temperature
+# gives both slopes as central differences about T0, in one plot.
+proc fit::deck_pnp {head temp grid} {
     variable temp_step
+    variable ref_res
     set sub [subckt pnp_05v5_W3p40L3p40]
-    set out "* fit.tcl sweep: pnp_05v5 section $section at $temp C\n"
-    append out ".lib $lib $section\n.temp $temp\n.option noinit\n"
+    lassign $ref_res rw rl
+    set t0 [expr {$temp + 273.15}]
+    set out "* fit.tcl sweep: pnp_05v5 at $temp C\n$head"
+    append out ".temp $temp\n.option noinit\n"
+    append out "Vref r 0 1\nXref r 0 0 [res_subckt $rw] l=$rl\nVn n0 0 1\n"
     set k 0
     foreach I $grid {
         incr k
-        append out "I$k 0 e$k dc ${I}u\nXq$k 0 0 e$k $sub\n"
+        append out "If$k 0 e$k dc ${I}u\nXq$k 0 0 e$k $sub\n"
+        append out "Bp$k 0 p$k I = [expr {$I * 1e-6}] * (temper + 273.15) / $t0 * abs(i(Vref)) / v(n0)\n"
+        append out "Xp$k 0 0 p$k $sub\n"
     }
     set h [expr {$temp_step / 2.0}]
-    append out ".control\ndc temp [expr {$temp - $h}] [expr {$temp + $h}] $h\n"
+    append out ".control\nop\nlet ir0 = abs(i(vref))\nalter vn dc = \$&ir0\n"
+    append out "dc temp [expr {$temp - $h}] [expr {$temp + $h}] $h\n"
     for {set i 1} {$i <= $k} {incr i} {
-        append out "let dv$i = v(e$i)\[0\] - v(e$i)\[2\]\n"
-        append out "let veb$i = v(e$i)\[1\]\n"
-        append out "echo \"VEB $i \$&veb$i \$&dv$i\"\n"
+        append out "let veb$i = v(e$i)\[1\]\nlet dv$i = v(e$i)\[0\] - v(e$i)\[2\]\n"
+        append out "let dp$i = v(p$i)\[0\] - v(p$i)\[2\]\n"
+        append out "echo \"VEB $i \$&veb$i \$&dv$i \$&dp$i\"\n"
     }
     append out "echo \"DONE\"\n.endc\n.end\n"
     return $out
 }
-proc fit::deck_res {lib section temp grid} {
-    set out "* fit.tcl sweep: xhigh_po section $section at $temp C\n"
-    append out ".lib $lib $section\n.temp $temp\n.option noinit\n"
+# Resistor bench, one point k: 0.1 V across one unit (R from its current)
+# and an unbiased copy fed by a 1 A ac source for its noise at 1 kHz.
+proc fit::deck_res {head temp grid} {
+    set out "* fit.tcl sweep: xhigh_po at $temp C\n$head"
+    append out ".temp $temp\n.option noinit\n"
     set k 0
     foreach p $grid {
         lassign $p W L
         incr k
-        set name sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $W]]
+        set name [res_subckt $W]
         append out "Xr$k a$k 0 0 $name l=$L\nVr$k a$k 0 0.1\n"
+        append out "Xn$k n$k 0 0 $name l=$L\nIn$k 0 n$k dc 0 ac 1\n"
     }
     append out ".control\nop\n"
     for {set i 1} {$i <= $k} {incr i} {
         append out "echo \"RI $i \$&vr$i#branch\"\n"
+    }
+    for {set i 1} {$i <= $k} {incr i} {
+        append out "noise v(n$i) In$i dec 1 1e3 1e4\nsetplot previous\n"
+        append out "echo \"RN $i \$&onoise_spectrum\"\n"
     }
     append out "echo \"DONE\"\n.endc\n.end\n"
     return $out
@@ -425,7 +504,7 @@ proc fit::parse_run {device grid text what} {
     set rows {}
     switch -- [kind $device] {
         mos {
-            set op [parse_tag $text OP $n 5 $what]
+            set op [parse_tag $text OP $n 8 $what]
             set nz [parse_tag $text NZ $n 10 $what]
             set fr [lindex [dict values [parse_tag $text FREQ 1 10 $what]] 0]
             if {[llength $fr] != 10 || abs([lindex $fr 0] - 1e3) > 1e-6} {
@@ -435,33 +514,37 @@ proc fit::parse_run {device grid text what} {
             foreach p $grid {
                 incr k
                 lassign $p W L I
-                lassign [dict get $op $k] gm gds id vgs vth
+                lassign [dict get $op $k] gm gds id vgs vth cgg vlo gdslo
                 set sp [lmap v [dict get $nz $k] { expr {$v * $v} }]
                 set white Inf
                 foreach fq $fr s $sp {
                     if {$fq >= $white_fmin && $s < $white} { set white $s }
                 }
                 lappend rows [dict create W $W L $L I $I gm $gm gds $gds id [expr {abs($id)}] \
-                    vgs [expr {abs($vgs)}] vth [expr {abs($vth)}] \
+                    vgs [expr {abs($vgs)}] vth [expr {abs($vth)}] cgg $cgg \
+                    vds_lo [expr {abs($vlo)}] gds_lo $gdslo \
                     sid_1k [format %.6g [lindex $sp 0]] sid_white [format %.6g $white]]
             }
         }
         pnp {
-            set v [parse_tag $text VEB $n 2 $what]
+            set v [parse_tag $text VEB $n 3 $what]
             set k 0
             foreach I $grid {
                 incr k
-                lassign [dict get $v $k] veb dveb
-                lappend rows [dict create I $I veb $veb dveb $dveb step $fit::temp_step]
+                lassign [dict get $v $k] veb dveb dptat
+                lappend rows [dict create I $I veb $veb dveb $dveb dveb_ptat $dptat step $fit::temp_step]
             }
         }
         res {
             set v [parse_tag $text RI $n 1 $what]
+            set nz [parse_tag $text RN $n 2 $what]
             set k 0
             foreach p $grid {
                 incr k
                 lassign $p W L
-                lappend rows [dict create W $W L $L V 0.1 I [expr {abs([dict get $v $k])}]]
+                set s [lindex [dict get $nz $k] 0]
+                lappend rows [dict create W $W L $L V 0.1 I [expr {abs([dict get $v $k])}] \
+                    snoise [format %.6g [expr {$s * $s}]]]
             }
         }
     }
@@ -627,6 +710,8 @@ proc fit::fit_device {scope device corner temp raw opts} {
                 if {$gm <= 0} { error "$device $corner $temp: gm = $gm at W=$W L=$L I=$I" }
                 dict lappend sets gm [list [expr {$gm * 1e6}] $W $L $I]
                 dict lappend sets gds [list [expr {$gds * 1e6}] $W $L $I]
+                dict lappend sets gds_lo [list [expr {$gds_lo * 1e6}] $W $L $I]
+                dict lappend sets cgg [list [expr {$cgg * 1e15}] $W $L $I]
                 dict lappend sets gm_id [list [expr {$gm / $id}] $W $L $I]
                 dict lappend sets vgs [list $vgs $W $L $I]
                 dict lappend sets vth [list $vth $W $L $I]
@@ -642,6 +727,7 @@ proc fit::fit_device {scope device corner temp raw opts} {
                 if {![in_range $I [dict get $opts Ipnp]]} continue
                 dict lappend sets veb [list $veb - - $I]
                 dict lappend sets dveb_dt [list [expr {$dveb / $step}] - - $I]
+                dict lappend sets dveb_dt_ptat [list [expr {$dveb_ptat / $step}] - - $I]
             }
         }
         res {
@@ -650,6 +736,7 @@ proc fit::fit_device {scope device corner temp raw opts} {
                 if {![in_range $L [dict get $opts Lres]]} continue
                 if {$I <= 0} { error "$device $corner $temp: no current through W=$W L=$L" }
                 dict lappend sets rsh [list [expr {$V / $I * $W / $L}] $W $L -]
+                dict lappend sets sres [list [expr {$snoise / ($V / $I * 1e-3)}] $W $L -]
             }
         }
     }
@@ -659,8 +746,8 @@ proc fit::fit_device {scope device corner temp raw opts} {
         set pts [dict get $sets $q]
         switch -- $q {
             vth { set free {W L} }
-            veb - dveb_dt { set free {I} }
-            rsh { set free {W L} }
+            veb - dveb_dt - dveb_dt_ptat { set free {I} }
+            rsh - sres { set free {W L} }
             default { set free {W L I} }
         }
         if {[catch {monomial $pts $free} res]} {
@@ -697,19 +784,19 @@ proc fit::pelgrom_row {scope device corner temp q value} {
 proc fit::parse_args {argv} {
     variable devices
     variable corners
-    set o [dict create jobs 2 corners {tt:27 sf:0 ss:0 ff:100 ss:100} \
+    set o [dict create jobs 2 corners {tt:27 sf:0 ss:0 ff:0 ff:100 ss:100 fs:100 sf:100} slope_corners {} \
         devices {nfet_01v8 pfet_01v8 pnp_05v5 xhigh_po} scope all \
         W {1 100} L {0.5 20} I {0.25 16} points 6 work build/sizing/fit sweeps ""]
     set Igiven 0
     if {[llength $argv] % 2} { error "options come in pairs: '$argv'" }
     foreach {k v} $argv {
         set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || $name ni {out jobs corners devices scope W L I points work sweeps}} {
+        if {[string index $k 0] ne "-" || $name ni {out jobs corners slope_corners devices scope W L I points work sweeps}} {
             error "unknown option '$k'"
         }
         if {$name eq "I"} { set Igiven 1 }
         # '{1 100}' from a shell is a one-element list: take its element
-        if {$name in {corners devices W L I} && [llength $v] == 1} { set v [lindex $v 0] }
+        if {$name in {corners slope_corners devices W L I} && [llength $v] == 1} { set v [lindex $v 0] }
         dict set o $name $v
     }
     if {![dict exists $o out] || [dict get $o out] eq ""} { error "-out FILE is required" }
@@ -719,17 +806,19 @@ proc fit::parse_args {argv} {
     }
     if {[dict get $o points] < 2} { error "-points must be at least 2" }
     set jobs [dict get $o jobs]
-    set cl {}
-    foreach c [dict get $o corners] {
-        if {![regexp {^([a-z]+):(-?[0-9.]+)$} $c -> cn t] || ![is_num $t]} {
-            error "corner '$c' is not NAME:TEMP"
+    foreach key {corners slope_corners} {
+        set cl {}
+        foreach c [dict get $o $key] {
+            if {![regexp {^([a-z]+):(-?[0-9.]+)$} $c -> cn t] || ![is_num $t]} {
+                error "corner '$c' is not NAME:TEMP"
+            }
+            if {$cn ni $corners} { error "unknown corner '$cn' (known: $corners)" }
+            if {$t < -55 || $t > 150} { error "corner temperature $t C is outside -55 .. 150" }
+            lappend cl [list $cn [expr {double($t)}]]
         }
-        if {$cn ni $corners} { error "unknown corner '$cn' (known: $corners)" }
-        if {$t < -55 || $t > 150} { error "corner temperature $t C is outside -55 .. 150" }
-        lappend cl [list $cn [expr {double($t)}]]
+        dict set o $key $cl
     }
-    if {![llength $cl]} { error "no corner given" }
-    dict set o corners $cl
+    if {![llength [dict get $o corners]]} { error "no corner given" }
     if {![llength [dict get $o devices]]} { error "no device given" }
     foreach d [dict get $o devices] {
         if {$d ni $devices} { error "unknown device '$d' (known: $devices)" }
@@ -767,26 +856,34 @@ proc fit::main {argv} {
         foreach L [logspace {*}[dict get $o Lres] 5] { lappend resgrid [list $W $L] }
     }
     set grids [dict create mos $mosgrid pnp $pnpgrid res $resgrid]
+    # Runs: every device at -corners, the PNP and resistor at -slope_corners too
+    set jobs {}
+    foreach ct [dict get $o corners] {
+        foreach d $devs { lappend jobs [list $d {*}$ct] }
+    }
+    foreach ct [dict get $o slope_corners] {
+        foreach d $devs {
+            if {[kind $d] ni {pnp res}} continue
+            set j [list $d {*}$ct]
+            if {$j ni $jobs} { lappend jobs $j }
+        }
+    }
     # Raw sweeps: read, or run ngspice
     set raw [dict create]
     set ngvers {}
     set sweeps [dict get $o sweeps]
     if {$sweeps ne ""} {
         if {![file isdirectory $sweeps]} { error "sweep folder '$sweeps' does not exist" }
-        foreach ct [dict get $o corners] {
-            lassign $ct corner temp
-            foreach d $devs {
-                lassign [read_sweep [file join $sweeps [sweep_name $d $corner $temp]] $d] meta rows
-                dict set raw $d,$corner,$temp $rows
-                if {[dict exists $meta ngspice]} { lappend ngvers [dict get $meta ngspice] }
-            }
+        foreach j $jobs {
+            lassign $j d corner temp
+            lassign [read_sweep [file join $sweeps [sweep_name $d $corner $temp]] $d] meta rows
+            dict set raw $d,$corner,$temp $rows
+            if {[dict exists $meta ngspice]} { lappend ngvers [dict get $meta ngspice] }
         }
     } else {
-        if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-        set lib [file join $::env(PDK_ROOT) $fit::lib_rel]
-        if {![file exists $lib]} { error "no kit model library at \$PDK_ROOT/$fit::lib_rel" }
         set work [file normalize [dict get $o work]]
         file mkdir $work
+        set body [kit::write_xhigh_po [file join $work kc_res_xhigh_po.spice]]
         set exe [auto_execok ngspice]
         if {$exe eq ""} { error "ngspice is not on PATH" }
         catch {exec {*}$exe -v} vtext
@@ -794,36 +891,47 @@ proc fit::main {argv} {
         lappend ngvers $ngver
         set runs {}
         set meta [dict create]
-        foreach ct [dict get $o corners] {
-            lassign $ct corner temp
-            foreach d $devs {
-                set name ${d}_${corner}_[fmt_temp $temp]
-                set dir [file join $work $name]
+        foreach j $jobs {
+            lassign $j d corner temp
+            set name ${d}_${corner}_[fmt_temp $temp]
+            set head [kit::head $corner -body $body]
+            regexp {^\* models: ([^\n]*)} $head -> models
+            set kind [kind $d]
+            set g [dict get $grids $kind]
+            # Each noise analysis solves the whole deck, so the MOS grid
+            # runs in parts of chunk points, a run folder each.
+            set parts [expr {$kind eq "mos" ? [chunks $g $fit::chunk] : [list $g]}]
+            set names {}
+            set k 0
+            foreach part $parts {
+                set run [expr {[llength $parts] > 1 ? "${name}_part[incr k]" : $name}]
+                set dir [file join $work $run]
                 file delete -force $dir
                 file mkdir $dir
                 set f [open [file join $dir .spiceinit] w]
-                puts $f "set num_threads=1"
+                puts -nonewline $f [kit::spiceinit]
                 close $f
-                set sec [section $d $corner]
-                set kind [kind $d]
-                set g [dict get $grids $kind]
                 switch -- $kind {
-                    mos { set deck [deck_mos $d $lib $sec [fmt_temp $temp] $g] }
-                    pnp { set deck [deck_pnp $lib $sec [fmt_temp $temp] $g] }
-                    res { set deck [deck_res $lib $sec [fmt_temp $temp] $g] }
+                    mos { set deck [deck_mos $d $head [fmt_temp $temp] $part] }
+                    pnp { set deck [deck_pnp $head [fmt_temp $temp] $part] }
+                    res { set deck [deck_res $head [fmt_temp $temp] $part] }
                 }
                 set f [open [file join $dir deck.sp] w]
                 puts -nonewline $f $deck
                 close $f
-                lappend runs [list $name $dir]
-                dict set meta $name [list $d $corner $temp $sec $g]
+                lappend runs [list $run $dir]
+                lappend names $run $part
             }
+            dict set meta $name [list $d $corner $temp $models $names]
         }
         set outs [run_all $runs [dict get $o jobs]]
         dict for {name m} $meta {
-            lassign $m d corner temp sec g
-            set rows [parse_run $d $g [dict get $outs $name] "ngspice run $name"]
-            write_sweep [file join $work [sweep_name $d $corner $temp]] $d $corner $temp $sec $ngver $rows
+            lassign $m d corner temp models names
+            set rows {}
+            foreach {run part} $names {
+                lappend rows {*}[parse_run $d $part [dict get $outs $run] "ngspice run $run"]
+            }
+            write_sweep [file join $work [sweep_name $d $corner $temp]] $d $corner $temp $models $ngver $rows
             dict set raw $d,$corner,$temp $rows
         }
     }
@@ -831,16 +939,14 @@ proc fit::main {argv} {
     set table {}
     set notes {}
     set pel [pelgrom $devs [dict get $o W] [dict get $o L]]
-    foreach ct [dict get $o corners] {
-        lassign $ct corner temp
-        foreach d $devs {
-            lassign [fit_device $scope $d $corner $temp [dict get $raw $d,$corner,$temp] $o] rows nt
-            lappend table {*}$rows
-            lappend notes {*}$nt
-            if {[dict exists $pel $d]} {
-                dict for {q vn} [dict get $pel $d] {
-                    lappend table [pelgrom_row $scope $d $corner $temp $q [lindex $vn 0]]
-                }
+    foreach j $jobs {
+        lassign $j d corner temp
+        lassign [fit_device $scope $d $corner $temp [dict get $raw $d,$corner,$temp] $o] rows nt
+        lappend table {*}$rows
+        lappend notes {*}$nt
+        if {[dict exists $pel $d]} {
+            dict for {q vn} [dict get $pel $d] {
+                lappend table [pelgrom_row $scope $d $corner $temp $q [lindex $vn 0]]
             }
         }
     }
@@ -851,15 +957,22 @@ proc fit::main {argv} {
     set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -gmt 1]
     set txt "# written by sizing/fit.tcl on $date UTC with $ngv: tclsh sizing/fit.tcl $argv\n"
     append txt "# sweeps: [expr {$sweeps ne {} ? "read from $sweeps" : "run by ngspice in [dict get $o work]"}];\
-        kit \$PDK_ROOT/$fit::lib_rel, MOS/pnp section = corner, xhigh_po section: ss->hh, ff->ll, others the corner\n"
+        models by benches/kit.tcl: the corrected res_xhigh_po body (card tc1, tc2 about 27 C, noisy=1), then the kit's section\
+        of the corner, resistors and capacitors high at ss, low at ff, typical elsewhere\n"
     append txt "# fit: q = c * W^eW * L^eL * I^eI, least squares in log space; rms_pct/max_pct = relative error over the points\n"
-    append txt "# units: W L um, I uA, gm gds uS, gm_id 1/V, vgs vth V (magnitudes), sfl sth V^2/Hz, veb V, dveb_dt V/K, rsh ohm/sq, avt V*um, abeta ar fraction*um\n"
+    append txt "# units: W L um, I uA, gm gds gds_lo uS, gm_id 1/V, vgs vth V (magnitudes), cgg fF, sfl sth V^2/Hz,\
+        veb V, dveb_dt dveb_dt_ptat V/K, rsh ohm/sq, sres V^2/Hz per kOhm, avt V*um, abeta ar fraction*um\n"
     append txt "# MOS: replica diode-connected at I (VDS = VGS), measured copy at the same VGS/VDS; op values of the measured copy;\
-        sth = white drain-current PSD (smallest at >= 1 MHz of 1 kHz..1 THz) / gm^2, sfl = (PSD at 1 kHz - white) / gm^2; vth fitted over W, L\n"
+        sth = white drain-current PSD (smallest at >= 1 MHz of 1 kHz..1 THz) / gm^2, sfl = (PSD at 1 kHz - white) / gm^2;\
+        cgg = total gate capacitance of the measured copy (BSIM4's cgg plus cgso, cgdo, cgbo); gds_lo = gds of a third copy at the same VGS with\
+        |VDS| = 2/(gm/I) + 4 kT/q; vth fitted over W, L\n"
     append txt "# pnp_05v5: one W3p40L3p40 unit, base and collector at 0, emitter current I;\
-        dveb_dt = -(VEB(T+[expr {$fit::temp_step/2}]) - VEB(T-[expr {$fit::temp_step/2}]))/$fit::temp_step K\n"
+        dveb_dt = -(VEB(T+[expr {$fit::temp_step/2}]) - VEB(T-[expr {$fit::temp_step/2}]))/$fit::temp_step K at the fixed current I;\
+        dveb_dt_ptat the same with the current I (T/T0) R(T0)/R(T), R a corrected xhigh_po unit\
+        (W [lindex $fit::ref_res 0] um, L [lindex $fit::ref_res 1] um) at the corner; I is the current at T0\n"
     append txt "# xhigh_po: rsh = R*W/L (effective, heads and width effects included), 0.1 V across, fitted as a monomial in W and L\
-        over W = $res_widths um, L = [join [dict get $o Lres] ..] um; R = rsh*L/W\n"
+        over W = $res_widths um, L = [join [dict get $o Lres] ..] um; R = rsh*L/W;\
+        sres = noise PSD at 1 kHz across an unbiased unit / R (4kT for a thermal resistor)\n"
     dict for {d qs} $pel {
         dict for {q vn} $qs { append txt "# pelgrom $d $q: [lindex $vn 1]\n" }
     }

@@ -54,6 +54,28 @@ namespace eval gp {
     }
     # Named objectives.
     variable objectives {area supply offset}
+    # Corners at which the PNP and the resistor are fitted (sizing/fit.tcl
+    # -slope_corners): the five process corners at 0, 27, 50 and 100 C.
+    variable slope_corners {}
+    foreach c {tt ss ff sf fs} {
+        foreach t {0 27 50 100} { lappend slope_corners $c:$t }
+    }
+    # Fits of the worst-corner program, each at the corners of the
+    # constraint it serves: gds at a low drain voltage where the supply is
+    # lowest (line regulation), gate capacitance where the loop is slowest
+    # and fastest, noise where the core is noisiest, and the PNP and the
+    # resistor at every slope corner.
+    variable corner_needs [list \
+        gds          {nfet_01v8 pfet_01v8} {sf:0 ss:0 ff:100 ss:100 fs:100} \
+        gds_lo       {nfet_01v8 pfet_01v8} {sf:0 ss:0 ff:100 ss:100 fs:100} \
+        cgg          {nfet_01v8 pfet_01v8} {tt:27 ff:0 ff:100 ss:0 ss:100} \
+        sfl          {nfet_01v8 pfet_01v8} {tt:27 ss:100 sf:0 sf:100} \
+        sth          {nfet_01v8 pfet_01v8} {tt:27 ss:100 sf:0 sf:100} \
+        veb          pnp_05v5              $slope_corners \
+        dveb_dt      pnp_05v5              $slope_corners \
+        dveb_dt_ptat pnp_05v5              $slope_corners \
+        rsh          xhigh_po              $slope_corners \
+        sres         xhigh_po              $slope_corners]
     # Transistors: name device W L I (I an expression in currents, or "-").
     variable transistors {
         M1 pfet_01v8 W_M  L_M  I_L
@@ -204,6 +226,26 @@ proc gp::coeff {quantity device} {
     return [dict get $row c]
 }
 
+# The fit rows of the worst-corner program (corner_needs), as a dict
+# {quantity device corner temp} -> row. A row that the table lacks stops
+# the read with its name.
+proc gp::corner_fits {table} {
+    variable corner_needs
+    set out [dict create]
+    foreach {q devices cts} $corner_needs {
+        foreach d $devices {
+            foreach ct $cts {
+                lassign [split $ct :] corner temp
+                if {[catch {fit::lookup $table all $d $corner $temp $q} row]} {
+                    error "gp: the worst-corner program needs the fit row $d $q at $corner $temp C, which the table lacks"
+                }
+                dict set out [list $q $d $corner $temp] $row
+            }
+        }
+    }
+    return $out
+}
+
 # The leg multiplier h(I_Q) = 1 + VEB / (T0 |dVEB/dT|) of the core (see
 # docs/sizing.md), fitted as a monomial c I_Q^e (fit::monomial) over the PNP
 # fit's range from the fitted VEB and slope; returns
@@ -213,10 +255,10 @@ proc gp::leg_multiplier {} {
     variable params
     set T0 [expr {[dict get $params temp] + 273.15}]
     set rv [fit::lookup $fits all pnp_05v5 [dict get $params corner] [dict get $params temp] veb]
-    set rs [fit::lookup $fits all pnp_05v5 [dict get $params corner] [dict get $params temp] dveb_dt]
+    set rs [fit::lookup $fits all pnp_05v5 [dict get $params corner] [dict get $params temp] dveb_dt_ptat]
     set lo [expr {max([dict get $rv Imin], [dict get $rs Imin])}]
     set hi [expr {min([dict get $rv Imax], [dict get $rs Imax])}]
-    if {!($hi > $lo)} { error "gp: the PNP fits of veb and dveb_dt share no current range" }
+    if {!($hi > $lo)} { error "gp: the PNP fits of veb and dveb_dt_ptat share no current range" }
     set pts {}
     set n 21
     for {set k 0} {$k < $n} {incr k} {
@@ -357,11 +399,13 @@ proc gp::build {fittable p {objective area}} {
 
     # Core (docs/sizing.md): PTAT current, first-order TC, leg current,
     # VREF, mirror ratio, equal drain voltages, divider taps.
-    set S   [gp::fitted dveb_dt pnp_05v5 pnp_05v5 "" "" $I_Q]
+    # The slope along the core's own bias law, I_Q ~ T / R(T) (design
+    # review S1): at a fixed current it is steeper by k/q + Vt |tc1|.
+    set S   [gp::fitted dveb_dt_ptat pnp_05v5 pnp_05v5 "" "" $I_Q]
     set VEB [gp::fitted veb pnp_05v5 pnp_05v5 "" "" $I_Q]
     gp::eq ptat [posy::mul $I_Q $R_1] [posy::scale $D $Vt] "PTAT current: I_Q R_1 = (kT/q) D"
     gp::eq tc [posy::scale [posy::mul $R_ab $D] $k_q] [posy::mul $R_1 $S] \
-        "first-order TC: R_ab (k/q) D = R_1 |dVEB/dT|"
+        "first-order TC: R_ab (k/q) D = R_1 |dVEB/dT| (slope along the core's bias law)"
     lassign [gp::leg_multiplier] hc he hrms hmax hlo hhi
     dict set exprs leg [list c $hc e $he rms_pct $hrms max_pct $hmax Imin $hlo Imax $hhi]
     gp::eq leg $I_L [posy::mono $hc [list I_Q [expr {1 + $he}]]] \

@@ -15,8 +15,10 @@
 # rounds of refits together.
 # -fits takes a fit table that exists (else fit.tcl makes one); -fitter is
 # the command that fits and refits (default: tclsh sizing/fit.tcl), run as
-#   CMD -out FILE -jobs N -corners LIST -work DIR [-scope NAME -devices DEV -W {lo hi} -L {lo hi} -I {lo hi}]
-# (-work: a run folder of its own for each fit and refit).
+#   CMD -out FILE -jobs N -corners LIST -slope_corners LIST -work DIR        (the first fit)
+#   CMD -out FILE -jobs 1 -corners tt:27 -work DIR -scope NAME -devices DEV -W {lo hi} -L {lo hi} -I {lo hi}
+# (-work: a run folder of its own for each fit and refit). The fit table
+# must hold every row of the worst-corner program (gp::corner_needs).
 # Exit status: 0 optimal and settled; 3 infeasible (nothing written);
 # 1 any error (nothing written): a missing or garbled input, a solver that
 # fails, a refit that does not settle within -rounds.
@@ -69,9 +71,9 @@ proc size::run_refits {fitter list jobs} {
 }
 
 # Run the fitter; returns its wall time in seconds.
-proc size::run_fitter {fitter out jobs corners work extra} {
+proc size::run_fitter {fitter out jobs corners slope_corners work extra} {
     set t0 [clock milliseconds]
-    set cmd [list {*}$fitter -out $out -jobs $jobs -corners $corners -work $work {*}$extra]
+    set cmd [list {*}$fitter -out $out -jobs $jobs -corners $corners -slope_corners $slope_corners -work $work {*}$extra]
     if {[catch {exec {*}$cmd 2>@1} msg]} {
         error "size: the fitter failed: [join $cmd] : $msg"
     }
@@ -171,10 +173,12 @@ proc size::hi {x} { return [format %.4g [expr {$x * 2.0}]] }
 proc size::main {argv} {
     global size_root size_dir
     variable log
+    set started [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]
     set o [dict create fits "" fitter [list tclsh [file join $size_dir fit.tcl]] jobs 2 rounds 4 local 0 \
         objective area set {} work [file join $size_root build sizing] \
         report [file join $size_root docs sizing.md] solution [file join $size_dir solution.tcl] \
-        python [file join $size_root build venv bin python] corners {tt:27 sf:0 ss:0 ff:100 ss:100}]
+        python [file join $size_root build venv bin python] corners {tt:27 sf:0 ss:0 ff:0 ff:100 ss:100 fs:100 sf:100} \
+        slope_corners $gp::slope_corners]
     foreach {k v} $argv {
         set key [string trimleft $k -]
         if {![string match -* $k] || ![dict exists $o $key]} { error "size: unknown option '$k'" }
@@ -193,13 +197,14 @@ proc size::main {argv} {
     # Fit table.
     if {$fits eq ""} {
         set fits [file join $work fits.tsv]
-        set size::t_fit [size::run_fitter $fitter $fits $jobs $corners [file join $work fit] {}]
+        set size::t_fit [size::run_fitter $fitter $fits $jobs $corners $slope_corners [file join $work fit] {}]
         size::note "fits: $fits in $size::t_fit s"
     } elseif {![file exists $fits]} {
         error "size: no fit table at $fits"
     }
     set table [fit::read_table $fits]
     set source_fits $fits
+    gp::corner_fits $table
 
     set round 0
     set solves {}
@@ -249,7 +254,7 @@ proc size::main {argv} {
     }
     set final [file join $work fits_final.tsv]
     size::write_table $table $final "fit table after $round refit rounds, written by sizing/size.tcl from $source_fits"
-    set result [dict create status optimal round $round solves $solves refits $refits res $res \
+    set result [dict create status optimal round $round solves $solves refits $refits res $res started $started \
         prob $prob params $params table $table fits $source_fits t_fit $size::t_fit argv $argv]
     if {$solution ne ""} { size::write_solution $result $solution }
     if {$report ne ""} { size::write_report $result $report }
@@ -273,6 +278,122 @@ proc size::write_solution {r path} {
 
 proc size::fmt {x} { return [format %.4g $x] }
 
+# W, L and I of transistor t at the solution.
+proc size::operating {t values} {
+    foreach {n dev w l i} $::gp::transistors {
+        if {$n ne $t} continue
+        set I [expr {$i eq "-" ? "" : [posy::eval [gp::iexpr $i] $values]}]
+        return [list $dev [dict get $values $w] [dict get $values $l] $I]
+    }
+    error "size: unknown transistor '$t'"
+}
+
+# The report's section on the models and the corner fits: R(T) of one
+# unit resistor, the PNP slopes, gds at a low drain voltage, the gate
+# bus and the noise coefficients, each from the run's fit table.
+proc size::corner_report {r} {
+    set table [dict get $r table]
+    set v [dict get $r res variables]
+    set kq $::gp::k_q
+    lassign $::fit::ref_res rw rl
+    set L {}
+    lappend L "" "## Models and corner fits" ""
+    lappend L "Refits are made at tt, 27 C only. Every figure of this section at another corner comes from\
+        the run's first fits over the whole range (W 1 to 100 um, L 0.5 to 20 um, I 0.25 to 16 uA), whose\
+        error the fit rows carry (rms_pct): the corner figures show the models and their trends, and the\
+        worst-corner program will refit around its solution at each corner it uses." ""
+    lappend L "Every deck of the fits loads the models through benches/kit.tcl: first the corrected\
+        res_xhigh_po body, which benches/kit.tcl writes at each run from the installed kit's own card\
+        (the kit's expression, mismatch and heads; the card's tc1 and tc2 rewritten about 27 C; noisy=1),\
+        then the kit's section for the corner, with high resistors and capacitors at ss and low ones at ff.\
+        The fits that rest on the corrected body are rsh and sres of xhigh_po (every corner and temperature)\
+        and dveb_dt_ptat of the PNP, whose bias current follows a corrected unit; the MOS fits and the\
+        PNP's veb and dveb_dt do not pass current through a resistor."
+    lappend L "" "R of one unit resistor (W $rw um, L $rl um) from the rsh fits of this run, with the ratio\
+        R(100 C) / R(0 C) beside the card's own, (1 + tc1 dT + tc2 dT^2) at dT = 75 K over the same at\
+        dT = -25 K about its tnom of 25 C, tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 at the corner's sheet\
+        resistance rs (2000, 2300 at ss, 1700 at ff ohm/sq). The rsh fit's own error (rms, in the table of\
+        fits) applies to each R; it is nearly the same at every temperature, so the ratio is closer." ""
+    lappend L "| corner | R(0 C) kOhm | R(27 C) kOhm | R(100 C) kOhm | R(100)/R(0) | card |" "|---|---|---|---|---|---|"
+    foreach c {tt ss ff sf fs} {
+        set rs [dict get {tt 2000 ss 2300 ff 1700 sf 2000 fs 2000} $c]
+        set a [expr {-1.47e-3 - 5e-7 * $rs}]
+        set b 2.7e-6
+        set card [expr {(1 + $a * 75 + $b * 75 * 75) / (1 - $a * 25 + $b * 25 * 25)}]
+        set R {}
+        foreach t {0 27 100} {
+            set row [fit::lookup $table all xhigh_po $c $t rsh]
+            lappend R [expr {[fit::eval $row $rw $rl -] * $rl / $rw / 1e3}]
+        }
+        lassign $R r0 r27 r100
+        lappend L "| $c | [format %.2f $r0] | [format %.2f $r27] | [format %.2f $r100] | [format %.4f [expr {$r100 / $r0}]] | [format %.4f $card] |"
+    }
+    set iq [dict get $v I_Q]
+    lappend L "" "Slope of one PNP unit's VEB at the solution's I_Q = [size::fmt $iq] uA: at a fixed current\
+        (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat),\
+        both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the\
+        corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat." ""
+    lappend L "| corner | T C | dveb_dt mV/K | dveb_dt_ptat mV/K | difference uV/K | k/q + Vt abs(tc1) uV/K |" "|---|---|---|---|---|---|"
+    foreach c {tt ss ff sf fs} {
+        set rs [dict get {tt 2000 ss 2300 ff 1700 sf 2000 fs 2000} $c]
+        set a [expr {-1.47e-3 - 5e-7 * $rs}]
+        set b 2.7e-6
+        foreach t {0 27 50 100} {
+            set s1 [fit::eval [fit::lookup $table all pnp_05v5 $c $t dveb_dt] - - $iq]
+            set s2 [fit::eval [fit::lookup $table all pnp_05v5 $c $t dveb_dt_ptat] - - $iq]
+            set d [expr {$t - 25.0}]
+            set tc [expr {($a + 2 * $b * $d) / (1 + $a * $d + $b * $d * $d)}]
+            set hand [expr {$kq + $kq * ($t + 273.15) * abs($tc)}]
+            lappend L "| $c | $t | [format %.4f [expr {$s1 * 1e3}]] | [format %.4f [expr {$s2 * 1e3}]] | [format %.1f [expr {($s1 - $s2) * 1e6}]] | [format %.1f [expr {$hand * 1e6}]] |"
+        }
+    }
+    lappend L "" "Output conductance at VDS = VGS (gds) and at the drain voltage that a 1.3 V supply leaves,\
+        2/(gm/I) + 4 kT/q (gds_lo), at each corner of the line-regulation constraint, for M1 and the\
+        OTA's second stage A6 at the solution's sizes (design review S3)." ""
+    lappend L "| transistor | corner | T C | gds nS | gds_lo nS | gds_lo / gds | fit rms % (gds, gds_lo) |" "|---|---|---|---|---|---|---|"
+    foreach t {M1 A6} {
+        lassign [size::operating $t $v] dev W Lt I
+        foreach ct {sf:0 ss:0 ff:100 ss:100 fs:100} {
+            lassign [split $ct :] c temp
+            set r1 [fit::lookup $table all $dev $c $temp gds]
+            set r2 [fit::lookup $table all $dev $c $temp gds_lo]
+            set g1 [fit::eval $r1 $W $Lt $I]
+            set g2 [fit::eval $r2 $W $Lt $I]
+            lappend L "| $t | $c | $temp | [format %.3g [expr {$g1 * 1e3}]] | [format %.3g [expr {$g2 * 1e3}]] | [format %.2f [expr {$g2 / $g1}]] | [dict get $r1 rms_pct], [dict get $r2 rms_pct] |"
+        }
+    }
+    lappend L "" "Gate capacitance of the gate bus, M1 + M2 + M3 at the solution's sizes, from the cgg fits\
+        (the simulator's total gate capacitance at the operating point; design review B5, S5)." ""
+    lappend L "| corner | T C | C_gb pF |" "|---|---|---|"
+    foreach ct {tt:27 ff:0 ff:100 ss:0 ss:100} {
+        lassign [split $ct :] c temp
+        set sum 0.0
+        foreach t {M1 M2 M3} {
+            lassign [size::operating $t $v] dev W Lt I
+            set sum [expr {$sum + [fit::eval [fit::lookup $table all $dev $c $temp cgg] $W $Lt $I]}]
+        }
+        lappend L "| $c | $temp | [format %.3g [expr {$sum / 1e3}]] |"
+    }
+    lappend L "" "Input-referred noise at 1 kHz, sqrt(sfl + sth), of the OTA's input device A1 and of the mirror\
+        device M1 at the solution's sizes, and the resistor's noise over 4kTR (sres / 4kT), at the noise\
+        corners (design review B2)." ""
+    lappend L "| corner | T C | A1 nV/rtHz | M1 nV/rtHz | resistor sres / 4kT |" "|---|---|---|---|---|"
+    foreach ct {tt:27 ss:100 sf:0 sf:100} {
+        lassign [split $ct :] c temp
+        set cells {}
+        foreach t {A1 M1} {
+            lassign [size::operating $t $v] dev W Lt I
+            set n [expr {[fit::eval [fit::lookup $table all $dev $c $temp sfl] $W $Lt $I]
+                + [fit::eval [fit::lookup $table all $dev $c $temp sth] $W $Lt $I]}]
+            lappend cells [format %.1f [expr {sqrt($n) * 1e9}]]
+        }
+        set sres [fit::eval [fit::lookup $table all xhigh_po $c $temp sres] $rw $rl -]
+        set fourkt [expr {4 * 1.380649e-23 * ($temp + 273.15) * 1e3}]
+        lappend L "| $c | $temp | [join $cells { | }] | [format %.4f [expr {$sres / $fourkt}]] |"
+    }
+    return $L
+}
+
 proc size::write_report {r path} {
     global size_dir
     set res [dict get $r res]
@@ -285,7 +406,7 @@ proc size::write_report {r path} {
     lappend L "<!-- Generated by sizing/size.tcl from sizing/derivations.md and the run below; edit those, not this file. -->"
     lappend L [string trimright $deriv]
     lappend L "" "## The run" ""
-    lappend L "Made by `tclsh sizing/size.tcl [join [dict get $r argv]]` (`make size` runs it so)."
+    lappend L "Run \"size [dict get $r started] UTC\", made by `tclsh sizing/size.tcl [join [dict get $r argv]]` (`make size` runs it so)."
     if {[dict get $r t_fit] > 0} {
         lappend L "Fits: made by sizing/fit.tcl in this run, wall time [size::fmt [dict get $r t_fit]] s."
     } else {
@@ -323,6 +444,7 @@ proc size::write_report {r path} {
     lappend L "- OTA input common mode budget [size::fmt [posy::eval [dict get $ex cm_in] $v]] V and output budget [size::fmt [posy::eval [dict get $ex hr_stage2] $v]] V, each against VDD_min = [dict get $p vdd_min] V (tt fits)."
     set h [dict get $ex leg]
     lappend L "- Leg multiplier h(I_Q) = [size::fmt [dict get $h c]] I_Q^[size::fmt [dict get $h e]], fitted over [size::fmt [dict get $h Imin]]..[size::fmt [dict get $h Imax]] uA with rms [size::fmt [dict get $h rms_pct]] % and worst [size::fmt [dict get $h max_pct]] %."
+    lappend L {*}[size::corner_report $r]
     lappend L "" "## Constraints" "" "Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its values at the solution, and whether it binds (le: lhs/rhs >= 0.999)." ""
     lappend L "| name | form | lhs | rhs | lhs/rhs | binds | what |" "|---|---|---|---|---|---|---|"
     foreach c [dict get $prob constraints] {

@@ -1,8 +1,8 @@
 # Tests of sizing/fit.tcl: the least-squares monomial fit, the fit-table
-# reader, lookup and eval, the command line and its errors, fits from the
-# committed sweep fixtures (tests/fixtures/sizing/, raw sweeps written by
-#   tclsh sizing/fit.tcl -out build/sizing/fits.tsv -jobs 3
-# at tt 27 C, copied from build/sizing/fit/), and one short real ngspice run.
+# reader, lookup, eval and the worst-corner pick, the command line and its
+# errors, fits from the committed sweep fixtures (tests/fixtures/sizing/,
+# the raw sweeps at tt 27 C of the fit that `make size` runs, copied from
+# build/sizing/fit/), and one short real ngspice run.
 package require tcltest
 namespace import -force tcltest::*
 source [file join $kt_root sizing fit.tcl]
@@ -103,10 +103,10 @@ test fit-3.2 {a row one column short errors} -body {
 } -returnCodes error -match glob -result {*line 4: 17 columns, need 18}
 test fit-3.3 {a non-numeric c errors} -body {
     fit::read_table [file join $fcases table_c.tsv]
-} -returnCodes error -match glob -result {*line 3: c 'ten' is not a number}
+} -returnCodes error -match glob -result {*line 3, row nfet_01v8 gm at tt 27 C: c 'ten' is not a number}
 test fit-3.4 {a non-numeric exponent errors} -body {
     fit::read_table [file join $fcases table_exp.tsv]
-} -returnCodes error -match glob -result {*line 3: eL '-0.5x' is not a number}
+} -returnCodes error -match glob -result {*line 3, row nfet_01v8 gm at tt 27 C: eL '-0.5x' is not a number}
 test fit-3.5 {an unknown quantity errors} -body {
     fit::read_table [file join $fcases table_quantity.tsv]
 } -returnCodes error -match glob -result {*unknown quantity 'gdss'}
@@ -130,13 +130,33 @@ test fit-3.9 {eval: 10 * 4^0.5 * 0.25^-0.5 * 9^0.5 = 120; exponent 0 ignores its
         [catch {fit::eval [fit::lookup $t all nfet_01v8 tt 27 gm] 0 1 1}]
 } -result {120 0.004 1}
 
+# ---- worst corner -------------------------------------------------------------
+# tests/cases/sizing/table_corners.tsv: |VGS| 1.05 (sf 0), 1.02 (ss 0),
+# 0.80 (fs 100), 0.84 (ss 100); each pair in both orders.
+set ctab [fit::read_table [file join $fcases table_corners.tsv]]
+test fit-3.10 {worst max: sf 0 C over ss 0 C, in both orders} -body {
+    list [fit::worst $ctab all pfet_01v8 vgs {{sf 0} {ss 0}} 10 1 1 max] \
+        [fit::worst $ctab all pfet_01v8 vgs {{ss 0} {sf 0}} 10 1 1 max]
+} -result {{sf 0 1.05} {sf 0 1.05}}
+test fit-3.11 {worst min: fs 100 C under ss 100 C, in both orders} -body {
+    list [fit::worst $ctab all pfet_01v8 vgs {{fs 100} {ss 100}} 10 1 1 min] \
+        [fit::worst $ctab all pfet_01v8 vgs {{ss 100} {fs 100}} 10 1 1 min]
+} -result {{fs 100 0.80} {fs 100 0.80}}
+test fit-3.12 {worst over a corner the table lacks fails, naming the row} -body {
+    fit::worst $ctab all pfet_01v8 vgs {{sf 0} {ff 100}} 10 1 1 max
+} -returnCodes error -result {no fit for pfet_01v8 vgs at ff 100 C in scope 'all' or 'all'}
+test fit-3.13 {worst with an unknown sense or no corner fails} -body {
+    list [catch {fit::worst $ctab all pfet_01v8 vgs {{sf 0}} 10 1 1 largest}] \
+        [catch {fit::worst $ctab all pfet_01v8 vgs {} 10 1 1 max}]
+} -result {1 1}
+
 # ---- sweeps, ngspice output --------------------------------------------------
 test fit-4.1 {a garbled sweep line errors with its line number} -body {
     fit::read_sweep [file join $fcases sweep_garbled nfet_01v8_tt_27.tsv] nfet_01v8
 } -returnCodes error -match glob -result {*line 5: garbled line (gds = 'x1.5e-7')}
 test fit-4.2 {a sweep line one column short errors} -body {
     fit::read_sweep [file join $fcases sweep_short nfet_01v8_tt_27.tsv] nfet_01v8
-} -returnCodes error -match glob -result {*line 3: garbled line (9 columns, need 10)}
+} -returnCodes error -match glob -result {*line 3: garbled line (12 columns, need 13)}
 test fit-4.3 {a missing sweep file errors} -body {
     fit::read_sweep [file join $fcases no_such_sweep.tsv] nfet_01v8
 } -returnCodes error -match glob -result {*does not exist}
@@ -145,14 +165,17 @@ test fit-4.4 {ngspice output with one value missing for a point errors} -body {
     set text [read $f]
     close $f
     fit::parse_run nfet_01v8 {{1 1 1} {1 1 4}} $text "case"
-} -returnCodes error -match glob -result {*has 4 values, need 5}
+} -returnCodes error -match glob -result {*has 7 values, need 8}
 test fit-4.5 {ngspice output without the closing DONE errors} -body {
-    fit::parse_run pnp_05v5 {1} "VEB 1 0.68 0.0019\n" "case"
+    fit::parse_run pnp_05v5 {1} "VEB 1 0.68 0.0019 0.00175\n" "case"
 } -returnCodes error -match glob -result {*did not finish*}
-test fit-4.6 {the same output with DONE and both values parses} -body {
-    set r [fit::parse_run pnp_05v5 {1} "\"VEB 1 0.68 0.0019\"\nDONE\n" "case"]
-    list [dict get [lindex $r 0] veb] [dict get [lindex $r 0] dveb]
-} -result {0.68 0.0019}
+test fit-4.6 {the same output with DONE and all three values parses} -body {
+    set r [fit::parse_run pnp_05v5 {1} "\"VEB 1 0.68 0.0019 0.00175\"\nDONE\n" "case"]
+    list [dict get [lindex $r 0] veb] [dict get [lindex $r 0] dveb] [dict get [lindex $r 0] dveb_ptat]
+} -result {0.68 0.0019 0.00175}
+test fit-4.8 {a PNP line with two values (no bias-law slope) errors} -body {
+    fit::parse_run pnp_05v5 {1} "\"VEB 1 0.68 0.0019\"\nDONE\n" "case"
+} -returnCodes error -match glob -result {*has 2 values, need 3}
 test fit-4.7 {a run whose ngspice exits non-zero (no deck) fails} -body {
     set d [file join $fout nodeck]
     file mkdir $d
@@ -204,14 +227,14 @@ test fit-5.9 {a refit range holding one grid point of W is too few points} -body
 
 # ---- fits from the committed fixtures (tt 27 C) -----------------------------
 set fixtab [file join $fout fix.tsv]
-test fit-6.1 {the fixtures give a table: 22 rows, header comment first} -body {
+test fit-6.1 {the fixtures give a table: 28 rows, header comment first} -body {
     set n [fit::main [list -out $fixtab -sweeps $ffix -corners tt:27]]
     set f [open $fixtab r]
     set first [gets $f]
     close $f
     list $n [string match {# written by sizing/fit.tcl on 20*UTC with ngspice-*: tclsh sizing/fit.tcl -out *} $first] \
         [llength [fit::read_table $fixtab]]
-} -result {22 1 22}
+} -result {28 1 28}
 # Hand: in weak inversion gm/ID = 1/(n Vt); Vt = 25.9 mV at 27 C, n = 1.3
 # .. 1.5 gives 26 .. 30 1/V. At W = 50, L = 1, I = 0.5 uA the inversion
 # coefficient I / (2 n uCox Vt^2 W/L), uCox about 270 uA/V^2, is about 0.02:
@@ -255,6 +278,24 @@ test fit-6.6 {Pelgrom rows: pfet avt is the kit's 5.856 mV*um, xhigh_po ar 0.046
         [dict get [fit::lookup $t all xhigh_po tt 27 ar] c] \
         [dict get [fit::lookup $t all nfet_01v8 tt 27 abeta] c]
 } -result {0.005856 0.0464 0}
+
+# Hand: the thermal noise of a resistor over its resistance is 4kT,
+# 4 x 1.380649e-23 x 300.15 x 1e3 = 1.6576e-17 V^2/Hz per kOhm at 27 C; the
+# kit's own body (noiseless in ngspice) would give a tenth of it or less.
+test fit-6.7 {xhigh_po sres at W=1.41 L=20 (corrected body): within 1 % of 4kT per kOhm} -body {
+    set t [fit::read_table $fixtab]
+    set v [fit::eval [fit::lookup $t all xhigh_po tt 27 sres] 1.41 20 -]
+    expr {abs($v / 1.6576e-17 - 1) < 0.01}
+} -result 1
+# Hand: the bias law's slope is shallower by k/q + Vt |tc1'| = 86.2 +
+# 25.87 mV x 2.471e-3 = 150 uV/K (design review S1); a swapped sense
+# gives -150.
+test fit-6.8 {pnp at 1 uA: dveb_dt - dveb_dt_ptat within 20 % of 150 uV/K} -body {
+    set t [fit::read_table $fixtab]
+    set d [expr {[fit::eval [fit::lookup $t all pnp_05v5 tt 27 dveb_dt] - - 1]
+        - [fit::eval [fit::lookup $t all pnp_05v5 tt 27 dveb_dt_ptat] - - 1]}]
+    expr {$d > 150e-6 * 0.8 && $d < 150e-6 * 1.2}
+} -result 1
 
 # ---- one short real run ------------------------------------------------------
 test fit-7.1 {a real 2 x 2 x 2 nfet sweep at tt 27 C runs and fits} -body {

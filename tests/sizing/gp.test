@@ -62,10 +62,12 @@ test gp-3.1 {every constraint is named once, le has a monomial rhs, eq two monom
     list [expr {[llength $names] == [llength [lsort -unique $names]]}] $bad \
         [expr {{offset} in $names && {av_gain} in $names && {tc} in $names && {area} in $names}]
 } -result {1 {} 1}
-test gp-3.2 {the leg multiplier at 1 uA is 1 + 0.68 / (300.15 x 1.8 mV/K) = 2.2587 within 1 %} -body {
+# The slope along the core's bias law (1.65 mV/K) and not the one at a
+# fixed current (1.8 mV/K, which gives 2.2587) enters h (design review S1).
+test gp-3.2 {the leg multiplier at 1 uA is 1 + 0.68 / (300.15 x 1.65 mV/K) = 2.3731 within 1 %} -body {
     set prob [gp::build $made_up [gp::params {}]]
     set h [dict get $prob exprs leg]
-    expr {abs([dict get $h c] - 2.2587) / 2.2587 < 0.01}
+    expr {abs([dict get $h c] - 2.3731) / 2.3731 < 0.01}
 } -result 1
 test gp-3.3 {a fit row missing from the table fails, naming it} -body {
     set t [lsearch -all -inline -not -regexp $made_up {quantity gds}]

@@ -7,7 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 set shift 0
 if {[lindex $argv 0] eq "-shift"} { set shift 1; set argv [lrange $argv 1 end] }
-set o [dict create -scope all -devices {} -W {} -L {} -I {} -corners tt:27 -jobs 1 -out "" -work ""]
+set o [dict create -scope all -devices {} -W {} -L {} -I {} -corners tt:27 -slope_corners {} -jobs 1 -out "" -work ""]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "fake_fitter: unknown option $k"; exit 2 }
     dict set o $k $v

@@ -29,25 +29,33 @@ Q2 carries I_Q / N, so VEB2 = Vt ln(I_Q / (N Is)). V = I_Q R1 + VEB2, so
     I_Q R1 = VEB1 - VEB2 = Vt ln N = (kT/q) D          (constraint ptat)
 
 **First-order temperature compensation.** VREF = I_3 R3b with I_3 = m3 I_L,
-m3 = W_M3 / W_M (equal lengths), and I_L = I_Q + VEB1 / R_ab: a PTAT part
-and a CTAT part. With the resistors taken as constant, dI_L/dT = (k/q) D / R1 +
-(dVEB/dT) / R_ab. (Resistors of one material drift together, and their
-drift cancels in the ratios R3b/R1 and R3b/R_ab that VREF depends on; it
-stays in the absolute current I_Q, and so in VEB1, which this program does
-not model; design review L2 treats the kit's resistor in ngspice.)
-dI_L/dT = 0 at T0 gives
+m3 = W_M3 / W_M (equal lengths), and I_L = I_Q + VEB1 / R_ab, so
+
+    VREF = m3 (R3b / R1) (kT/q) D + m3 (R3b / R_ab) VEB1
+
+All resistors are of one material and width, so their drift cancels in the
+ratios R3b/R1 and R3b/R_ab. It stays in the absolute current: I_Q =
+(kT/q) D / R1 goes as T / R(T), and VEB1 is taken at that current. Along
+this bias law the slope of VEB is shallower than at a fixed current by
+k/q + Vt |tc1|, about 86 + 64 = 150 uV/K with res_xhigh_po's tc1 of about
+-2470 ppm/C (8 % of 1.9 mV/K; design review S1). dVREF/dT = 0 at T0 gives
 
     R_ab (k/q) D = R1 |dVEB/dT|                         (constraint tc)
 
-with |dVEB/dT| the fitted slope of one unit at I_Q.
+with |dVEB/dT| the fitted slope of one unit along the law (dveb_dt_ptat):
+sizing/fit.tcl feeds the unit I_Q (T/T0) R(T0)/R(T), R a res_xhigh_po unit
+of the corrected body (benches/kit.tcl) at the corner's sheet resistance.
+In ngspice the kit's own body is flat over temperature (design review L2),
+so a fit on it would see no drift at all.
 
 **Leg current as a monomial.** From ptat, (k/q) D / R1 = I_Q / T0, and from
 tc, 1 / R_ab = (k/q) D / (R1 |dVEB/dT|) = I_Q / (T0 |dVEB/dT|). So
 
     I_L = I_Q + VEB1 / R_ab = I_Q (1 + VEB1 / (T0 |dVEB/dT|)) = I_Q h(I_Q)
 
-h depends on I_Q alone and slowly (about 2.3 at 1 uA); gp.tcl fits it as a
-monomial c I_Q^e over the PNP fit's range and writes I_L = c I_Q^(1+e)
+with the same slope along the law. h depends on I_Q alone and slowly
+(about 2.3 at 1 uA); gp.tcl fits it as a monomial c I_Q^e over the PNP
+fit's range and writes I_L = c I_Q^(1+e)
 (constraint leg). A geometric program cannot hold a posynomial equality;
 written as an inequality I_Q + VEB1/R_ab <= I_L it would let the solver
 raise I_L above the circuit's value wherever a larger current helps (the
@@ -129,25 +137,25 @@ sizing step.
 
 ## The run
 
-Made by `tclsh sizing/size.tcl -jobs 4 -local 1 -rounds 6` (`make size` runs it so).
-Fits: made by sizing/fit.tcl in this run, wall time 100.5 s.
+Run "size 2026-12-25 13:31 UTC", made by `tclsh sizing/size.tcl -jobs 2 -local 1 -rounds 6` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 50.98 s.
 Refit rounds: 3.
-- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {71.72 286.9} -L {0.25 1} -I {0.25 1} (40.16 s)
-- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {71.72 312.9} -L {0.25 1} -I {0.25 1} (37.8 s)
-- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.182 12.73} -L {3.101 12.4} -I {0.25 1} (37.8 s)
-- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (37.8 s)
-- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7874 3.149} -L {0.3837 1.535} -I {0.5 2} (37.8 s)
-- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.428 33.71} -L {0.25 1} -I {0.5 2} (35.97 s)
-- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {12.08 48.3} -L {1.443 5.772} -I {2.297 9.19} (35.97 s)
-- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.61 58.44} -L {1.443 5.772} -I {2.78 11.12} (36.07 s)
-- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {1.011 4.045} (36.07 s)
-- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (30 s)
-- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7874 5.096} -L {0.3837 4.597} -I {0.5 2} (31.01 s)
-- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {2 33.71} -L {0.25 1} -I {0.5 2} (32.16 s)
-Solve of round 0: 0.1658 s in the solver (2.123 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 1: 0.1585 s in the solver (2.209 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 2: 0.09497 s in the solver (1.938 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 3: 0.1001 s in the solver (1.653 s with start-up), CVXPY 1.9.3, CLARABEL.
+- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {68.85 275.4} -L {0.25 1} -I {0.25 1} (5.355 s)
+- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {68.85 300.2} -L {0.25 1} -I {0.25 1} (4.644 s)
+- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.212 12.85} -L {2.983 11.93} -I {0.25 1} (4.644 s)
+- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (4.586 s)
+- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7949 3.179} -L {0.3691 1.476} -I {0.5 2} (4.586 s)
+- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (4.93 s)
+- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {11.97 47.9} -L {1.444 5.775} -I {2.317 9.267} (4.93 s)
+- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.17 56.68} -L {1.444 5.775} -I {2.741 10.97} (4.381 s)
+- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {0.9769 3.908} (4.381 s)
+- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.015 s)
+- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7949 5.167} -L {0.3691 4.336} -I {0.5 2} (5.015 s)
+- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (4.987 s)
+Solve of round 0: 0.1444 s in the solver (1.673 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 1: 0.1073 s in the solver (1.447 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 2: 0.103 s in the solver (1.286 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 3: 0.1219 s in the solver (1.47 s with start-up), CVXPY 1.9.3, CLARABEL.
 
 ## Parameters
 
@@ -172,50 +180,125 @@ Solve of round 3: 0.1001 s in the solver (1.653 s with start-up), CVXPY 1.9.3, C
 | corner | tt | corner of the fits used |
 | temp | 27 | C: temperature of the fits used |
 
-## Solution (objective: area = 1111)
+## Solution (objective: area = 1065)
 
 | variable | value | unit and meaning |
 |---|---|---|
 | D | 4.585 | ln N: N units in Q2 for one in Q1 |
 | I_2 | 1 | uA: OTA second-stage current |
-| I_3 | 5.285 | uA: current of M3 into the output divider |
+| I_3 | 5.215 | uA: current of M3 into the output divider |
 | I_B | 0.25 | uA: OTA bias current |
-| I_L | 4.732 | uA: current of each core leg, M1 and M2 |
-| I_Q | 2.086 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
+| I_L | 4.768 | uA: current of each core leg, M1 and M2 |
+| I_Q | 2.015 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
 | I_T | 1 | uA: OTA tail current |
 | L_A1 | 0.5 | um: OTA input pair, length |
-| L_A3 | 7.773 | um: OTA load mirror, length (thesis constraint 5) |
+| L_A3 | 7.441 | um: OTA load mirror, length (thesis constraint 5) |
 | L_A5 | 0.5 | um: length of A5, A7, A8 (thesis constraint 5) |
-| L_A6 | 1.614 | um: OTA second stage A6, length |
-| L_M | 3.777 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
+| L_A6 | 1.557 | um: OTA second stage A6, length |
+| L_M | 3.771 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
 | L_P2 | 0.5 | um: start-up, length of P2 and P3 (thesis constraint 5) |
-| R_1 | 0.05685 | MOhm: R1, in series with Q2 |
-| R_3 | 0.1322 | MOhm: R3 = R3a + R3b, the output divider |
-| R_3b | 0.1135 | MOhm: R3b, from VREF to VSS |
-| R_ab | 0.2641 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
-| R_b | 0.1731 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
-| W_A1 | 186.6 | um: OTA input pair A1, A2 (PMOS), width |
-| W_A3 | 7.325 | um: OTA load mirror A3, A4 (NMOS), width |
-| W_A5 | 6.646 | um: OTA tail A5 (PMOS), width |
-| W_A6 | 3.041 | um: OTA second stage A6 (NMOS), width |
-| W_A7 | 6.646 | um: OTA second-stage source A7 (PMOS), width |
-| W_A8 | 1.661 | um: OTA bias A8 (PMOS, diode), width |
-| W_M | 21.24 | um: width of M1 and M2, the core mirror |
-| W_M3 | 23.72 | um: width of M3, the output mirror |
+| R_1 | 0.05884 | MOhm: R1, in series with Q2 |
+| R_3 | 0.1338 | MOhm: R3 = R3a + R3b, the output divider |
+| R_3b | 0.1151 | MOhm: R3b, from VREF to VSS |
+| R_ab | 0.2537 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
+| R_b | 0.1657 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
+| W_A1 | 179.1 | um: OTA input pair A1, A2 (PMOS), width |
+| W_A3 | 7.432 | um: OTA load mirror A3, A4 (NMOS), width |
+| W_A5 | 6.469 | um: OTA tail A5 (PMOS), width |
+| W_A6 | 3.111 | um: OTA second stage A6 (NMOS), width |
+| W_A7 | 6.469 | um: OTA second-stage source A7 (PMOS), width |
+| W_A8 | 1.617 | um: OTA bias A8 (PMOS, diode), width |
+| W_M | 21.06 | um: width of M1 and M2, the core mirror |
+| W_M3 | 23.04 | um: width of M3, the output mirror |
 | W_P1 | 1 | um: start-up, width of P1 |
 | W_P2 | 1 | um: start-up, width of P2 |
 | W_P3 | 1 | um: start-up, width of P3 |
-| W_R | 1.296 | um: width of every resistor (thesis constraint 6) |
+| W_R | 1.274 | um: width of every resistor (thesis constraint 6) |
 
 ## Derived figures
 
 - N = e^D = 98 (the layout of this release is the 3 x 3 array, N = 8).
-- Ra = Rc = R_ab - R_b = 90.99 kOhm; Rb = Rd = 173.1 kOhm; R1 = 56.85 kOhm; R3a = 18.69 kOhm; R3b = 113.5 kOhm.
-- Resistor lengths at W_R = 1.296 um and 2216 ohm/sq (L = R W / rsh): Ra 53.2 um, Rb 101.2 um, R1 33.23 um, R3a 10.93 um, R3b 66.37 um.
-- Gain from the OTA's input offset to VREF: 4.135 (the thesis's design had 17.8); sigma of the OTA's input offset 1.209 mV; their product 5 mV against vrefos_max = 5 mV.
-- Supply current 17 uA; area of transistors and resistors 1111 um^2 (PNP array and Cc left out).
+- Ra = Rc = R_ab - R_b = 87.92 kOhm; Rb = Rd = 165.7 kOhm; R1 = 58.84 kOhm; R3a = 18.76 kOhm; R3b = 115.1 kOhm.
+- Resistor lengths at W_R = 1.274 um and 2219 ohm/sq (L = R W / rsh): Ra 50.49 um, Rb 95.17 um, R1 33.79 um, R3a 10.78 um, R3b 66.07 um.
+- Gain from the OTA's input offset to VREF: 4.033 (the thesis's design had 17.8); sigma of the OTA's input offset 1.24 mV; their product 5 mV against vrefos_max = 5 mV.
+- Supply current 17 uA; area of transistors and resistors 1065 um^2 (PNP array and Cc left out).
 - OTA input common mode budget 1.3 V and output budget 1.3 V, each against VDD_min = 1.3 V (tt fits).
-- Leg multiplier h(I_Q) = 2.191 I_Q^0.04733, fitted over 1.011..4.045 uA with rms 0.01391 % and worst 0.02699 %.
+- Leg multiplier h(I_Q) = 2.281 I_Q^0.05176, fitted over 0.9769..3.908 uA with rms 0.01545 % and worst 0.02999 %.
+
+## Models and corner fits
+
+Refits are made at tt, 27 C only. Every figure of this section at another corner comes from the run's first fits over the whole range (W 1 to 100 um, L 0.5 to 20 um, I 0.25 to 16 uA), whose error the fit rows carry (rms_pct): the corner figures show the models and their trends, and the worst-corner program will refit around its solution at each corner it uses.
+
+Every deck of the fits loads the models through benches/kit.tcl: first the corrected res_xhigh_po body, which benches/kit.tcl writes at each run from the installed kit's own card (the kit's expression, mismatch and heads; the card's tc1 and tc2 rewritten about 27 C; noisy=1), then the kit's section for the corner, with high resistors and capacitors at ss and low ones at ff. The fits that rest on the corrected body are rsh and sres of xhigh_po (every corner and temperature) and dveb_dt_ptat of the PNP, whose bias current follows a corrected unit; the MOS fits and the PNP's veb and dveb_dt do not pass current through a resistor.
+
+R of one unit resistor (W 1.41 um, L 20 um) from the rsh fits of this run, with the ratio R(100 C) / R(0 C) beside the card's own, (1 + tc1 dT + tc2 dT^2) at dT = 75 K over the same at dT = -25 K about its tnom of 25 C, tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 at the corner's sheet resistance rs (2000, 2300 at ss, 1700 at ff ohm/sq). The rsh fit's own error (rms, in the table of fits) applies to each R; it is nearly the same at every temperature, so the ratio is closer.
+
+| corner | R(0 C) kOhm | R(27 C) kOhm | R(100 C) kOhm | R(100)/R(0) | card |
+|---|---|---|---|---|---|
+| tt | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
+| ss | 38.10 | 35.54 | 29.27 | 0.7684 | 0.7671 |
+| ff | 27.96 | 26.28 | 22.22 | 0.7948 | 0.7938 |
+| sf | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
+| fs | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
+
+Slope of one PNP unit's VEB at the solution's I_Q = 2.015 uA: at a fixed current (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat), both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat.
+
+| corner | T C | dveb_dt mV/K | dveb_dt_ptat mV/K | difference uV/K | k/q + Vt abs(tc1) uV/K |
+|---|---|---|---|---|---|
+| tt | 0 | 1.8032 | 1.6556 | 147.5 | 143.8 |
+| tt | 27 | 1.8554 | 1.7032 | 152.2 | 150.1 |
+| tt | 50 | 1.8845 | 1.7248 | 159.7 | 155.4 |
+| tt | 100 | 1.9540 | 1.7826 | 171.4 | 166.2 |
+| ss | 0 | 1.7912 | 1.6404 | 150.8 | 146.9 |
+| ss | 27 | 1.8367 | 1.6785 | 158.2 | 154.0 |
+| ss | 50 | 1.8724 | 1.7077 | 164.6 | 160.1 |
+| ss | 100 | 1.9418 | 1.7630 | 178.7 | 173.2 |
+| ff | 0 | 1.8173 | 1.6731 | 144.2 | 140.7 |
+| ff | 27 | 1.8630 | 1.7130 | 150.0 | 146.2 |
+| ff | 50 | 1.8988 | 1.7440 | 154.8 | 150.6 |
+| ff | 100 | 1.9684 | 1.8041 | 164.4 | 159.4 |
+| sf | 0 | 1.7987 | 1.6514 | 147.4 | 143.8 |
+| sf | 27 | 1.8447 | 1.6907 | 153.9 | 150.1 |
+| sf | 50 | 1.8807 | 1.7212 | 159.5 | 155.4 |
+| sf | 100 | 1.9508 | 1.7796 | 171.2 | 166.2 |
+| fs | 0 | 1.8052 | 1.6575 | 147.6 | 143.8 |
+| fs | 27 | 1.8505 | 1.6963 | 154.2 | 150.1 |
+| fs | 50 | 1.8861 | 1.7263 | 159.8 | 155.4 |
+| fs | 100 | 1.9553 | 1.7838 | 171.5 | 166.2 |
+
+Output conductance at VDS = VGS (gds) and at the drain voltage that a 1.3 V supply leaves, 2/(gm/I) + 4 kT/q (gds_lo), at each corner of the line-regulation constraint, for M1 and the OTA's second stage A6 at the solution's sizes (design review S3).
+
+| transistor | corner | T C | gds nS | gds_lo nS | gds_lo / gds | fit rms % (gds, gds_lo) |
+|---|---|---|---|---|---|---|
+| M1 | sf | 0 | 92.1 | 384 | 4.17 | 92.929, 42.214 |
+| M1 | ss | 0 | 92.1 | 383 | 4.16 | 90.929, 42.343 |
+| M1 | ff | 100 | 90.7 | 260 | 2.86 | 84.893, 39.170 |
+| M1 | ss | 100 | 87.7 | 255 | 2.90 | 82.951, 39.586 |
+| M1 | fs | 100 | 91.4 | 256 | 2.80 | 82.729, 39.196 |
+| A6 | sf | 0 | 101 | 223 | 2.21 | 29.360, 49.142 |
+| A6 | ss | 0 | 96.9 | 219 | 2.27 | 29.373, 46.785 |
+| A6 | ff | 100 | 91 | 165 | 1.81 | 25.072, 42.503 |
+| A6 | ss | 100 | 86 | 161 | 1.87 | 25.416, 41.382 |
+| A6 | fs | 100 | 86 | 162 | 1.88 | 25.637, 40.982 |
+
+Gate capacitance of the gate bus, M1 + M2 + M3 at the solution's sizes, from the cgg fits (the simulator's total gate capacitance at the operating point; design review B5, S5).
+
+| corner | T C | C_gb pF |
+|---|---|---|
+| tt | 27 | 1.19 |
+| ff | 0 | 1.21 |
+| ff | 100 | 1.14 |
+| ss | 0 | 1.21 |
+| ss | 100 | 1.15 |
+
+Input-referred noise at 1 kHz, sqrt(sfl + sth), of the OTA's input device A1 and of the mirror device M1 at the solution's sizes, and the resistor's noise over 4kTR (sres / 4kT), at the noise corners (design review B2).
+
+| corner | T C | A1 nV/rtHz | M1 nV/rtHz | resistor sres / 4kT |
+|---|---|---|---|---|
+| tt | 27 | 47.5 | 58.6 | 1.0000 |
+| ss | 100 | 49.4 | 64.3 | 1.0000 |
+| sf | 0 | 45.7 | 56.4 | 1.0000 |
+| sf | 100 | 49.8 | 64.3 | 1.0000 |
 
 ## Constraints
 
@@ -223,45 +306,45 @@ Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its values at the solution
 
 | name | form | lhs | rhs | lhs/rhs | binds | what |
 |---|---|---|---|---|---|---|
-| w_min_W_M | le | 0.04708 | 1 | 0.0471 | no | thesis constraint 1: W_M >= 1 um |
-| l_min_L_M | le | 0.1324 | 1 | 0.1324 | no | thesis constraint 1: L_M >= 0.5 um |
-| w_min_W_M3 | le | 0.04216 | 1 | 0.0422 | no | thesis constraint 1: W_M3 >= 1 um |
+| w_min_W_M | le | 0.04748 | 1 | 0.0475 | no | thesis constraint 1: W_M >= 1 um |
+| l_min_L_M | le | 0.1326 | 1 | 0.1326 | no | thesis constraint 1: L_M >= 0.5 um |
+| w_min_W_M3 | le | 0.04341 | 1 | 0.0434 | no | thesis constraint 1: W_M3 >= 1 um |
 | w_min_W_P1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P1 >= 1 um |
 | w_min_W_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P2 >= 1 um |
 | l_min_L_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_P2 >= 0.5 um |
 | w_min_W_P3 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P3 >= 1 um |
-| w_min_W_A1 | le | 0.005359 | 1 | 0.0054 | no | thesis constraint 1: W_A1 >= 1 um |
+| w_min_W_A1 | le | 0.005583 | 1 | 0.0056 | no | thesis constraint 1: W_A1 >= 1 um |
 | l_min_L_A1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A1 >= 0.5 um |
-| w_min_W_A3 | le | 0.1365 | 1 | 0.1365 | no | thesis constraint 1: W_A3 >= 1 um |
-| l_min_L_A3 | le | 0.06432 | 1 | 0.0643 | no | thesis constraint 1: L_A3 >= 0.5 um |
-| w_min_W_A5 | le | 0.1505 | 1 | 0.1505 | no | thesis constraint 1: W_A5 >= 1 um |
+| w_min_W_A3 | le | 0.1345 | 1 | 0.1345 | no | thesis constraint 1: W_A3 >= 1 um |
+| l_min_L_A3 | le | 0.0672 | 1 | 0.0672 | no | thesis constraint 1: L_A3 >= 0.5 um |
+| w_min_W_A5 | le | 0.1546 | 1 | 0.1546 | no | thesis constraint 1: W_A5 >= 1 um |
 | l_min_L_A5 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A5 >= 0.5 um |
-| w_min_W_A6 | le | 0.3288 | 1 | 0.3288 | no | thesis constraint 1: W_A6 >= 1 um |
-| l_min_L_A6 | le | 0.3098 | 1 | 0.3098 | no | thesis constraint 1: L_A6 >= 0.5 um |
-| w_min_W_A7 | le | 0.1505 | 1 | 0.1505 | no | thesis constraint 1: W_A7 >= 1 um |
-| w_min_W_A8 | le | 0.6019 | 1 | 0.6019 | no | thesis constraint 1: W_A8 >= 1 um |
+| w_min_W_A6 | le | 0.3214 | 1 | 0.3214 | no | thesis constraint 1: W_A6 >= 1 um |
+| l_min_L_A6 | le | 0.321 | 1 | 0.3210 | no | thesis constraint 1: L_A6 >= 0.5 um |
+| w_min_W_A7 | le | 0.1546 | 1 | 0.1546 | no | thesis constraint 1: W_A7 >= 1 um |
+| w_min_W_A8 | le | 0.6183 | 1 | 0.6183 | no | thesis constraint 1: W_A8 >= 1 um |
 | d_min | le | 0.4535 | 1 | 0.4535 | no | thesis constraint 2: D >= 2.0794 (N >= 8) |
 | d_max | le | 1 | 1 | 1.0000 | yes | thesis constraint 2: D <= 4.585 |
 | r_area_R_1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_b | le | 0.3283 | 1 | 0.3283 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_3b | le | 0.5007 | 1 | 0.5007 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_ab | le | 0.2152 | 1 | 0.2152 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| wr_min | le | 0.2701 | 1 | 0.2701 | no | W_R >= 0.35 um (res_xhigh_po) |
-| wr_max | le | 0.2261 | 1 | 0.2261 | no | W_R <= 5.73 um (res_xhigh_po) |
+| r_area_R_b | le | 0.355 | 1 | 0.3550 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_3b | le | 0.5114 | 1 | 0.5114 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_ab | le | 0.232 | 1 | 0.2320 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| wr_min | le | 0.2747 | 1 | 0.2747 | no | W_R >= 0.35 um (res_xhigh_po) |
+| wr_max | le | 0.2224 | 1 | 0.2224 | no | W_R <= 5.73 um (res_xhigh_po) |
 | mirror_M1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 4: sigma of M1's current <= 0.01 |
-| mirror_M3 | le | 0.8954 | 1 | 0.8954 | no | thesis constraint 4: sigma of M3's current <= 0.01 |
+| mirror_M3 | le | 0.9142 | 1 | 0.9142 | no | thesis constraint 4: sigma of M3's current <= 0.01 |
 | ptat | eq | 0.1186 | 0.1186 | 1.0000 | yes | PTAT current: I_Q R_1 = (kT/q) D |
-| tc | eq | 0.0001044 | 0.0001044 | 1.0000 | yes | first-order TC: R_ab (k/q) D = R_1 |dVEB/dT| |
-| leg | eq | 4.732 | 4.732 | 1.0000 | yes | leg current: I_L = I_Q (1 + VEB / (T0 |dVEB/dT|)), fitted as a monomial |
+| tc | eq | 0.0001002 | 0.0001002 | 1.0000 | yes | first-order TC: R_ab (k/q) D = R_1 |dVEB/dT| (slope along the core's bias law) |
+| leg | eq | 4.768 | 4.768 | 1.0000 | yes | leg current: I_L = I_Q (1 + VEB / (T0 |dVEB/dT|)), fitted as a monomial |
 | vref | eq | 0.6 | 0.6 | 1.0000 | yes | VREF = I_3 R_3b |
-| mirror_ratio | eq | 112.3 | 112.3 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
-| drain_match | eq | 0.6988 | 0.6988 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
-| r3_tap | le | 0.8586 | 1 | 0.8586 | no | R_3b <= R_3 |
-| rb_tap | le | 0.6555 | 1 | 0.6555 | no | R_b <= R_ab |
-| av_gain | le | 0.02522 | 1 | 0.0252 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b |
-| ota_balance | eq | 23.64 | 23.64 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
-| bias_tail | eq | 1.661 | 1.661 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
-| bias_stage2 | eq | 1.661 | 1.661 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
+| mirror_ratio | eq | 109.8 | 109.8 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
+| drain_match | eq | 0.6979 | 0.6979 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
+| r3_tap | le | 0.8598 | 1 | 0.8598 | no | R_3b <= R_3 |
+| rb_tap | le | 0.6534 | 1 | 0.6534 | no | R_b <= R_ab |
+| av_gain | le | 0.02701 | 1 | 0.0270 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b |
+| ota_balance | eq | 23.15 | 23.15 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
+| bias_tail | eq | 1.617 | 1.617 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
+| bias_stage2 | eq | 1.617 | 1.617 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
 | floor_I_T | le | 1 | 1 | 1.0000 | yes | I_T >= 1 uA (stand-in for the phase-margin bound) |
 | floor_I_2 | le | 1 | 1 | 1.0000 | yes | I_2 >= 1 uA (stand-in for the phase-margin bound) |
 | floor_I_B | le | 1 | 1 | 1.0000 | yes | I_B >= 0.25 uA (stand-in for the phase-margin bound) |
@@ -269,7 +352,7 @@ Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its values at the solution
 | supply | le | 1 | 1 | 1.0000 | yes | supply current <= 17 uA |
 | cm_in | le | 1 | 1 | 1.0000 | yes | OTA input: tap + VSG_A1 + 2/(gm/I)_A5 <= VDD_min |
 | hr_stage2 | le | 1 | 1 | 1.0000 | yes | OTA output: VSG_M1 + 2/(gm/I)_A6 <= VDD_min |
-| area | le | 0.02778 | 1 | 0.0278 | no | area <= 40000 um^2 |
+| area | le | 0.02661 | 1 | 0.0266 | no | area <= 40000 um^2 |
 
 Thesis constraints 5 (equal lengths) and 6 (equal resistor widths) hold by construction: one length variable for each group (L_M for M1, M2, M3, P1; L_P2 for P2, P3; L_A5 for A5, A7, A8; L_A3 for A3, A4; L_A1 for A1, A2) and one width W_R.
 
@@ -277,19 +360,19 @@ Thesis constraints 5 (equal lengths) and 6 (equal resistor widths) hold by const
 
 | scope | device | quantity | c | eW | eL | eI | rms % | max % | W range | L range | I range |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | pfet_01v8 | gm_id | 10.37 | 0.28346 | -0.28859 | -0.28355 | 6.159 | 27.945 | 12.08..48.3 | 1.443..5.772 | 2.297..9.19 |
-| M3 | pfet_01v8 | gm_id | 10.37 | 0.28354 | -0.28867 | -0.28362 | 6.160 | 27.953 | 14.61..58.44 | 1.443..5.772 | 2.78..11.12 |
-| all | pnp_05v5 | dveb_dt | 0.001901 | 0.00000 | 0.00000 | -0.04715 | 0.018 | 0.031 | -..- | -..- | 1.011..4.045 |
-| all | pnp_05v5 | veb | 0.6797 | 0.00000 | 0.00000 | 0.03761 | 0.011 | 0.017 | -..- | -..- | 1.011..4.045 |
-| A1 | pfet_01v8 | gm | 10.93 | 0.10510 | -0.04787 | 0.89512 | 1.062 | 3.218 | 71.72..312.9 | 0.25..1 | 0.25..1 |
-| A1 | pfet_01v8 | gds | 0.02864 | 0.05359 | -1.97191 | 0.94624 | 8.517 | 15.293 | 71.72..312.9 | 0.25..1 | 0.25..1 |
-| A3 | nfet_01v8 | gds | 0.08038 | 0.33302 | -0.55506 | 0.71049 | 7.774 | 24.679 | 3.182..12.73 | 3.101..12.4 | 0.25..1 |
-| A3 | nfet_01v8 | gm | 16.98 | 0.17888 | -0.17689 | 0.83161 | 4.950 | 26.717 | 3.182..12.73 | 3.101..12.4 | 0.25..1 |
-| A6 | nfet_01v8 | gm | 14.94 | 0.24933 | -0.19554 | 0.78174 | 10.756 | 57.719 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
-| A6 | nfet_01v8 | gds | 0.1149 | 0.15460 | -0.62976 | 0.76749 | 15.698 | 45.897 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
-| A7 | pfet_01v8 | gds | 0.0223 | 0.13086 | -1.97689 | 0.90199 | 8.838 | 21.857 | 2..33.71 | 0.25..1 | 0.5..2 |
-| A1 | pfet_01v8 | gm_id | 10.93 | 0.10510 | -0.04787 | -0.10488 | 1.062 | 3.218 | 71.72..312.9 | 0.25..1 | 0.25..1 |
-| A1 | pfet_01v8 | vgs | 1.226 | -0.06582 | 0.21040 | 0.06635 | 2.527 | 5.280 | 71.72..312.9 | 0.25..1 | 0.25..1 |
-| A5 | pfet_01v8 | gm_id | 14.21 | 0.05977 | -0.00898 | -0.07073 | 5.376 | 34.662 | 2..33.71 | 0.25..1 | 0.5..2 |
-| M1 | pfet_01v8 | vgs | 1.177 | -0.06967 | 0.08347 | 0.07178 | 0.678 | 3.958 | 12.08..48.3 | 1.443..5.772 | 2.297..9.19 |
-| A6 | nfet_01v8 | gm_id | 14.94 | 0.24933 | -0.19554 | -0.21826 | 10.756 | 57.719 | 0.7874..5.096 | 0.3837..4.597 | 0.5..2 |
+| M1 | pfet_01v8 | gm_id | 10.36 | 0.28583 | -0.29103 | -0.28594 | 6.153 | 28.010 | 11.97..47.9 | 1.444..5.775 | 2.317..9.267 |
+| M3 | pfet_01v8 | gm_id | 10.36 | 0.28584 | -0.29103 | -0.28594 | 6.154 | 28.016 | 14.17..56.68 | 1.444..5.775 | 2.741..10.97 |
+| all | pnp_05v5 | dveb_dt_ptat | 0.001767 | 0.00000 | 0.00000 | -0.05213 | 0.032 | 0.052 | -..- | -..- | 0.9769..3.908 |
+| all | pnp_05v5 | veb | 0.6797 | 0.00000 | 0.00000 | 0.03766 | 0.011 | 0.017 | -..- | -..- | 0.9769..3.908 |
+| A1 | pfet_01v8 | gm | 10.95 | 0.10477 | -0.04743 | 0.89545 | 1.077 | 3.424 | 68.85..300.2 | 0.25..1 | 0.25..1 |
+| A1 | pfet_01v8 | gds | 0.0286 | 0.05377 | -1.97235 | 0.94605 | 8.534 | 15.280 | 68.85..300.2 | 0.25..1 | 0.25..1 |
+| A3 | nfet_01v8 | gds | 0.08377 | 0.32436 | -0.56711 | 0.71454 | 7.660 | 25.056 | 3.212..12.85 | 2.983..11.93 | 0.25..1 |
+| A3 | nfet_01v8 | gm | 17.05 | 0.17342 | -0.17166 | 0.83678 | 4.865 | 26.378 | 3.212..12.85 | 2.983..11.93 | 0.25..1 |
+| A6 | nfet_01v8 | gm | 15 | 0.24227 | -0.18777 | 0.78846 | 10.457 | 57.181 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |
+| A6 | nfet_01v8 | gds | 0.1159 | 0.14855 | -0.62219 | 0.77222 | 15.842 | 48.693 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |
+| A7 | pfet_01v8 | gds | 0.02229 | 0.13158 | -1.97675 | 0.90173 | 8.831 | 21.825 | 1.999..32.81 | 0.25..1 | 0.5..2 |
+| A1 | pfet_01v8 | gm_id | 10.95 | 0.10477 | -0.04743 | -0.10455 | 1.077 | 3.424 | 68.85..300.2 | 0.25..1 | 0.25..1 |
+| A1 | pfet_01v8 | vgs | 1.226 | -0.06591 | 0.20999 | 0.06645 | 2.518 | 5.261 | 68.85..300.2 | 0.25..1 | 0.25..1 |
+| A5 | pfet_01v8 | gm_id | 14.21 | 0.06009 | -0.00916 | -0.07087 | 5.384 | 34.627 | 1.999..32.81 | 0.25..1 | 0.5..2 |
+| M1 | pfet_01v8 | vgs | 1.177 | -0.06995 | 0.08375 | 0.07208 | 0.687 | 4.006 | 11.97..47.9 | 1.444..5.775 | 2.317..9.267 |
+| A6 | nfet_01v8 | gm_id | 15 | 0.24227 | -0.18777 | -0.21154 | 10.457 | 57.181 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |

@@ -28,25 +28,33 @@ Q2 carries I_Q / N, so VEB2 = Vt ln(I_Q / (N Is)). V = I_Q R1 + VEB2, so
     I_Q R1 = VEB1 - VEB2 = Vt ln N = (kT/q) D          (constraint ptat)
 
 **First-order temperature compensation.** VREF = I_3 R3b with I_3 = m3 I_L,
-m3 = W_M3 / W_M (equal lengths), and I_L = I_Q + VEB1 / R_ab: a PTAT part
-and a CTAT part. With the resistors taken as constant, dI_L/dT = (k/q) D / R1 +
-(dVEB/dT) / R_ab. (Resistors of one material drift together, and their
-drift cancels in the ratios R3b/R1 and R3b/R_ab that VREF depends on; it
-stays in the absolute current I_Q, and so in VEB1, which this program does
-not model; design review L2 treats the kit's resistor in ngspice.)
-dI_L/dT = 0 at T0 gives
+m3 = W_M3 / W_M (equal lengths), and I_L = I_Q + VEB1 / R_ab, so
+
+    VREF = m3 (R3b / R1) (kT/q) D + m3 (R3b / R_ab) VEB1
+
+All resistors are of one material and width, so their drift cancels in the
+ratios R3b/R1 and R3b/R_ab. It stays in the absolute current: I_Q =
+(kT/q) D / R1 goes as T / R(T), and VEB1 is taken at that current. Along
+this bias law the slope of VEB is shallower than at a fixed current by
+k/q + Vt |tc1|, about 86 + 64 = 150 uV/K with res_xhigh_po's tc1 of about
+-2470 ppm/C (8 % of 1.9 mV/K; design review S1). dVREF/dT = 0 at T0 gives
 
     R_ab (k/q) D = R1 |dVEB/dT|                         (constraint tc)
 
-with |dVEB/dT| the fitted slope of one unit at I_Q.
+with |dVEB/dT| the fitted slope of one unit along the law (dveb_dt_ptat):
+sizing/fit.tcl feeds the unit I_Q (T/T0) R(T0)/R(T), R a res_xhigh_po unit
+of the corrected body (benches/kit.tcl) at the corner's sheet resistance.
+In ngspice the kit's own body is flat over temperature (design review L2),
+so a fit on it would see no drift at all.
 
 **Leg current as a monomial.** From ptat, (k/q) D / R1 = I_Q / T0, and from
 tc, 1 / R_ab = (k/q) D / (R1 |dVEB/dT|) = I_Q / (T0 |dVEB/dT|). So
 
     I_L = I_Q + VEB1 / R_ab = I_Q (1 + VEB1 / (T0 |dVEB/dT|)) = I_Q h(I_Q)
 
-h depends on I_Q alone and slowly (about 2.3 at 1 uA); gp.tcl fits it as a
-monomial c I_Q^e over the PNP fit's range and writes I_L = c I_Q^(1+e)
+with the same slope along the law. h depends on I_Q alone and slowly
+(about 2.3 at 1 uA); gp.tcl fits it as a monomial c I_Q^e over the PNP
+fit's range and writes I_L = c I_Q^(1+e)
 (constraint leg). A geometric program cannot hold a posynomial equality;
 written as an inequality I_Q + VEB1/R_ab <= I_L it would let the solver
 raise I_L above the circuit's value wherever a larger current helps (the
