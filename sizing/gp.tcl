@@ -54,6 +54,9 @@ namespace eval gp {
     }
     # Named objectives.
     variable objectives {area supply offset}
+    # Corners at which every device is fitted (sizing/fit.tcl -corners):
+    # each corner that corner_needs names below.
+    variable fit_corners {tt:27 sf:0 ss:0 ff:0 ff:100 ss:100 fs:100 sf:100}
     # Corners at which the PNP and the resistor are fitted (sizing/fit.tcl
     # -slope_corners): the five process corners at 0, 27, 50 and 100 C.
     variable slope_corners {}

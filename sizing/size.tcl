@@ -177,7 +177,7 @@ proc size::main {argv} {
     set o [dict create fits "" fitter [list tclsh [file join $size_dir fit.tcl]] jobs 2 rounds 4 local 0 \
         objective area set {} work [file join $size_root build sizing] \
         report [file join $size_root docs sizing.md] solution [file join $size_dir solution.tcl] \
-        python [file join $size_root build venv bin python] corners {tt:27 sf:0 ss:0 ff:0 ff:100 ss:100 fs:100 sf:100} \
+        python [file join $size_root build venv bin python] corners $gp::fit_corners \
         slope_corners $gp::slope_corners]
     foreach {k v} $argv {
         set key [string trimleft $k -]
@@ -278,6 +278,14 @@ proc size::write_solution {r path} {
 
 proc size::fmt {x} { return [format %.4g $x] }
 
+# The card's tc1 and tc2 of res_xhigh_po about its tnom of 25 C at a
+# corner's sheet resistance (continuous/models_resistors.spice), for the
+# report's hand figures.
+proc size::card_tc {corner} {
+    set rs [dict get {tt 2000 ss 2300 ff 1700 sf 2000 fs 2000} $corner]
+    return [list [expr {-1.47e-3 - 5e-7 * $rs}] 2.7e-6]
+}
+
 # W, L and I of transistor t at the solution.
 proc size::operating {t values} {
     foreach {n dev w l i} $::gp::transistors {
@@ -316,9 +324,7 @@ proc size::corner_report {r} {
         fits) applies to each R; it is nearly the same at every temperature, so the ratio is closer." ""
     lappend L "| corner | R(0 C) kOhm | R(27 C) kOhm | R(100 C) kOhm | R(100)/R(0) | card |" "|---|---|---|---|---|---|"
     foreach c {tt ss ff sf fs} {
-        set rs [dict get {tt 2000 ss 2300 ff 1700 sf 2000 fs 2000} $c]
-        set a [expr {-1.47e-3 - 5e-7 * $rs}]
-        set b 2.7e-6
+        lassign [size::card_tc $c] a b
         set card [expr {(1 + $a * 75 + $b * 75 * 75) / (1 - $a * 25 + $b * 25 * 25)}]
         set R {}
         foreach t {0 27 100} {
@@ -335,9 +341,7 @@ proc size::corner_report {r} {
         corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat." ""
     lappend L "| corner | T C | dveb_dt mV/K | dveb_dt_ptat mV/K | difference uV/K | k/q + Vt abs(tc1) uV/K |" "|---|---|---|---|---|---|"
     foreach c {tt ss ff sf fs} {
-        set rs [dict get {tt 2000 ss 2300 ff 1700 sf 2000 fs 2000} $c]
-        set a [expr {-1.47e-3 - 5e-7 * $rs}]
-        set b 2.7e-6
+        lassign [size::card_tc $c] a b
         foreach t {0 27 50 100} {
             set s1 [fit::eval [fit::lookup $table all pnp_05v5 $c $t dveb_dt] - - $iq]
             set s2 [fit::eval [fit::lookup $table all pnp_05v5 $c $t dveb_dt_ptat] - - $iq]

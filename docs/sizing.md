@@ -137,25 +137,25 @@ sizing step.
 
 ## The run
 
-Run "size 2026-12-25 13:31 UTC", made by `tclsh sizing/size.tcl -jobs 2 -local 1 -rounds 6` (`make size` runs it so).
-Fits: made by sizing/fit.tcl in this run, wall time 50.98 s.
+Run "size 2026-12-25 13:37 UTC", made by `tclsh sizing/size.tcl -jobs 2 -local 1 -rounds 6` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 55.01 s.
 Refit rounds: 3.
-- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {68.85 275.4} -L {0.25 1} -I {0.25 1} (5.355 s)
-- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {68.85 300.2} -L {0.25 1} -I {0.25 1} (4.644 s)
-- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.212 12.85} -L {2.983 11.93} -I {0.25 1} (4.644 s)
-- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (4.586 s)
-- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7949 3.179} -L {0.3691 1.476} -I {0.5 2} (4.586 s)
-- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (4.93 s)
-- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {11.97 47.9} -L {1.444 5.775} -I {2.317 9.267} (4.93 s)
-- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.17 56.68} -L {1.444 5.775} -I {2.741 10.97} (4.381 s)
-- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {0.9769 3.908} (4.381 s)
-- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.015 s)
-- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7949 5.167} -L {0.3691 4.336} -I {0.5 2} (5.015 s)
-- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (4.987 s)
-Solve of round 0: 0.1444 s in the solver (1.673 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 1: 0.1073 s in the solver (1.447 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 2: 0.103 s in the solver (1.286 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 3: 0.1219 s in the solver (1.47 s with start-up), CVXPY 1.9.3, CLARABEL.
+- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {68.85 275.4} -L {0.25 1} -I {0.25 1} (5.872 s)
+- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {68.85 300.2} -L {0.25 1} -I {0.25 1} (5.983 s)
+- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.212 12.85} -L {2.983 11.93} -I {0.25 1} (5.983 s)
+- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (5.923 s)
+- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7949 3.179} -L {0.3691 1.476} -I {0.5 2} (5.923 s)
+- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (6.087 s)
+- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {11.97 47.9} -L {1.444 5.775} -I {2.317 9.267} (6.087 s)
+- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.17 56.68} -L {1.444 5.775} -I {2.741 10.97} (5.226 s)
+- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {0.9769 3.908} (5.226 s)
+- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.557 s)
+- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7949 5.167} -L {0.3691 4.336} -I {0.5 2} (5.557 s)
+- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.552 s)
+Solve of round 0: 0.129 s in the solver (1.832 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 1: 0.1368 s in the solver (1.807 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 2: 0.1234 s in the solver (1.487 s with start-up), CVXPY 1.9.3, CLARABEL.
+Solve of round 3: 0.1279 s in the solver (1.566 s with start-up), CVXPY 1.9.3, CLARABEL.
 
 ## Parameters
 
