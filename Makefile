@@ -17,7 +17,7 @@ PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv
 JOBS    ?= 2
 
-.PHONY: all venv models size layout checks check-centroid signoff pending test test-unit test-tcl \
+.PHONY: all venv models size pnp-areas layout checks check-centroid signoff pending test test-unit test-tcl \
         test-magic test-sizing test-sizing-suite clean
 
 all: models size layout signoff
@@ -41,11 +41,19 @@ $(VENV)/.installed: sizing/requirements.txt
 	@$(VENV)/bin/pip install -q --disable-pip-version-check -r sizing/requirements.txt
 	@touch $@
 
-# Runs the sweeps (JOBS ngspice runs at once; every deck loads the
-# corrected res_xhigh_po body, which fit.tcl writes into its work folder),
-# solves, refits, and writes sizing/solution.tcl and docs/sizing.md.
+# Runs the sweeps (JOBS ngspice runs at once), solves the program for each
+# drawn PNP array and OTA input type, refits at the corners each fit is
+# used, and writes sizing/solution.tcl (the 3 x 3 sizes) and docs/sizing.md.
 size: venv
-	tclsh sizing/size.tcl -jobs $(JOBS) -local 1 -rounds 6
+	tclsh sizing/size.tcl -jobs $(JOBS) -local 1 -rounds 10
+
+# Drawn areas of the PNP arrays the program chooses from (Magic).
+pnp-areas:
+	@mkdir -p $(B)/log
+	@echo "pnp-areas sizing/pnp_arrays.tsv"
+	@KOURI_PNP_AREAS=sizing/pnp_arrays.tsv $(MAGIC) sizing/pnp_area.tcl </dev/null \
+	    >$(B)/log/pnp_areas.log 2>&1 || { tail -n 40 $(B)/log/pnp_areas.log; exit 1; }
+	@grep '^pnp_area:' $(B)/log/pnp_areas.log
 
 # ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
 layout: $(CELLS:%=$(B)/gds/%.gds)

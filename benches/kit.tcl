@@ -330,6 +330,31 @@ proc kit::head {corner args} {
     return $out
 }
 
+# MiM capacitance per area (F/um^2) of cap_mim_m3_1 at a corner: the
+# camimc of the passive corner file that kit::head loads there.
+proc kit::camimc {corner} {
+    set files {}
+    foreach l [split [kit::head $corner -body ""] \n] {
+        if {[regexp {^\.include\s+"([^"]*__lin\.spice)"} $l -> f]} { lappend files $f }
+    }
+    if {[llength $files] != 1} {
+        error "kit::camimc: the models at $corner load [llength $files] passive corner files, need 1"
+    }
+    set f [lindex $files 0]
+    set n 0
+    foreach l [read_lines $f] {
+        incr n
+        if {[string index [string trimleft $l] 0] eq "*"} continue
+        if {[regexp {camimc\s*=\s*([^\s;]+)} $l -> v]} {
+            if {![string is double -strict $v] || !($v > 0)} {
+                error "kit::camimc: $f line $n: camimc '$v' is not a positive number"
+            }
+            return $v
+        }
+    }
+    error "kit::camimc: $f gives no camimc"
+}
+
 # .spiceinit of a run folder: one thread, as signoff's runs on this kit.
 proc kit::spiceinit {} {
     return "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"

@@ -67,6 +67,10 @@ namespace eval fit {
     # floor is the smallest PSD at or above 1 MHz.
     variable white_fmin 1e6
     variable temp_step 1.0
+    # Widest finger of a MOS device (um). The kit's widest bin ends at
+    # 1010 um (a single 1068 um device finds no model); fingers of 100 um
+    # are what a layout of such a device draws.
+    variable finger_max 100
     # MOS points in one ngspice run
     variable chunk 36
     # Reference resistor of the PNP's bias law: one corrected unit of
@@ -379,6 +383,9 @@ proc fit::deck_mos {device head temp grid} {
     foreach p $grid {
         lassign $p W L I
         incr k
+        # A wide device is drawn as fingers of at most finger_max
+        set nf [expr {int(ceil(double($W) / $fit::finger_max - 1e-9))}]
+        if {$nf > 1} { set W "$W nf=$nf" }
         if {$device eq "nfet_01v8"} {
             append out "I$k 0 x$k dc ${I}u ac 1\n"
         } else {
@@ -700,6 +707,7 @@ proc fit::fit_device {scope device corner temp raw opts} {
         mos {
             set n 0
             set drop 0
+            set unresolved 0
             foreach r $raw {
                 dict with r {}
                 if {![in_range $W [dict get $opts W]] || ![in_range $L [dict get $opts L]]
@@ -715,11 +723,20 @@ proc fit::fit_device {scope device corner temp raw opts} {
                 dict lappend sets gm_id [list [expr {$gm / $id}] $W $L $I]
                 dict lappend sets vgs [list $vgs $W $L $I]
                 dict lappend sets vth [list $vth $W $L $I]
-                dict lappend sets sfl [list [expr {$w / ($gm * $gm)}] $W $L $I]
+                # Flicker below a thousandth of the white floor is not resolved
+                if {$w > 1e-3 * $sid_white} {
+                    dict lappend sets sfl [list [expr {$w / ($gm * $gm)}] $W $L $I]
+                } else {
+                    incr unresolved
+                }
                 dict lappend sets sth [list [expr {$sid_white / ($gm * $gm)}] $W $L $I]
             }
             if {!$n} { error "$device $corner $temp: no sweep point inside the ranges" }
             if {$drop} { lappend notes "$device $corner [fmt_temp $temp] C: $drop of $n points have |VGS| > $vmax V and are left out" }
+            if {$unresolved} {
+                lappend notes "$device $corner [fmt_temp $temp] C: $unresolved of $n points have flicker noise at 1 kHz below\
+                    a thousandth of the white floor and are left out of sfl"
+            }
         }
         pnp {
             foreach r $raw {

@@ -19,8 +19,9 @@ The program is solved by CVXPY's disciplined geometric programming with the
 Clarabel solver. Exit status:
     0  a definite answer: "optimal" (with every value) or "infeasible"
        (with no value at all) was written to RESULT.json;
-    1  the solver gave no definite answer (unbounded, inaccurate, an
-       exception, a point that breaks a constraint by more than 1e-4);
+    1  the solver gave no definite answer (unbounded, inaccurate after one
+       retry at RETRY_TOL, an exception, a point that breaks a constraint
+       by more than 1e-4);
     2  the input is missing or malformed.
 On status 1 or 2 no RESULT.json is left behind: one that existed before
 is removed, so that a stale answer cannot pass for a new one. The result
@@ -34,9 +35,12 @@ import re
 import sys
 import tempfile
 import time
+import warnings
 
 # A "le" constraint binds when lhs/rhs >= 1 - BIND_TOL.
 BIND_TOL = 1e-3
+# Gap and feasibility tolerance of the one retry after an inaccurate solve.
+RETRY_TOL = 1e-6
 # The returned point must satisfy every constraint within this relative
 # tolerance: le: lhs/rhs <= 1 + CHECK_TOL; eq: |lhs/rhs - 1| <= CHECK_TOL.
 CHECK_TOL = 1e-4
@@ -220,13 +224,24 @@ def solve(prob):
         raise SolveError("the problem is not a disciplined geometric program")
 
     t0 = time.perf_counter()
+    retried = False
     try:
-        problem.solve(gp=True, solver=cp.CLARABEL)
+        # cvxpy warns of an inaccurate answer; the status says it, below
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            problem.solve(gp=True, solver=cp.CLARABEL)
+        # Clarabel can stall a little short of its default 1e-8 gap on a
+        # badly scaled program; one retry at RETRY_TOL, the point still
+        # checked at CHECK_TOL below.
+        if problem.status == cp.OPTIMAL_INACCURATE:
+            retried = True
+            problem.solve(gp=True, solver=cp.CLARABEL, tol_gap_abs=RETRY_TOL,
+                          tol_gap_rel=RETRY_TOL, tol_feas=RETRY_TOL)
     except Exception as e:  # any solver failure is no answer
         raise SolveError(f"the solver failed: {type(e).__name__}: {e}")
     seconds = time.perf_counter() - t0
     head = {"name": prob["name"], "solver": "CLARABEL",
-            "cvxpy": cp.__version__, "solve_seconds": seconds}
+            "cvxpy": cp.__version__, "solve_seconds": seconds, "retried": retried}
 
     if problem.status == cp.INFEASIBLE:
         return dict(status="infeasible", **head)
@@ -265,7 +280,7 @@ def solve(prob):
         raise SolveError(f"status optimal but the objective is {objective_value!r}")
     return {"status": "optimal", "name": prob["name"], "objective": objective_value,
             "variables": values, "constraints": report, "solver": "CLARABEL",
-            "cvxpy": head["cvxpy"], "solve_seconds": seconds}
+            "cvxpy": head["cvxpy"], "solve_seconds": seconds, "retried": retried}
 
 
 def write_result(path, result):

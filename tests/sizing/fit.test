@@ -2,7 +2,9 @@
 # reader, lookup, eval and the worst-corner pick, the command line and its
 # errors, fits from the committed sweep fixtures (tests/fixtures/sizing/,
 # the raw sweeps at tt 27 C of the fit that `make size` runs, copied from
-# build/sizing/fit/), and one short real ngspice run.
+# build/sizing/fit/), one short real ngspice run, wide points written as
+# fingers (deck text and two short runs) and flicker below the white
+# floor left out of sfl (a made-up sweep).
 package require tcltest
 namespace import -force tcltest::*
 source [file join $kt_root sizing fit.tcl]
@@ -308,3 +310,122 @@ test fit-7.1 {a real 2 x 2 x 2 nfet sweep at tt 27 C runs and fits} -body {
     list $rc [dict get $r points] [file exists [file join $work nfet_01v8_tt_27.tsv]] \
         [file exists [file join $work nfet_01v8_tt_27 .spiceinit]]
 } -result {0 8 1 1}
+
+# ---- wide MOS points: fingers of at most fit::finger_max --------------------
+# Deck lines of the three instances of point k (replica, measured, low-drain)
+proc fit_instances {deck k} {
+    regexp -all -inline -line "^X\[rml\]$k .*\$" $deck
+}
+# Hand: nf = ceil(W / 100): 150 um is 2 fingers, 1068 um is 11 (10.68
+# rounded up), 100 um is one finger and gets no nf. The grid's W are
+# written as fit::logspace writes them, integers where %.4g gives one.
+test fit-8.1 {deck: 150 um is written nf=2 and 1068 um nf=11 on all three instances, 100 um without nf} -body {
+    set deck [fit::deck_mos pfet_01v8 "* head\n" 27 {{150 1 2} {100 1 2} {1068 1 2}}]
+    list [fit_instances $deck 1] [fit_instances $deck 2] [fit_instances $deck 3] \
+        [regexp -all {nf=} $deck]
+} -result [list \
+    [list "Xr1 x1 x1 0 0 sky130_fd_pr__pfet_01v8 W=150 nf=2 L=1" \
+        "Xm1 d1 g1 0 0 sky130_fd_pr__pfet_01v8 W=150 nf=2 L=1" \
+        "Xl1 l1 g1 0 0 sky130_fd_pr__pfet_01v8 W=150 nf=2 L=1"] \
+    [list "Xr2 x2 x2 0 0 sky130_fd_pr__pfet_01v8 W=100 L=1" \
+        "Xm2 d2 g2 0 0 sky130_fd_pr__pfet_01v8 W=100 L=1" \
+        "Xl2 l2 g2 0 0 sky130_fd_pr__pfet_01v8 W=100 L=1"] \
+    [list "Xr3 x3 x3 0 0 sky130_fd_pr__pfet_01v8 W=1068 nf=11 L=1" \
+        "Xm3 d3 g3 0 0 sky130_fd_pr__pfet_01v8 W=1068 nf=11 L=1" \
+        "Xl3 l3 g3 0 0 sky130_fd_pr__pfet_01v8 W=1068 nf=11 L=1"] \
+    6]
+
+# Short real runs at tt 27 C, 2 x 2 x 2 points, one job, a work folder each;
+# each run once, its error again on every call.
+set fit_wide_runs {
+    p200  {-devices pfet_01v8 -W {100 200} -L {1 2} -I {20 40}}
+    n1100 {-devices nfet_01v8 -W {100 1100} -L {1 2} -I {4 44}}
+}
+proc fit_wide {name} {
+    global fout fit_wide_runs fit_wide_done
+    if {![info exists fit_wide_done($name)]} {
+        set work [file join $fout wide_$name]
+        set t0 [clock milliseconds]
+        lassign [fit_cmd -out [file join $fout wide_$name.tsv] -corners tt:27 -points 2 -jobs 1 \
+            -work $work {*}[dict get $fit_wide_runs $name]] rc msg
+        set fit_wide_done($name) [list $rc $msg $work [expr {[clock milliseconds] - $t0}]]
+    }
+    lassign $fit_wide_done($name) rc msg work
+    if {$rc} { error "fit run $name failed: $msg" }
+    return $work
+}
+# gm (S) of the sweep row W L I of a run's sweep file
+proc fit_wide_gm {name device W L I} {
+    set path [file join [fit_wide $name] [fit::sweep_name $device tt 27]]
+    foreach r [lindex [fit::read_sweep $path $device] 1] {
+        if {[dict get $r W] == $W && [dict get $r L] == $L && [dict get $r I] == $I} {
+            return [dict get $r gm]
+        }
+    }
+    error "no row W=$W L=$L I=$I in $path"
+}
+# Hand: two fingers of 100 um are two 100 um devices in parallel; at twice
+# the current each carries I, so gm(200, 1, 40 uA) = 2 gm(100, 1, 20 uA).
+# A width counted twice (nf fingers of W each) would give two 200 um
+# devices at 20 uA, 2 gm(200, 1, 20 uA): the run's own rows put that 6.9 %
+# off (moderate inversion, gm/ID grows as the device widens), so the
+# second figure must be over 4 %, twice the 2 % allowed.
+test fit-8.2 {pfet 200 um as 2 fingers: gm at 40 uA within 2 % of twice the 100 um gm at 20 uA} -body {
+    set g200 [fit_wide_gm p200 pfet_01v8 200 1 40]
+    set g100 [fit_wide_gm p200 pfet_01v8 100 1 20]
+    set wrong [fit_wide_gm p200 pfet_01v8 200 1 20]
+    set deck [file join [fit_wide p200] pfet_01v8_tt_27 deck.sp]
+    set f [open $deck r]
+    set text [read $f]
+    close $f
+    list [expr {abs($g200 / (2 * $g100) - 1) < 0.02}] [expr {abs($wrong / $g100 - 1) > 0.04}] \
+        [regexp -all {W=200 nf=2 L=1\M} $text]
+} -result {1 1 6}
+# Hand: 1100 um is 11 fingers of 100 um, so gm(1100, 1, 44 uA) = 11
+# gm(100, 1, 4 uA). One finger of 1100 um lies past the kit's widest bin
+# (7 .. 1010 um in continuous/models_fet.spice) and ngspice stops with
+# "could not find a valid modelname": a missing nf fails the run.
+test fit-8.3 {nfet 1100 um as 11 fingers: the run ends and gm at 44 uA is within 2 % of 11 x the 100 um gm at 4 uA} -body {
+    set g1100 [fit_wide_gm n1100 nfet_01v8 1100 1 44]
+    set g100 [fit_wide_gm n1100 nfet_01v8 100 1 4]
+    expr {abs($g1100 / (11 * $g100) - 1) < 0.02}
+} -result 1
+
+# ---- unresolved flicker -------------------------------------------------------
+# tests/cases/sizing/sweep_flicker: 8 made-up pfet points, sfl = 2e-11 /
+# (W L) V^2/Hz exactly but at two points whose flicker is not resolved:
+#   W=1 L=1 I=1    sid_1k = sid_white = 2.2e-25: flicker 0
+#   W=10 L=4 I=4   sid_1k = 6.9605e-25 = 6.95702e-25 x 1.0005: flicker
+#                  3.48e-28, 0.0005 of the floor (limit 0.001)
+# Kept, the first would stop the fit (non-positive value); the second
+# would put sfl 2000 times low there, far off the exact monomial.
+set fflick [file join $fcases sweep_flicker]
+set fflick_opts {W {1 10} L {1 4} I {1 4}}
+proc fit_flicker_rows {} {
+    global fflick
+    lindex [fit::read_sweep [file join $fflick pfet_01v8_tt_27.tsv] pfet_01v8] 1
+}
+test fit-9.1 {two unresolved points: sfl fitted on the other 6, 2e-11 W^-1 L^-1 I^0, note counts 2 of 8} -body {
+    lassign [fit::fit_device all pfet_01v8 tt 27 [fit_flicker_rows] $fflick_opts] rows notes
+    set names [lmap x $rows { dict get $x quantity }]
+    set r [lindex $rows [lsearch -exact $names sfl]]
+    set sth [lindex $rows [lsearch -exact $names sth]]
+    list [dict get $r points] [dict get $sth points] \
+        [close_to [list [expr {[dict get $r c] / 2e-11}] [dict get $r eW] [dict get $r eL] [dict get $r eI]] \
+            {1 -1 -1 0} 1e-4] \
+        [llength $notes] [string match {pfet_01v8 tt 27 C: 2 of 8 points have flicker noise at 1 kHz below*left out of sfl} \
+            [lindex $notes 0]]
+} -result {6 8 ok 1 1}
+test fit-9.2 {the table from the case sweep has the note line and sfl on 6 points} -body {
+    set out [file join $fout flicker.tsv]
+    fit::main [list -out $out -sweeps $fflick -corners tt:27 -devices pfet_01v8 -W {1 10} -L {1 4} -I {1 4}]
+    set f [open $out r]
+    set text [read $f]
+    close $f
+    list [llength [regexp -all -inline -line {^# note: pfet_01v8 tt 27 C: 2 of 8 points have flicker noise .*sfl$} $text]] \
+        [dict get [fit::lookup [fit::read_table $out] all pfet_01v8 tt 27 sfl] points]
+} -result {1 6}
+test fit-9.3 {every point unresolved: the fit fails naming pfet_01v8, tt and sfl} -body {
+    set rows [lmap r [fit_flicker_rows] { dict set r sid_1k [dict get $r sid_white] }]
+    fit::fit_device all pfet_01v8 tt 27 $rows $fflick_opts
+} -returnCodes error -match glob -result {pfet_01v8 tt 27*: *sfl*}

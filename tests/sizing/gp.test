@@ -1,11 +1,17 @@
-# Tests of sizing/gp.tcl (and sizing/posy.tcl): the thesis's arithmetic,
-# the parameters, the program built from a made-up fit table, and the
-# range check that decides a refit. No solver runs here.
+# ============================================================================
+#  gp.test -- the geometric program's arithmetic, parameters and ranges
+# ============================================================================
+#
+# The thesis's arithmetic, the parameters, the program built from a
+# made-up fit table with every corner row (tests/cases/gp/corner_rows.tcl),
+# and the range check that decides a refit. No solver runs here.
 package require tcltest
 namespace import -force tcltest::*
 source [file join $kt_root sizing gp.tcl]
 set gpcases [file join $kt_root tests cases gp]
-set made_up [fit::read_table [file join $gpcases fits_made_up.tsv]]
+source [file join $gpcases corner_rows.tcl]
+set made_up [fit::read_table [corner_rows::write [file join $gpcases fits_made_up.tsv] \
+    [file join $kt_out gp_tables fits_made_up.tsv]]]
 
 # ---- the thesis's arithmetic (its chapter 5) --------------------------------
 test gp-1.1 {resistor area: 7 % um at 1 % gives 49 um^2} {
@@ -14,9 +20,9 @@ test gp-1.1 {resistor area: 7 % um at 1 % gives 49 um^2} {
 test gp-1.2 {offset: 17.8 x 550 uV = 9.79 mV} {
     format %.3g [expr {17.8 * 550e-6 * 1e3}]
 } 9.79
-test gp-1.3 {D = ln 8 = 2.0794 is the least D} {
-    list [format %.4f [expr {log(8)}]] [dict get [gp::params {}] d_min] [format %.3f [expr {log(98)}]]
-} {2.0794 2.0794 4.585}
+test gp-1.3 {D is set by the drawn array: ln 8 = 2.0794 for the 3 x 3, ln 24 and ln 48 for the others} -body {
+    lmap a {3x3 5x5 7x7} { format %.4f [dict get [gp::build $made_up [gp::params [list array=$a]]] D] }
+} -result {2.0794 3.1781 3.8712}
 test gp-1.4 {mirror area at the thesis's numbers is 40,000 um^2, not 3,600} {
     format %.6g [gp::mirror_area_min 0.004 [expr {2 / 0.05}] 0.0149 0.003]
 } 40000
@@ -40,9 +46,10 @@ test gp-2.2 {a zero bound fails; a negative one fails} -body {
 test gp-2.3 {a bound that is not a number fails} -body {
     gp::params {a_max=lots}
 } -returnCodes error -match glob -result {*must be a number*}
-test gp-2.4 {d_min at or above d_max fails} -body {
-    list [catch {gp::params {d_min=4.585}}] [catch {gp::params {d_min=4.584}}]
-} -result {1 0}
+test gp-2.4 {vdd_min at or above vdd_max fails; an unknown array or OTA type fails} -body {
+    list [catch {gp::params {vdd_min=1.8}}] [catch {gp::params {vdd_min=1.79}}] \
+        [catch {gp::params {array=4x4}} e1] [string match *4x4* $e1] [catch {gp::params {ota=cmos}} e2] [string match *cmos* $e2]
+} -result {1 0 1 1 1 1}
 test gp-2.5 {a setting without '=' fails} -body {
     gp::params {i_max}
 } -returnCodes error -match glob -result {*NAME=VALUE*}
@@ -62,13 +69,16 @@ test gp-3.1 {every constraint is named once, le has a monomial rhs, eq two monom
     list [expr {[llength $names] == [llength [lsort -unique $names]]}] $bad \
         [expr {{offset} in $names && {av_gain} in $names && {tc} in $names && {area} in $names}]
 } -result {1 {} 1}
-# The slope along the core's bias law (1.65 mV/K) and not the one at a
-# fixed current (1.8 mV/K, which gives 2.2587) enters h (design review S1).
-test gp-3.2 {the leg multiplier at 1 uA is 1 + 0.68 / (300.15 x 1.65 mV/K) = 2.3731 within 1 %} -body {
-    set prob [gp::build $made_up [gp::params {}]]
-    set h [dict get $prob exprs leg]
-    expr {abs([dict get $h c] - 2.3731) / 2.3731 < 0.01}
-} -result 1
+# The leg current at tt, 27 C by hand from the made-up PNP: at 1 uA, VEB
+# 0.68 V; the tc condition puts R_ab = T0 S / I_Q with S the slope along
+# the bias law at 50 C, at the current there 1 x 323.15 / 300.15 = 1.0766
+# uA: 1.65 mV/K x 1.0766^-0.05 = 1.6440 mV/K, R_ab = 0.49345 MOhm, so
+# I_L = 1 + 0.68 / 0.49345 = 2.3781 uA. With the slope at a fixed current
+# (1.8 mV/K) it would be 2.2587 (design review S1).
+test gp-3.2 {the leg current at 1 uA, tt, 27 C is 2.3781 uA by hand} -body {
+    gp::build $made_up [gp::params {}]
+    format %.4f [gp::leg_value tt:27 1.0 1.41]
+} -result 2.3781
 test gp-3.3 {a fit row missing from the table fails, naming it} -body {
     set t [lsearch -all -inline -not -regexp $made_up {quantity gds}]
     set t {}
@@ -79,7 +89,7 @@ test gp-3.4 {the PTAT equation holds at a point by hand: I_Q R_1 = (kT/q) D} -bo
     set prob [gp::build $made_up [gp::params {}]]
     foreach c [dict get $prob constraints] { if {[dict get $c name] eq "ptat"} { set pc $c } }
     # 1 uA x 0.0538 MOhm against 25.865 mV x 2.0794 = 53.78 mV.
-    set v {I_Q 1 R_1 0.05378 D 2.0794}
+    set v {I_Q 1 R_1 0.05378}
     expr {abs([posy::eval [dict get $pc lhs] $v] / [posy::eval [dict get $pc rhs] $v] - 1) < 1e-3}
 } -result 1
 
@@ -119,21 +129,23 @@ test gp-4.2 {W_M at the range's edge (100 um) is inside; 100.1 um is outside for
     set prob [gp::build $made_up [gp::params {}]]
     set a [gp::out_of_range $prob $made_up [point W_M 100]]
     set b [gp::out_of_range $prob $made_up [point W_M 100.1]]
-    list [llength $a] [lsort [lmap x $b {dict get $x scope}]] [lsort -unique [lmap x $b {dict get $x variable}]]
+    list [llength $a] [lsort -unique [lmap x $b {dict get $x scope}]] [lsort -unique [lmap x $b {dict get $x variable}]]
 } -result {0 M1 W}
 test gp-4.3 {a PNP current past the fit's range is reported; under it too} -body {
     set prob [gp::build $made_up [gp::params {}]]
     set hi [gp::out_of_range $prob $made_up [point I_Q 16.5]]
     set lo [gp::out_of_range $prob $made_up [point I_Q 0.049]]
-    list [lmap x $hi {dict get $x scope}] [lmap x $lo {dict get $x scope}]
-} -result {pnp_05v5 pnp_05v5}
+    # Every transistor's current at a corner follows I_Q, so they leave
+    # their ranges too; the PNP at tt, 27 C is the one asked about.
+    lmap set [list $hi $lo] { expr {{pnp_05v5 tt:27 I} in [lmap x $set {list [dict get $x scope] [dict get $x corner] [dict get $x variable]}]} }
+} -result {1 1}
 test gp-4.4 {the tail's current I_T/2 is what A1 is checked at} -body {
     set prob [gp::build $made_up [gp::params {}]]
     # I_T = 33 uA puts the pair A1, A2 and the load A3, A4 at 16.5 uA
     # (outside 0.25..16) and A5 at 33 uA; each pair is one fit scope, named
     # by its first transistor.
     set out [gp::out_of_range $prob $made_up [point I_T 33]]
-    lsort [lmap x $out {dict get $x scope}]
+    lsort -unique [lmap x $out {dict get $x scope}]
 } -result {A1 A3 A5}
 
 # ---- posynomials --------------------------------------------------------------
@@ -150,3 +162,29 @@ test gp-5.4 {(x + y)^2 at x = 2, y = 3 is 25; like terms combine} {
     set p [posy::pow [posy::add [posy::var x] [posy::var y]] 2]
     list [posy::eval $p {x 2 y 3}] [llength $p]
 } {25.0 3}
+
+# ---- relaxed programs ---------------------------------------------------------
+test gp-6.1 {relaxing one group puts the slack on each of its inequalities and on no other} -body {
+    set prob [gp::build $made_up [gp::params {}]]
+    set r [gp::relax $prob noise]
+    set with {}
+    foreach c [dict get $r constraints] {
+        if {"slack" in [posy::vars [dict get $c rhs]]} { lappend with [dict get $c name] }
+    }
+    list [lsort $with] [dict get $r objective] [expr {[gp::relax $prob nosuchgroup] eq ""}]
+} -result {{noise_sf_0 noise_sf_100 noise_ss_100} {{1.0 {slack 1.0}}} 1}
+test gp-6.2 {relaxing every group: one slack a group, none on the core, the objective their product} -body {
+    set prob [gp::build $made_up [gp::params {}]]
+    set r [gp::relax_all $prob]
+    set bad {}
+    set slacks {}
+    foreach c [dict get $r constraints] {
+        set s [lsearch -all -inline [posy::vars [dict get $c rhs]] s_*]
+        if {[dict get $c group] eq "core" && [llength $s]} { lappend bad [dict get $c name] }
+        if {[dict get $c kind] eq "le" && [dict get $c group] ni {core slack} && $s ne "s_[dict get $c group]"} {
+            lappend bad [dict get $c name]
+        }
+        lappend slacks {*}$s
+    }
+    list $bad [lsort -unique $slacks] [lsort [posy::vars [dict get $r objective]]]
+} -result {{} {s_area s_headroom s_line s_mismatch s_noise s_ota s_stability s_startup s_supply} {s_area s_headroom s_line s_mismatch s_noise s_ota s_stability s_startup s_supply}}

@@ -1,5 +1,5 @@
 # ============================================================================
-#  kit.test -- tests of the corrected xhigh_po body and deck heads
+#  kit.test -- tests of the xhigh_po body, deck heads and camimc
 # ============================================================================
 #
 # benches/kit.tcl writes the res_xhigh_po body that ngspice 45 honours:
@@ -7,6 +7,8 @@
 # writer is tried on made-up files in tests/cases/kit/; the body it writes
 # from the installed kit is run in ngspice on the deck bodies there, one
 # folder and one thread a run, against hand figures from the card.
+# kit::camimc is held against the kit's passive corner files, and tried
+# on copied kit trees in $kt_out/kit holding case files.
 package require tcltest
 namespace import -force tcltest::*
 source [file join $kt_root benches kit.tcl]
@@ -352,3 +354,73 @@ test kit-7.3 {a figure that is absent or not a plain number fails} -body {
         [catch {kit_values "R27 = 1.4e4x\n" {R27}}] \
         [kit_values "R27 = 1.43635e+04\nR0 = 153448\n" {R27 R0}]
 } -result {1 1 1 {R27 14363.5 R0 153448.0}}
+
+# ----------------------------------------------------------------------------
+#  MiM capacitance per area
+# ----------------------------------------------------------------------------
+
+# Copied kit tree $kt_out/kit/NAME: the library LIB (a case file, or "" for
+# the kit's sky130.lib.spice) and the case LIN as the typical passive
+# corner file; returns the folder to set PDK_ROOT to.
+proc kit_tree {name lib lin} {
+    global kcases kout
+    set root [file join $kout $name]
+    set combined [file join $root sky130A libs.tech combined]
+    file delete -force $root
+    file mkdir [file join $combined rescap]
+    if {$lib eq ""} {
+        file copy [file join [kit::root] sky130.lib.spice] $combined
+    } else {
+        file copy [file join $kcases $lib] [file join $combined sky130.lib.spice]
+    }
+    if {$lin ne ""} {
+        file copy [file join $kcases $lin] [file join $combined rescap res_typical__cap_typical__lin.spice]
+    }
+    return $root
+}
+# kit::camimc CORNER with PDK_ROOT at a copied tree, put back after
+proc kit_camimc_in {root corner} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    try {
+        kit::camimc $corner
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+# Typed from the kit's passive corner files, line 4 of each:
+#   rescap/res_typical__cap_typical__lin.spice  camimc=  2.00e-15   (tt, sf, fs)
+#   rescap/res_high__cap_high__lin.spice        camimc=  2.231e-15  (ss)
+#   rescap/res_low__cap_low__lin.spice          camimc=  1.778e-15  (ff)
+test kit-8.1 {camimc: tt, sf, fs 2.00e-15, ss 2.231e-15, ff 1.778e-15 F/um^2} -body {
+    lmap {corner want} {tt 2.00e-15 ss 2.231e-15 ff 1.778e-15 sf 2.00e-15 fs 2.00e-15} {
+        set v [kit::camimc $corner]
+        expr {$v == $want ? "ok" : "$corner: $v, not $want"}
+    }
+} -result {ok ok ok ok ok}
+test kit-8.2 {camimc: ss above tt above ff} -body {
+    expr {[kit::camimc ss] > [kit::camimc tt] && [kit::camimc tt] > [kit::camimc ff]}
+} -result 1
+test kit-8.3 {camimc at an unknown corner fails} -body {
+    kit::camimc xx
+} -returnCodes error -match glob -result {kit::head: unknown corner 'xx'*}
+test kit-8.4 {a copied kit whose typical passive file has no camimc: error names the file} -body {
+    kit_camimc_in [kit_tree tree_no_camimc "" lin_no_camimc.spice] tt
+} -returnCodes error -match glob -result {kit::camimc: *tree_no_camimc/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice gives no camimc}
+test kit-8.5 {a negative camimc fails, naming the file and line 3} -body {
+    kit_camimc_in [kit_tree tree_negative "" lin_camimc_negative.spice] sf
+} -returnCodes error -match glob -result {kit::camimc: *tree_negative/*/rescap/res_typical__cap_typical__lin.spice line 3: camimc '-2.00e-15' is not a positive number}
+test kit-8.6 {a library whose tt loads two passive files, sf none: both fail} -body {
+    set root [kit_tree tree_lin_count lib_lin_count.spice ""]
+    list [catch {kit_camimc_in $root tt} m1] $m1 [catch {kit_camimc_in $root sf} m2] $m2
+} -result {1 {kit::camimc: the models at tt load 2 passive corner files, need 1} 1 {kit::camimc: the models at sf load 0 passive corner files, need 1}}
+# A '*' line is a comment to ngspice: the value loaded is the live 2.00e-15
+test kit-8.7 {an old camimc in a comment line above the live one is not taken} -body {
+    kit_camimc_in [kit_tree tree_comment "" lin_camimc_comment.spice] tt
+} -result 2.00e-15
+test kit-8.8 {PDK_ROOT is put back after a run in a copied tree} -body {
+    set saved $env(PDK_ROOT)
+    catch {kit_camimc_in [kit_tree tree_restore "" lin_no_camimc.spice] tt}
+    expr {$env(PDK_ROOT) eq $saved}
+} -result 1

@@ -127,7 +127,7 @@ test solve-4.1 {x >= 2 and x <= 1 is infeasible: exit 0, status infeasible} -bod
 } -result {{0 1 {}} {"infeasible"}}
 test solve-4.2 {an infeasible result carries no value at all} -body {
     gp_keys infeasible
-} -result {cvxpy name solve_seconds solver status}
+} -result {cvxpy name retried solve_seconds solver status}
 test solve-4.3 {maximize x with x >= 1 alone is unbounded: exit 1, no result} -body {
     gp_case unbounded
 } -result {1 0 {solve.py: * no definite answer: the solver status is 'unbounded'}} -match glob
@@ -136,11 +136,21 @@ test solve-4.3 {maximize x with x >= 1 alone is unbounded: exit 1, no result} -b
 # x >= 0.9999 the largest x is 1.
 test solve-5.1 {x <= 1 and 1.0001/x <= 1 is infeasible} -body {
     list [gp_case limit_past] [gp_field limit_past status] [gp_keys limit_past]
-} -result {{0 1 {}} {"infeasible"} {cvxpy name solve_seconds solver status}}
+} -result {{0 1 {}} {"infeasible"} {cvxpy name retried solve_seconds solver status}}
 test solve-5.2 {x <= 1 and 0.9999/x <= 1 is optimal at x = 1} -body {
     list [gp_case limit_inside] [gp_field limit_inside status] [near [gp_field limit_inside variables x] 1] \
         [near [gp_field limit_inside constraints lo ratio] 0.9999]
 } -result {{0 1 {}} {"optimal"} 1 1}
+# inaccurate.json is a round of the 3 x 3 NMOS program that sizing/size.tcl
+# wrote in a run here: Clarabel stops on it at "almost solved" (gap 2e-7
+# against its 1e-8), and the retry at RETRY_TOL ends optimal.
+test solve-5.3 {a program that stalls at the default gap is solved on the retry, once} -body {
+    list [gp_case inaccurate] [gp_field inaccurate status] [gp_field inaccurate retried] \
+        [expr {abs([gp_field inaccurate objective] / 13754.6 - 1) < 1e-3}]
+} -result {{0 1 {}} {"optimal"} true 1}
+test solve-5.4 {a program solved at once is not retried} -body {
+    list [gp_case limit_inside] [gp_field limit_inside retried]
+} -result {{0 1 {}} false}
 
 # Garbled inputs: exit 2, a message, no result.
 foreach {id name message} {

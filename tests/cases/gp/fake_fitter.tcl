@@ -1,13 +1,18 @@
+# ============================================================================
+#  fake_fitter.tcl -- test stand-in for sizing/fit.tcl
+# ============================================================================
+#
 # Test stand-in for sizing/fit.tcl, for the refit loop of sizing/size.tcl:
 # it takes fit.tcl's command line and writes, for the requested scope,
 # device and ranges, the exact monomials of fits_made_up.tsv (so a refit
 # changes the ranges and not the models). With -shift as its first
 # argument it writes ranges 10 to 20 times above what was asked, which no
-# solution can settle in. Test code only.
+# solution can settle in. Rows are written at every corner asked for.
+# Test code only.
 set here [file dirname [file normalize [info script]]]
 set shift 0
 if {[lindex $argv 0] eq "-shift"} { set shift 1; set argv [lrange $argv 1 end] }
-set o [dict create -scope all -devices {} -W {} -L {} -I {} -corners tt:27 -slope_corners {} -jobs 1 -out "" -work ""]
+set o [dict create -scope all -devices {} -W {} -L {} -I {} -corners tt:27 -slope_corners {} -jobs 1 -out "" -work "" -points 6]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "fake_fitter: unknown option $k"; exit 2 }
     dict set o $k $v
@@ -19,6 +24,15 @@ foreach l $lines {
     if {$hdr eq ""} { set hdr [split $l \t]; continue }
     set d {}; foreach k $hdr v [split $l \t] { dict set d $k $v }
     lappend rows $d
+}
+# The rows that tests/cases/gp/corner_rows.tcl makes up, made here too
+source [file join $here corner_rows.tcl]
+foreach r $rows {
+    if {[dict get $r quantity] ne "gds"} continue
+    foreach q {gds_lo cgg} {
+        lassign [dict get $corner_rows::made $q,[dict get $r device]] c eW eL eI
+        lappend rows [dict merge $r [list quantity $q c $c eW $eW eL $eL eI $eI]]
+    }
 }
 set out {}
 foreach r $rows {
@@ -39,6 +53,18 @@ foreach r $rows {
     }
     lappend out $r
 }
+# Every row at each corner asked for (the PNP also at each slope corner)
+set corners [dict get $o -corners]
+set expanded {}
+foreach r $out {
+    set cts $corners
+    if {[dict get $r device] in {pnp_05v5 xhigh_po}} { set cts [lsort -unique [concat $cts [dict get $o -slope_corners]]] }
+    foreach ct $cts {
+        lassign [split $ct :] c t
+        lappend expanded [dict merge $r [list corner $c temp $t]]
+    }
+}
+set out $expanded
 set f [open [dict get $o -out] w]
 puts $f "# fake fit table (tests/cases/gp/fake_fitter.tcl)"
 puts $f [join $hdr \t]

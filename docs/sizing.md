@@ -9,15 +9,23 @@ derived from first principles. The rest is the report of the last run of
 Reference: the thesis on sizing this circuit with a geometric program,
 chapter 5 ("design example": its constraints 1 to 7 and table 5.3) and
 chapter 4 for the models it fitted. Circuit: the architecture notes,
-section 2. Units: W, L um; I uA; R MOhm (uA x MOhm = V); gm, gds uS.
+section 2. Units: W, L um; I uA; R MOhm (uA x MOhm = V); gm, gds uS; C pF.
 
-## The core
+## 1. The core
 
 Q1 is one PNP unit at N3; Q2 is N units in series with R1 at N4; D = ln N.
 M1 and M2 (equal) feed N3 and N4 with the same current I_L. Across Q1 lies
 the divider Ra + Rb, across R1 + Q2 the divider Rc + Rd, with Ra = Rc and
 Rb = Rd; R_ab = Ra + Rb. The OTA holds its inputs, the taps Rb/R_ab of
 each divider, equal. Bases and collectors are at VSS.
+
+**D is set by the drawn array.** N is 8, 24 or 48 for the 3 x 3, 5 x 5 and
+7 x 7 common-centroid arrays of kouri::pnp_array, so D = ln N is a
+constant of each program, and the array's drawn area (guard ring
+included, measured on the cell by sizing/pnp_area.tcl into
+sizing/pnp_arrays.tsv) is a constant of its objective. The program is
+solved once for each array; the sizes written are the 3 x 3 one's, the
+array that is built.
 
 **Equal taps give equal node voltages.** With equal dividers, equal taps
 mean V(N3) = V(N4) = V. Each divider then carries V / R_ab, so the PNP
@@ -38,29 +46,41 @@ ratios R3b/R1 and R3b/R_ab. It stays in the absolute current: I_Q =
 (kT/q) D / R1 goes as T / R(T), and VEB1 is taken at that current. Along
 this bias law the slope of VEB is shallower than at a fixed current by
 k/q + Vt |tc1|, about 86 + 64 = 150 uV/K with res_xhigh_po's tc1 of about
--2470 ppm/C (8 % of 1.9 mV/K; design review S1). dVREF/dT = 0 at T0 gives
+-2470 ppm/C (design review S1). dVREF/dT = 0 at T_tc gives
 
-    R_ab (k/q) D = R1 |dVEB/dT|                         (constraint tc)
+    R_ab (k/q) D = R1 |dVEB/dT|(T_tc)                   (constraint tc)
 
 with |dVEB/dT| the fitted slope of one unit along the law (dveb_dt_ptat):
 sizing/fit.tcl feeds the unit I_Q (T/T0) R(T0)/R(T), R a res_xhigh_po unit
 of the corrected body (benches/kit.tcl) at the corner's sheet resistance.
-In ngspice the kit's own body is flat over temperature (design review L2),
-so a fit on it would see no drift at all.
+The condition is written at T_tc = 50 C, the centre of the 0 to 100 C box:
+VREF(T) is then a parabola about the box's centre, and its second-order
+bow costs about half of what it costs with the condition at 27 C. The
+slope is taken at 50 C and at the current there, I_Q (323.15/300.15)/rho,
+rho = R(50 C)/R(27 C).
 
-**Leg current as a monomial.** From ptat, (k/q) D / R1 = I_Q / T0, and from
-tc, 1 / R_ab = (k/q) D / (R1 |dVEB/dT|) = I_Q / (T0 |dVEB/dT|). So
+**Leg current as a monomial.** From ptat, (k/q) D / R1 = I_Q / T0 (T0 =
+300.15 K), and from tc, R_ab = T0 |dVEB/dT|(T_tc) / I_Q. So
 
-    I_L = I_Q + VEB1 / R_ab = I_Q (1 + VEB1 / (T0 |dVEB/dT|)) = I_Q h(I_Q)
+    I_L = I_Q + VEB1(I_Q) / R_ab = I_Q + VEB1(I_Q) I_Q / (T0 |dVEB/dT|(T_tc))
 
-with the same slope along the law. h depends on I_Q alone and slowly
-(about 2.3 at 1 uA); gp.tcl fits it as a monomial c I_Q^e over the PNP
-fit's range and writes I_L = c I_Q^(1+e)
-(constraint leg). A geometric program cannot hold a posynomial equality;
-written as an inequality I_Q + VEB1/R_ab <= I_L it would let the solver
-raise I_L above the circuit's value wherever a larger current helps (the
-mirror's gm/I falls with current), so the fitted monomial is used; its fit
-error is in the report.
+a function of I_Q alone (and, through rho, faintly of W_R). gp.tcl fits it
+as a monomial c I_Q^a W_R^b by least squares over the PNP fit's current
+range and the resistor's widths (gp::leg_fit), with the same slope as tc
+(constraint leg); its error is in the report. A geometric program cannot
+hold the posynomial equality itself; written as I_Q + VEB1/R_ab <= I_L it
+would let the solver raise I_L above the circuit's value wherever a larger
+current helps.
+
+**The core at a corner.** Every resistor at corner c and temperature T is
+rho times its value at tt, 27 C, rho = rsh(c, T) / rsh(tt, 27) from the
+resistor fits (a monomial in W_R). The PTAT law then gives I_Q' = I_Q
+(T / T0) / rho, VEB1' is the corner's fit at I_Q', and the leg current
+I_L' = I_Q' + VEB1' / (rho R_ab) is fitted as a monomial in I_Q and W_R in
+the same way as at tt. The OTA's bias is a copy of the leg current, so
+every branch current of the circuit is its tt value times I_L' / I_L at
+that corner. This is what the schematic must build: a bias drawn from the
+core, not from a separate reference.
 
 **VREF and the output divider.** VREF = I_3 R3b (constraint vref). M3's
 drain, at the top of R3 = R3a + R3b, is set to M1's and M2's drain voltage
@@ -68,166 +88,398 @@ VEB1 so that the three mirror transistors see the same VDS:
 I_3 R3 = VEB1 (constraint drain_match), R3b <= R3 (r3_tap). The mirror
 ratio I_3 / I_L = W_M3 / W_M is constraint mirror_ratio.
 
-## Offset propagation
+## 2. Small-signal gains to VREF
 
-Let the OTA have an input offset Vos. The taps then differ by Vos, so
-V(N3) - V(N4) = d = Vos R_ab / Rb. In small signal, with r_e = Vt / I_Q the
-emitter resistance of Q1 and of the N units of Q2 together:
+The loop holds tap3 - tap4 at the OTA's input offset, so every small
+source in the core reaches VREF through the gate-driven current dI_g of
+M1 and M2. Let re = Vt / I_Q, the emitter resistance of Q1 and of Q2's N
+units together; the ptat condition makes re / R1 = 1 / D exactly, at every
+temperature. Let G3 = 1/re + 1/R_ab and G4 = 1/(R1 + re) + 1/R_ab, the
+conductances at N3 and N4, beta = Rb / R_ab and alpha = Ra / R_ab. The
+node equations
 
-    dV3 = r_e x,   dV4 = (R1 + r_e) y,   dI_L = x + dV3/R_ab = y + dV4/R_ab,
+    dI_g + i1 = G3 dV3 - (va + vb) / R_ab
+    dI_g + i2 = G4 dV4 - v2 / (R1 + re) - (vc + vd) / R_ab
+    beta (dV3 - dV4) = Vos + beta (va - vc) - alpha (vb - vd)
 
-x, y the changes of the PNP branch currents. Eliminating x:
-y (r_e R1 / (R_ab a) - R1) = d with a = 1 + r_e/R_ab, so
-y = -d / R1 (1 + O(r_e/R_ab)), and dI_L = y (1 + (R1 + r_e)/R_ab). To first
-order in r_e / R_ab:
+(i1, i2 currents into N3 and N4; v2 a voltage in series with R1 and Q2;
+va .. vd voltages in series with Ra .. Rd) give, with K = G4 / (G3 - G4)
+= (1 + (1 + 1/D) R1 / R_ab) / D,
 
-    dVREF = m3 R3b dI_L = -m3 R3b (1/R1 + 1/R_ab) (R_ab/Rb) Vos
-    gain_os = m3 R3b (R_ab / (R1 Rb) + 1 / Rb)
+    dI_g = K i1 - (K + 1) i2 - (K + 1) v2 / (R1 + re) - K G3 Vos / beta
+           - (K / re) va + K (1/R_ab + G3 alpha / beta) vb
+           + ((K + 1) / (R1 + re)) vc - ((K + 1) / R_ab + K G3 alpha / beta) vd
+
+and VREF = R3b (m3 dI_g + i3) + v3b, with i3 M3's own current and v3b a
+voltage in series with R3b; R3a, fed by M3's current, does not reach VREF.
+sizing/core.tcl gives these gains; tests/sizing/core.test holds each
+against a linear ngspice deck of the same core, within 1e-6 at two points.
+Every gain is a posynomial in R1, R_ab, Rb, R3b and the widths, since re =
+R1 / D. A current in M2 reaches VREF about three times as strongly as one
+in M1 (K + 1 against K, with K near 0.5): the loop pins M2's total current
+to the PTAT law, so M2's error moves the gate bus, while M1's goes mostly
+into Q1.
+
+**Offset gain.** The OTA's offset reaches VREF as
+
+    gain_os = m3 R3b K G3 / beta
+            = m3 (R3b / Rb) (R_ab / R1) (1 + (1 + 1/D) R1/R_ab) (1 + R1 / (D R_ab))
 
 The thesis writes (R3/R1)(R2/Rb) with R2 = R_ab, 17.8 in its design
-(17.8 x 550 uV = 9.79 mV); the second term, m3 R3b / Rb, is the current that
-the offset drives through the dividers themselves, about 14 % more at the
-thesis's resistor values (its table 5.5: (R3/R1)(R2/Rb) = 17.54 and
-R3/Rb = 2.54 from the lengths at one width). The program keeps both terms.
-Constraint offset: gain_os^2 sigma(Vos)^2 <= vrefos_max^2, with
+(17.8 x 550 uV = 9.79 mV). The form m3 R3b (R_ab / (R1 Rb) + 1 / Rb) of
+the previous issue kept the second term, the current that the offset
+drives through the dividers, but dropped the terms in re / R1 = 1 / D, which
+are not small: at D = ln 8 they add some 9 % (tests/sizing/core.test's
+near-design point: 13.58 against 14.93 simulated). The program uses the
+exact form.
 
-    sigma(Vos)^2 = A_VT,p^2 / (W_A1 L_A1) + (gm_A4/gm_A1)^2 A_VT,n^2 / (W_A3 L_A3)
-                 + (I/gm)_A1^2 (A_beta,p^2 / (W_A1 L_A1) + A_beta,n^2 / (W_A3 L_A3))
+## 3. The OTA, either input type
 
-for the PMOS input pair A1, A2 and its NMOS load A3, A4 (Pelgrom, the
-pair's coefficients: sqrt(2) times the one-device coefficients that
-sizing/fit.tcl reads from the kit).
+A two-stage OTA with a Miller capacitor Cc. The transistor table of each
+input type (gp::table):
 
-## OTA gain
+| device | PMOS input | NMOS input | current |
+|---|---|---|---|
+| A1, A2 pair | pfet | nfet | I_T / 2 each |
+| A3, A4 load mirror | nfet | pfet | I_T / 2 each |
+| A5 tail | pfet | nfet | I_T |
+| A6 second stage | nfet | pfet | I_2 |
+| A7 second-stage source | pfet | nfet | I_2 |
+| A8 bias diode | pfet | nfet | I_B |
 
-A two-stage OTA: PMOS pair A1, A2 at I_T/2 each into the NMOS mirror A3, A4;
-second stage A6 (NMOS) at I_2 with source A7 (PMOS); tail A5 and A7 mirror
-the bias diode A8. Low-frequency gain:
+Low-frequency gain A_V = gm_A1 / (gds_A2 + gds_A4) x gm_A6 / (gds_A6 +
+gds_A7). The thesis's constraint 7 keeps A_V >= 316.23 R3b / Rb at tt,
+27 C (av_gain). No systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T
+(ota_balance); A5 and A7 mirror A8 (bias_tail, bias_stage2).
 
-    A_V = gm_A1 / (gds_A2 + gds_A4) x gm_A6 / (gds_A6 + gds_A7)
+The input type is a discrete choice, so each program is solved with both
+and the feasible one with the smaller objective is written. An NMOS pair
+sits under taps near the PNP nodes (Rb / R_ab up to 1), which lowers the
+offset gain by beta too.
 
-The error at the OTA's input, V_out / A_V, reaches VREF like an offset.
-The thesis's constraint 7 keeps it small: A_V >= 316.23 R3 / Rb (50 dB
-over the divider's ratio; R3 here is R3b, the resistor that sets VREF),
-written as 316.23 (R3b/Rb)(gds_A2 + gds_A4)(gds_A6 + gds_A7) / (gm_A1 gm_A6)
-<= 1 (constraint av_gain). No systematic offset: (W/L)_A6 / (W/L)_A4 =
-2 I_2 / I_T (ota_balance); A5 and A7 mirror A8 (bias_tail, bias_stage2).
+## 4. Constraints at their corners
 
-## Mismatch areas (thesis constraints 3 and 4)
+Each constraint below is held at every corner named, with that corner's
+fits; the program keeps one constraint a corner, so the worst one binds.
+A saturation margin is Vsat = 2 / (gm/I) + 4 kT/q.
+
+| group | constraint | corners |
+|---|---|---|
+| supply | (2 I_L + I_3 + I_T + I_2 + I_B)' <= i_max (row idd) | ff, 100 C (low R: every branch follows 1/R) |
+| headroom, upper | PMOS: tap + VSG_A1 + Vsat_A5 <= VDD; VSG_M1 + Vsat_A6 <= VDD. NMOS: tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1; VSG_M1 + Vsat_A7 <= VDD. Both: VEB1 + Vsat_M1 <= VDD; I_3 R3 + Vsat_M3 <= VDD | sf and ss, 0 C, VDD = vdd_min |
+| headroom, lower | PMOS: VGS_A3 + Vsat_A1 <= tap + VSG_A1; Vsat_A7 <= VSG_M1. NMOS: VGS_A1 + Vsat_A5 <= tap; Vsat_A6 <= VSG_M1 | ss and fs, 100 C |
+| line | gain_os (vdd_max - vdd_min) / A_V <= line_max, gds at the low drain voltages (gds_lo) | sf and ss, 0 C; ff, 100 C |
+| temperature | tc (above) | tt, 50 C |
+| noise | sum of every source's power x gain^2 <= noise_max^2 | ss, 100 C; sf, 0 and 100 C |
+| mismatch | sigma(VREF)^2 <= sigma_max^2; the thesis's offset and resistor-area constraints | tt, 27 C |
+| stability | phase lost beyond the dominant pole <= pm_loss | ff and ss, 0 and 100 C |
+| startup | v_slew C_gb / I_SU <= t_slew, I_SU = su_ratio I_2 | tt, 27 C; ff and ss, 0 and 100 C |
+| area | transistors + resistors + PNP array + Cc <= a_max | |
+
+Where the tap is tap = (Rb / R_ab) VEB1 at the corner. Two right sides
+are posynomials (the NMOS pair's upper bound and the PMOS pair's lower
+bound); each is replaced by its condensed monomial at the round's point
+(below), which lies at or below it everywhere, so the constraint is only
+made safer.
+
+**Line regulation.** M1..M3 have their sources at VDD, so the gate bus and
+the OTA's output follow VDD: from vdd_min to vdd_max it moves 0.5 V, and
+the OTA's input error of 0.5 V / A_V reaches VREF through gain_os (design
+review S3). The mirror's own output conductance cancels to first order:
+an equal relative change of M1, M2 and M3 moves VREF by R3b m3 gds (K -
+(K + 1) + 1) = 0.
+
+**Noise at 1 kHz.** The terms are: the OTA's input noise, 2 S_A1 + 2
+(gm_A3 / gm_A1)^2 S_A3 (S = sfl + sth, each device's gate-referred noise)
+times gain_os^2; M1, M2 and M3's drain noise gm^2 S times (m3 R3b K)^2,
+(m3 R3b (K + 1))^2 and R3b^2; Q1's shot noise 2 q I_Q' times (m3 R3b K)^2;
+Q2's, 2 q I_Q' through re, times (m3 R3b (K + 1) / (D + 1))^2; each
+resistor's thermal noise (the corrected body's sres R) times its voltage
+gain squared. The OTA's second stage is divided by the first stage's gain
+and left out; the kit gives res_xhigh_po no flicker noise.
+
+**sigma(VREF).** The variance terms at tt, 27 C, each a device's own
+sigma times its gain to VREF (design review S2, B4, B5):
+- the OTA's input offset (the pair's and the load's Pelgrom terms) times gain_os;
+- M1, M2 and M3's current, sigma(I)/I = sqrt(A_beta^2 + (gm/I)^2 A_VT^2) / sqrt(W L)
+  for one device, times VREF K, VREF (K + 1) and VREF. A common change of
+  M1, M2 and M3 cancels, as in line regulation; this is the M1-M2 and
+  M3-M1 mismatch of the allocation. The mirror's tolerance comes from this
+  sum and not from a fixed 1 %;
+- each divider resistor, sigma(R)/R = A_R / sqrt(W_R L) for one device, as
+  a voltage alpha VEB1 (Ra, Rc) or beta VEB1 (Rb, Rd) times its gain; R1,
+  carrying I_Q, as a voltage Vt D; R3b as VREF sigma(R3b)/R3b;
+- Q1 and Q2's VEB, Vt sigma(Is)/Is for one unit and Vt sigma(Is)/Is /
+  sqrt(N) for Q2, from the mismatch section of the PNP card (std 0.01662
+  of is_slope times 0.13, which the kit comments out, so ngspice draws
+  none).
+
+The plan's divider term VEB1^2 alpha^2 sum A_R^2 / (W L) times gain_os^2 is
+the difference that unequal ratios put between the nodes N3 and N4,
+alpha VEB1 (dRb - dRa - dRd + dRc); its gain to VREF is gain_os x beta, not
+gain_os (the node difference reaches the taps through beta). The
+per-resistor terms above are exact to first order and include that factor.
+alpha = 1 - beta is not a monomial, so it is taken from the previous
+round (below).
+
+**Phase-margin budget.** The loop's unity-gain frequency is bounded by
+w_u = gm_A1 gm_M beta R1' / Cc' (the core's transfer from the gate-driven
+current to the tap difference is beta ((R1 + re) || R_ab - re || R_ab),
+below beta R1). The phase lost beyond the dominant pole is
+
+    w_u (C_gb / gm_A6 + R_th C_in + C_m / (2 gm_A3))
+
+with C_gb the gate bus (cgg of M1 + M2 + M3 from the fits: the simulator's
+gate capacitance at the operating point), R_th = alpha Rb' the divider's
+Thevenin resistance at the tap, C_in the pair device's cgg and C_m = 2
+cgg_A3 the load mirror's gate node (design review S5). Cc' is Cc times the
+MiM capacitance per area at the corner over its tt value (kit::camimc:
+1.778, 2.00 and 2.231 fF/um^2 at ff, tt and ss). The budget of 0.52 rad
+leaves a phase margin of 60 deg. The nulling resistor takes the right-half
+-plane zero past the crossover and is not in the budget.
+
+**Start-up.** The start-up stage must slew the gate bus by v_slew within
+t_slew: v_slew C_gb / I_SU <= t_slew at each corner of the cgg fits. Its
+current I_SU is a copy of the OTA's second-stage current, su_ratio I_2
+(0.5), so that the second stage overrides a start-up that has not yet
+released, and the injection is limited (architecture notes, section 2).
+
+## 5. Mismatch areas (thesis constraints 3 and 4)
 
 A resistor's relative sigma is A_R / sqrt(W L), so W L >= (A_R / sigma)^2:
 49 um^2 for the thesis's 7 % um at 1 %. With R = rsh L / W the area is
-R W^2 / rsh, a monomial.
+R W^2 / rsh, a monomial. The thesis's constraint 3 stays (r_area_*).
 
 A mirror's current sigma, the thesis's equation 5.2, is
-(A_beta + 2/(VGS - Vth) A_VT) / sqrt(W L); the program puts the fitted gm/I
-in place of 2/(VGS - Vth). At the thesis's numbers (A_VT 14.9 mV um,
-A_beta 0.4 % um, VGS - Vth = 50 mV, 0.3 %) this gives
+(A_beta + 2/(VGS - Vth) A_VT) / sqrt(W L). At the thesis's numbers (A_VT
+14.9 mV um, A_beta 0.4 % um, VGS - Vth = 50 mV, 0.3 %) this gives
 ((0.004 + 40 x 0.0149) / 0.003)^2 = 40,000 um^2, not the 3,600 um^2 that its
-text prints (architecture notes, section 4).
+text prints (architecture notes, section 4). The program no longer holds
+the mirror to a fixed sigma: its terms are in the sigma(VREF) sum.
 
-## Headroom and current at tt
+## 6. Rounds, refits and infeasibility
 
-Supply current 2 I_L + I_3 + I_T + I_2 + I_B <= i_max (supply). The OTA's
-input: tap voltage (Rb/R_ab) VEB1 + |VGS_A1| + 2/(gm/I)_A5 <= VDD_min
-(cm_in), 2/(gm/I) standing for the tail's saturation voltage; its output:
-|VGS_M1| + 2/(gm/I)_A6 <= VDD_min (hr_stage2). These are written at tt,
-27 C; the worst-corner forms (design review O3, L1) come with the next
-sizing step.
+alpha and the two condensed constraints need a point. The first round
+takes a fixed start point (gp::start), each later round the previous
+round's solution; alpha is taken no lower than 0.01, and where it swings
+back the geometric mean of the last two is used. Rounds go on until alpha
+moves less than 0.1 % and the objective less than 0.05 %. Then every fit
+whose range the solution leaves is refitted around it (half to twice each
+size and current, at every corner where that fit is used) and the rounds
+start again; with `-local 1` every fit used is refitted once around the
+settled solution. MOS devices wider than 100 um are fitted as fingers of
+at most 100 um, as a layout draws them (a single finger above the kit's
+widest bin, 1010 um, finds no model); no width exceeds w_max and no
+length l_max.
+
+When a program is infeasible, each group except the core (whose
+equalities are never relaxed) is relaxed alone, its right sides times a
+slack s >= 1 with s minimised. The report names every group whose
+relaxation alone makes the program feasible, with its least s: those
+groups conflict with the rest. A limit of the specification is never
+changed by this: the factors are a diagnosis, not a sizing.
 
 ## The run
 
-Run "size 2026-12-25 13:37 UTC", made by `tclsh sizing/size.tcl -jobs 2 -local 1 -rounds 6` (`make size` runs it so).
-Fits: made by sizing/fit.tcl in this run, wall time 55.01 s.
-Refit rounds: 3.
-- round 1: A1 (outside its fit's range) refitted over -devices pfet_01v8 -W {68.85 275.4} -L {0.25 1} -I {0.25 1} (5.872 s)
-- round 2: A1 (around the settled solution) refitted over -devices pfet_01v8 -W {68.85 300.2} -L {0.25 1} -I {0.25 1} (5.983 s)
-- round 2: A3 (around the settled solution) refitted over -devices nfet_01v8 -W {3.212 12.85} -L {2.983 11.93} -I {0.25 1} (5.983 s)
-- round 2: A5 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (5.923 s)
-- round 2: A6 (around the settled solution) refitted over -devices nfet_01v8 -W {0.7949 3.179} -L {0.3691 1.476} -I {0.5 2} (5.923 s)
-- round 2: A7 (around the settled solution) refitted over -devices pfet_01v8 -W {8.203 32.81} -L {0.25 1} -I {0.5 2} (6.087 s)
-- round 2: M1 (around the settled solution) refitted over -devices pfet_01v8 -W {11.97 47.9} -L {1.444 5.775} -I {2.317 9.267} (6.087 s)
-- round 2: M3 (around the settled solution) refitted over -devices pfet_01v8 -W {14.17 56.68} -L {1.444 5.775} -I {2.741 10.97} (5.226 s)
-- round 2: pnp_05v5 (around the settled solution) refitted over -devices pnp_05v5 -I {0.9769 3.908} (5.226 s)
-- round 3: A5 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.557 s)
-- round 3: A6 (outside its fit's range) refitted over -devices nfet_01v8 -W {0.7949 5.167} -L {0.3691 4.336} -I {0.5 2} (5.557 s)
-- round 3: A7 (outside its fit's range) refitted over -devices pfet_01v8 -W {1.999 32.81} -L {0.25 1} -I {0.5 2} (5.552 s)
-Solve of round 0: 0.129 s in the solver (1.832 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 1: 0.1368 s in the solver (1.807 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 2: 0.1234 s in the solver (1.487 s with start-up), CVXPY 1.9.3, CLARABEL.
-Solve of round 3: 0.1279 s in the solver (1.566 s with start-up), CVXPY 1.9.3, CLARABEL.
+Run "size 2026-12-25 16:01 UTC", made by `tclsh sizing/size.tcl -jobs 6 -local 1 -rounds 10` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 25.38 s.
+
+Each program was solved in rounds (alpha and the condensed constraints taken from the round before), refitted where its solution left a fit's range, and solved again. The table gives the solves, the refit rounds and the wall time of each.
+
+| program | status | solves | solver time s | refit rounds | refits | wall s |
+|---|---|---|---|---|---|---|
+| 3x3_pmos | optimal | 22 | 21.77 | 5 | 21 | 160 |
+| 3x3_nmos | optimal | 33 | 33.79 | 4 | 19 | 211.6 |
+| 5x5_pmos | optimal | 19 | 20.69 | 4 | 18 | 155.5 |
+| 5x5_nmos | optimal | 26 | 24.35 | 3 | 19 | 140.7 |
+| 7x7_pmos | optimal | 19 | 16.85 | 4 | 18 | 117.6 |
+| 7x7_nmos | optimal | 41 | 35.71 | 5 | 21 | 188.5 |
+
+## Arrays and OTA types
+
+Each common-centroid array that kouri::pnp_array draws, with its drawn area (guard ring included, sizing/pnp_arrays.tsv) in the objective, and each OTA input type. The objective is the area of transistors, resistors, the PNP array and Cc. Supply current is at ff, low R, 100 C; noise at 1 kHz and the phase margin at their worst corner of the program; sigma(VREF) at tt, 27 C.
+
+| program | N | PNP array um^2 | total area um^2 (objective) | supply uA | noise uV/rtHz | sigma(VREF) mV | PM deg | C_gb pF (tt) | binding groups |
+|---|---|---|---|---|---|---|---|---|---|
+| 3x3_pmos | 8 | 531.00 | 3.706e+04 | 20 | 1.467 (ss:100) | 6.500 | 60.2 (ff:0) | 13.38 | headroom, line, mismatch, ota, stability, supply |
+| 3x3_nmos | 8 | 531.00 | 1.367e+04 | 20 | 0.814 (ss:100) | 6.500 | 60.2 (ff:0) | 5.629 | headroom, line, mismatch, ota, stability, supply |
+| 5x5_pmos | 24 | 1291.43 | 2.092e+04 | 20 | 1.115 (ss:100) | 6.500 | 60.2 (ff:0) | 10.04 | headroom, line, mismatch, ota, stability, supply |
+| 5x5_nmos | 24 | 1291.43 | 1.256e+04 | 20 | 0.724 (ss:100) | 6.500 | 60.2 (ff:0) | 4.968 | headroom, line, mismatch, ota, stability, supply |
+| 7x7_pmos | 48 | 2383.66 | 1.859e+04 | 20 | 1.035 (ss:100) | 6.500 | 60.2 (ff:0) | 9.091 | headroom, line, mismatch, ota, stability, supply |
+| 7x7_nmos | 48 | 2383.66 | 1.273e+04 | 20 | 0.683 (ss:100) | 6.500 | 60.2 (ff:0) | 4.397 | headroom, line, mismatch, ota, stability, supply |
+
+An infeasible program names each group whose relaxation alone makes it feasible, with the least factor on that group's limits; the groups so named conflict with the rest. The core's equalities are never relaxed.
 
 ## Parameters
+
+The parameters of every program, with the array and the OTA type set by each.
 
 | name | value | meaning |
 |---|---|---|
 | vref | 0.6 | V: VREF at the divider tap, 600 mV nominal |
-| vdd_min | 1.3 | V: supply at which every headroom constraint holds (row vdd_min) |
-| i_max | 17 | uA: supply current at tt, 27 C (thesis table 5.3; 20 uA at every corner is row idd) |
-| a_max | 40000 | um^2: active area of transistors and resistors |
-| vrefos_max | 0.005 | V: sigma of VREF from the OTA's input offset |
+| vdd_min | 1.3 | V: least supply (row vdd_min), where every headroom constraint holds |
+| vdd_max | 1.8 | V: nominal supply, the upper end of line regulation |
+| i_max | 20 | uA: supply current at ff, low R, 100 C (row idd) |
+| a_max | 40000 | um^2: transistors, resistors, the PNP array and Cc |
+| vrefos_max | 0.005 | V: sigma of VREF from the OTA's input offset alone |
+| sigma_max | 0.0065 | V: sigma of VREF, root-sum-square of every mismatch term |
 | sigma_r | 0.01 | fraction: sigma of each resistor from mismatch (thesis constraint 3) |
-| sigma_m | 0.01 | fraction: sigma of the mirror's current ratio (thesis constraint 4) |
+| sigma_is | 0.0021606 | fraction: sigma of one PNP unit's Is (the card's mismatch section: 0.01662 x 0.13) |
 | av_margin | 316.23 | V/V: 50 dB, the OTA gain over R3b/Rb (thesis constraint 7) |
-| d_min | 2.0794 | D = ln N, least (N = 8, the smallest common-centroid array) |
-| d_max | 4.585 | D = ln N, greatest (N = 98) |
+| line_max | 0.001 | V: VREF(vdd_max) - VREF(vdd_min) |
+| noise_max | 1.5e-6 | V/rtHz: output noise at 1 kHz (row noise) |
+| pm_loss | 0.52 | rad: phase lost beyond the dominant pole (PM 60 deg) |
+| t_slew | 100 | us: time in which start-up slews the gate bus |
+| v_slew | 1.2 | V: gate-bus swing that start-up must slew |
+| su_ratio | 0.5 | start-up current over the OTA's second-stage current I_2 |
+| t_tc | 50 | C: temperature of the first-order TC condition |
 | w_min | 1 | um: least transistor width (thesis constraint 1) |
+| w_max | 4000 | um: greatest transistor width (fitted as fingers of at most 100 um) |
 | l_min | 0.5 | um: least transistor length (thesis constraint 1) |
+| l_max | 20 | um: greatest transistor length, that of the first fits (the kit's bins have gaps above) |
 | wr_min | 0.35 | um: least res_xhigh_po width |
 | wr_max | 5.73 | um: greatest res_xhigh_po width |
 | i_ota_min | 1 | uA: floor of the OTA's tail and second-stage currents |
 | i_bias_min | 0.25 | uA: floor of the OTA's bias current |
-| corner | tt | corner of the fits used |
-| temp | 27 | C: temperature of the fits used |
 
-## Solution (objective: area = 1065)
+## Solution written (3x3_nmos, objective area = 1.367e+04 um^2)
+
+The sizes written to sizing/solution.tcl, from the feasible 3 x 3 program with the smaller objective.
 
 | variable | value | unit and meaning |
 |---|---|---|
-| D | 4.585 | ln N: N units in Q2 for one in Q1 |
-| I_2 | 1 | uA: OTA second-stage current |
-| I_3 | 5.215 | uA: current of M3 into the output divider |
+| Cc | 9.97 | pF: Miller capacitor (MiM) |
+| I_2 | 2.135 | uA: OTA second-stage current |
+| I_3 | 2.919 | uA: current of M3 into the output divider |
 | I_B | 0.25 | uA: OTA bias current |
-| I_L | 4.768 | uA: current of each core leg, M1 and M2 |
-| I_Q | 2.015 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
+| I_L | 4.069 | uA: current of each core leg, M1 and M2 |
+| I_Q | 1.744 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
 | I_T | 1 | uA: OTA tail current |
-| L_A1 | 0.5 | um: OTA input pair, length |
-| L_A3 | 7.441 | um: OTA load mirror, length (thesis constraint 5) |
-| L_A5 | 0.5 | um: length of A5, A7, A8 (thesis constraint 5) |
-| L_A6 | 1.557 | um: OTA second stage A6, length |
-| L_M | 3.771 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
+| L_A1 | 2.688 | um: OTA input pair, length |
+| L_A3 | 0.5 | um: OTA load mirror, length (thesis constraint 5) |
+| L_A5 | 3.603 | um: length of A5, A7, A8 (thesis constraint 5) |
+| L_A6 | 0.6322 | um: OTA second stage A6, length |
+| L_M | 3.784 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
 | L_P2 | 0.5 | um: start-up, length of P2 and P3 (thesis constraint 5) |
-| R_1 | 0.05884 | MOhm: R1, in series with Q2 |
-| R_3 | 0.1338 | MOhm: R3 = R3a + R3b, the output divider |
-| R_3b | 0.1151 | MOhm: R3b, from VREF to VSS |
-| R_ab | 0.2537 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
-| R_b | 0.1657 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
-| W_A1 | 179.1 | um: OTA input pair A1, A2 (PMOS), width |
-| W_A3 | 7.432 | um: OTA load mirror A3, A4 (NMOS), width |
-| W_A5 | 6.469 | um: OTA tail A5 (PMOS), width |
-| W_A6 | 3.111 | um: OTA second stage A6 (NMOS), width |
-| W_A7 | 6.469 | um: OTA second-stage source A7 (PMOS), width |
-| W_A8 | 1.617 | um: OTA bias A8 (PMOS, diode), width |
-| W_M | 21.06 | um: width of M1 and M2, the core mirror |
-| W_M3 | 23.04 | um: width of M3, the output mirror |
+| R_1 | 0.03084 | MOhm: R1, in series with Q2 |
+| R_3 | 0.2378 | MOhm: R3 = R3a + R3b, the output divider |
+| R_3b | 0.2056 | MOhm: R3b, from VREF to VSS |
+| R_ab | 0.2986 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
+| R_b | 0.2969 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
+| W_A1 | 293.8 | um: OTA input pair A1, A2, width |
+| W_A3 | 654.1 | um: OTA load mirror A3, A4, width |
+| W_A5 | 69.02 | um: OTA tail A5, width |
+| W_A6 | 3532 | um: OTA second stage A6, width |
+| W_A7 | 147.4 | um: OTA second-stage current source A7, width |
+| W_A8 | 17.26 | um: OTA bias diode A8, width |
+| W_M | 137.5 | um: width of M1 and M2, the core mirror |
+| W_M3 | 98.66 | um: width of M3, the output mirror |
 | W_P1 | 1 | um: start-up, width of P1 |
 | W_P2 | 1 | um: start-up, width of P2 |
 | W_P3 | 1 | um: start-up, width of P3 |
-| W_R | 1.274 | um: width of every resistor (thesis constraint 6) |
+| W_R | 1.887 | um: width of every resistor (thesis constraint 6) |
 
-## Derived figures
+Resistors: Ra = Rc = 1.677 kOhm, Rb = Rd = 296.9 kOhm, R1 = 30.84 kOhm, R3a = 32.23 kOhm, R3b = 205.6 kOhm; at W_R = 1.887 um and 2157 ohm/sq their lengths are Ra 1.467 um, Rb 259.7 um, R1 26.98 um, R3a 28.19 um, R3b 179.8 um. Ra / R_ab = 0.0100 was used in the last round and 0.0056 results.
 
-- N = e^D = 98 (the layout of this release is the 3 x 3 array, N = 8).
-- Ra = Rc = R_ab - R_b = 87.92 kOhm; Rb = Rd = 165.7 kOhm; R1 = 58.84 kOhm; R3a = 18.76 kOhm; R3b = 115.1 kOhm.
-- Resistor lengths at W_R = 1.274 um and 2219 ohm/sq (L = R W / rsh): Ra 50.49 um, Rb 95.17 um, R1 33.79 um, R3a 10.78 um, R3b 66.07 um.
-- Gain from the OTA's input offset to VREF: 4.033 (the thesis's design had 17.8); sigma of the OTA's input offset 1.24 mV; their product 5 mV against vrefos_max = 5 mV.
-- Supply current 17 uA; area of transistors and resistors 1065 um^2 (PNP array and Cc left out).
-- OTA input common mode budget 1.3 V and output budget 1.3 V, each against VDD_min = 1.3 V (tt fits).
-- Leg multiplier h(I_Q) = 2.281 I_Q^0.05176, fitted over 0.9769..3.908 uA with rms 0.01545 % and worst 0.02999 %.
+## Predictions at tt, 27 C
+
+Figures of the solution at tt, 27 C, for the comparison with the first simulation of the schematic.
+
+| figure | value |
+|---|---|
+| I_Q | 1.744 uA |
+| I_L | 4.069 uA |
+| I_3 | 2.919 uA |
+| taps (Rb/R_ab) VEB | 690.2 mV |
+| VREF | 600.00 mV |
+| supply current | 14.44 uA |
+| VREF at 0 C | 599.62 mV |
+| VREF at 50 C | 600.09 mV |
+| VREF at 100 C | 599.69 mV |
+| box TC over 0, 27, 50, 100 C | 7.8 ppm/C |
+| VREF(1.8 V) - VREF(1.3 V) | 0.935 mV |
+| noise at 1 kHz | 0.748 uV/rtHz |
+| sigma(VREF) | 6.500 mV |
+| offset gain (exact in re) | 5.819 |
+| sigma of the OTA's input offset | 0.508 mV |
+| phase margin | 67.9 deg |
+| gate-bus capacitance C_gb | 5.629 pF |
+| start-up current I_SU = 0.5 I_2, its slew time of 1.2 V | 1.068 uA, 6.327 us |
+
+sigma(VREF) by term at tt, 27 C (mV; root-sum-square 6.500 mV):
+
+| term | mV |
+|---|---|
+| M2 | 3.827 |
+| ota | 2.955 |
+| M3 | 2.951 |
+| R1 | 1.756 |
+| R3b | 1.511 |
+| M1 | 1.365 |
+| Rd | 1.195 |
+| Ra | 0.800 |
+| Rc | 0.728 |
+| Rb | 0.480 |
+| Q1 | 0.308 |
+| Q2 | 0.099 |
+
+## Each constraint at its corners
+
+The figure of each worst-corner constraint at every corner where the program holds it; the worst is marked. Noise and the phase-margin budget are also given at tt, 27 C.
+
+| figure | limit | tt:27 | sf:0 | ss:0 | ff:0 | ff:100 | ss:100 | fs:100 |
+|---|---|---|---|---|---|---|---|---|
+| supply (uA) | <= 20 uA (ff, 100 C) | 14.44 | 13.52 | 11.75 | 15.96 | **20** | 15.22 | 17.26 |
+| noise (uV/rtHz) | <= 1.5 uV/rtHz | 0.7477 | 0.7351 |  |  |  | **0.8143** |  |
+| line (mV) | <= 1 mV | 0.9346 | **1** | 0.9774 |  | 0.8987 |  |  |
+| pm (deg) | >= 60.2 deg | 67.93 |  | 66.52 | **60.21** | 71.48 | 75.35 |  |
+| cgb (pF) | slewed by I_SU | 5.629 |  | 5.671 | **5.862** | 5.498 | 5.324 |  |
+
+Noise at 1 kHz by source at ss:100, the worst noise corner (nV/rtHz, each source alone):
+
+| source | nV/rtHz |
+|---|---|
+| ota | 632.9 |
+| M2 | 364.0 |
+| M3 | 279.4 |
+| M1 | 129.8 |
+| R1 | 123.3 |
+| Q1 | 66.4 |
+| R3b | 63.4 |
+| Rd | 62.9 |
+| Q2 | 60.4 |
+| Ra | 42.1 |
+| Rc | 38.4 |
+| Rb | 25.3 |
+
+Phase lost beyond the dominant pole at ff:0, the worst phase-margin corner (deg):
+
+| loss | deg |
+|---|---|
+| p2 | 17.92 |
+| tap | 1.38 |
+| mirror | 10.49 |
+
+Headroom at VDD = 1.3 V: each constraint's sides at its corner (V).
+
+| constraint | left | right | margin mV |
+|---|---|---|---|
+| hr_in_sf_0 | 1.6919 | 1.6919 | 0.0 |
+| hr_out_sf_0 | 1.3000 | 1.3000 | 0.0 |
+| hr_mirror_sf_0 | 0.9472 | 1.3000 | 352.8 |
+| hr_m3_sf_0 | 0.8999 | 1.3000 | 400.1 |
+| hr_in_ss_0 | 1.6563 | 1.7285 | 72.1 |
+| hr_out_ss_0 | 1.2628 | 1.3000 | 37.2 |
+| hr_mirror_ss_0 | 0.9477 | 1.3000 | 352.3 |
+| hr_m3_ss_0 | 0.8996 | 1.3000 | 400.4 |
+| hr_in_ss_100 | 0.5433 | 0.5643 | 21.0 |
+| hr_swing_ss_100 | 0.2193 | 0.9306 | 711.4 |
+| hr_in_fs_100 | 0.5641 | 0.5641 | 0.0 |
+| hr_swing_fs_100 | 0.2201 | 0.8913 | 671.2 |
 
 ## Models and corner fits
 
-Refits are made at tt, 27 C only. Every figure of this section at another corner comes from the run's first fits over the whole range (W 1 to 100 um, L 0.5 to 20 um, I 0.25 to 16 uA), whose error the fit rows carry (rms_pct): the corner figures show the models and their trends, and the worst-corner program will refit around its solution at each corner it uses.
+The figures of this section are taken at the solution's sizes and its currents at tt, 27 C, from the fit rows that the program reads (a transistor's own refitted rows where it has them, else the first fits over W 1 to 100 um, L 0.5 to 20 um, I 0.25 to 16 uA, whose error the rows carry).
 
 Every deck of the fits loads the models through benches/kit.tcl: first the corrected res_xhigh_po body, which benches/kit.tcl writes at each run from the installed kit's own card (the kit's expression, mismatch and heads; the card's tc1 and tc2 rewritten about 27 C; noisy=1), then the kit's section for the corner, with high resistors and capacitors at ss and low ones at ff. The fits that rest on the corrected body are rsh and sres of xhigh_po (every corner and temperature) and dveb_dt_ptat of the PNP, whose bias current follows a corrected unit; the MOS fits and the PNP's veb and dveb_dt do not pass current through a resistor.
 
@@ -241,138 +493,317 @@ R of one unit resistor (W 1.41 um, L 20 um) from the rsh fits of this run, with 
 | sf | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
 | fs | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
 
-Slope of one PNP unit's VEB at the solution's I_Q = 2.015 uA: at a fixed current (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat), both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat.
+Slope of one PNP unit's VEB at the solution's I_Q = 1.744 uA: at a fixed current (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat), both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat.
 
 | corner | T C | dveb_dt mV/K | dveb_dt_ptat mV/K | difference uV/K | k/q + Vt abs(tc1) uV/K |
 |---|---|---|---|---|---|
-| tt | 0 | 1.8032 | 1.6556 | 147.5 | 143.8 |
-| tt | 27 | 1.8554 | 1.7032 | 152.2 | 150.1 |
-| tt | 50 | 1.8845 | 1.7248 | 159.7 | 155.4 |
-| tt | 100 | 1.9540 | 1.7826 | 171.4 | 166.2 |
-| ss | 0 | 1.7912 | 1.6404 | 150.8 | 146.9 |
-| ss | 27 | 1.8367 | 1.6785 | 158.2 | 154.0 |
-| ss | 50 | 1.8724 | 1.7077 | 164.6 | 160.1 |
-| ss | 100 | 1.9418 | 1.7630 | 178.7 | 173.2 |
-| ff | 0 | 1.8173 | 1.6731 | 144.2 | 140.7 |
-| ff | 27 | 1.8630 | 1.7130 | 150.0 | 146.2 |
-| ff | 50 | 1.8988 | 1.7440 | 154.8 | 150.6 |
-| ff | 100 | 1.9684 | 1.8041 | 164.4 | 159.4 |
-| sf | 0 | 1.7987 | 1.6514 | 147.4 | 143.8 |
-| sf | 27 | 1.8447 | 1.6907 | 153.9 | 150.1 |
-| sf | 50 | 1.8807 | 1.7212 | 159.5 | 155.4 |
-| sf | 100 | 1.9508 | 1.7796 | 171.2 | 166.2 |
-| fs | 0 | 1.8052 | 1.6575 | 147.6 | 143.8 |
-| fs | 27 | 1.8505 | 1.6963 | 154.2 | 150.1 |
-| fs | 50 | 1.8861 | 1.7263 | 159.8 | 155.4 |
-| fs | 100 | 1.9553 | 1.7838 | 171.5 | 166.2 |
+| tt | 0 | 1.8226 | 1.6770 | 145.6 | 143.8 |
+| tt | 27 | 1.8682 | 1.7161 | 152.1 | 150.1 |
+| tt | 50 | 1.9040 | 1.7464 | 157.6 | 155.4 |
+| tt | 100 | 1.9737 | 1.8047 | 169.0 | 166.2 |
+| ss | 0 | 1.8107 | 1.6619 | 148.8 | 146.9 |
+| ss | 27 | 1.8490 | 1.6909 | 158.1 | 154.0 |
+| ss | 50 | 1.8847 | 1.7202 | 164.6 | 160.1 |
+| ss | 100 | 1.9615 | 1.7854 | 176.1 | 173.2 |
+| ff | 0 | 1.8366 | 1.6942 | 142.4 | 140.7 |
+| ff | 27 | 1.8753 | 1.7254 | 149.9 | 146.2 |
+| ff | 50 | 1.9112 | 1.7564 | 154.7 | 150.6 |
+| ff | 100 | 1.9881 | 1.8260 | 162.1 | 159.4 |
+| sf | 0 | 1.8180 | 1.6725 | 145.5 | 143.8 |
+| sf | 27 | 1.8570 | 1.7032 | 153.8 | 150.1 |
+| sf | 50 | 1.8931 | 1.7336 | 159.4 | 155.4 |
+| sf | 100 | 1.9704 | 1.8015 | 168.9 | 166.2 |
+| fs | 0 | 1.8175 | 1.6699 | 147.5 | 143.8 |
+| fs | 27 | 1.8629 | 1.7087 | 154.1 | 150.1 |
+| fs | 50 | 1.8985 | 1.7388 | 159.7 | 155.4 |
+| fs | 100 | 1.9751 | 1.8060 | 169.1 | 166.2 |
 
 Output conductance at VDS = VGS (gds) and at the drain voltage that a 1.3 V supply leaves, 2/(gm/I) + 4 kT/q (gds_lo), at each corner of the line-regulation constraint, for M1 and the OTA's second stage A6 at the solution's sizes (design review S3).
 
 | transistor | corner | T C | gds nS | gds_lo nS | gds_lo / gds | fit rms % (gds, gds_lo) |
 |---|---|---|---|---|---|---|
-| M1 | sf | 0 | 92.1 | 384 | 4.17 | 92.929, 42.214 |
-| M1 | ss | 0 | 92.1 | 383 | 4.16 | 90.929, 42.343 |
-| M1 | ff | 100 | 90.7 | 260 | 2.86 | 84.893, 39.170 |
-| M1 | ss | 100 | 87.7 | 255 | 2.90 | 82.951, 39.586 |
-| M1 | fs | 100 | 91.4 | 256 | 2.80 | 82.729, 39.196 |
-| A6 | sf | 0 | 101 | 223 | 2.21 | 29.360, 49.142 |
-| A6 | ss | 0 | 96.9 | 219 | 2.27 | 29.373, 46.785 |
-| A6 | ff | 100 | 91 | 165 | 1.81 | 25.072, 42.503 |
-| A6 | ss | 100 | 86 | 161 | 1.87 | 25.416, 41.382 |
-| A6 | fs | 100 | 86 | 162 | 1.88 | 25.637, 40.982 |
+| M1 | sf | 0 | 82 | 369 | 4.50 | 56.065, 12.873 |
+| M1 | ss | 0 | 82.6 | 370 | 4.47 | 55.779, 12.894 |
+| M1 | ff | 100 | 79.8 | 233 | 2.92 | 47.221, 14.956 |
+| A6 | sf | 0 | 204 | 454 | 2.22 | 7.578, 4.048 |
+| A6 | ss | 0 | 200 | 446 | 2.23 | 7.075, 3.883 |
+| A6 | ff | 100 | 235 | 398 | 1.69 | 6.625, 4.889 |
 
 Gate capacitance of the gate bus, M1 + M2 + M3 at the solution's sizes, from the cgg fits (the simulator's total gate capacitance at the operating point; design review B5, S5).
 
 | corner | T C | C_gb pF |
 |---|---|---|
-| tt | 27 | 1.19 |
-| ff | 0 | 1.21 |
-| ff | 100 | 1.14 |
-| ss | 0 | 1.21 |
-| ss | 100 | 1.15 |
+| tt | 27 | 5.63 |
+| ff | 0 | 5.8 |
+| ff | 100 | 5.29 |
+| ss | 0 | 5.8 |
+| ss | 100 | 5.29 |
 
 Input-referred noise at 1 kHz, sqrt(sfl + sth), of the OTA's input device A1 and of the mirror device M1 at the solution's sizes, and the resistor's noise over 4kTR (sres / 4kT), at the noise corners (design review B2).
 
 | corner | T C | A1 nV/rtHz | M1 nV/rtHz | resistor sres / 4kT |
 |---|---|---|---|---|
-| tt | 27 | 47.5 | 58.6 | 1.0000 |
-| ss | 100 | 49.4 | 64.3 | 1.0000 |
-| sf | 0 | 45.7 | 56.4 | 1.0000 |
-| sf | 100 | 49.8 | 64.3 | 1.0000 |
+| tt | 27 | 54.3 | 25.8 | 1.0000 |
+| ss | 100 | 64.7 | 28.9 | 1.0000 |
+| sf | 0 | 50.4 | 24.4 | 1.0000 |
+| sf | 100 | 64.6 | 28.9 | 1.0000 |
 
 ## Constraints
 
-Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its values at the solution, and whether it binds (le: lhs/rhs >= 0.999).
+Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its group, its values at the solution, and whether it binds (le: lhs/rhs >= 0.999).
 
-| name | form | lhs | rhs | lhs/rhs | binds | what |
-|---|---|---|---|---|---|---|
-| w_min_W_M | le | 0.04748 | 1 | 0.0475 | no | thesis constraint 1: W_M >= 1 um |
-| l_min_L_M | le | 0.1326 | 1 | 0.1326 | no | thesis constraint 1: L_M >= 0.5 um |
-| w_min_W_M3 | le | 0.04341 | 1 | 0.0434 | no | thesis constraint 1: W_M3 >= 1 um |
-| w_min_W_P1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P1 >= 1 um |
-| w_min_W_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P2 >= 1 um |
-| l_min_L_P2 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_P2 >= 0.5 um |
-| w_min_W_P3 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P3 >= 1 um |
-| w_min_W_A1 | le | 0.005583 | 1 | 0.0056 | no | thesis constraint 1: W_A1 >= 1 um |
-| l_min_L_A1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A1 >= 0.5 um |
-| w_min_W_A3 | le | 0.1345 | 1 | 0.1345 | no | thesis constraint 1: W_A3 >= 1 um |
-| l_min_L_A3 | le | 0.0672 | 1 | 0.0672 | no | thesis constraint 1: L_A3 >= 0.5 um |
-| w_min_W_A5 | le | 0.1546 | 1 | 0.1546 | no | thesis constraint 1: W_A5 >= 1 um |
-| l_min_L_A5 | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A5 >= 0.5 um |
-| w_min_W_A6 | le | 0.3214 | 1 | 0.3214 | no | thesis constraint 1: W_A6 >= 1 um |
-| l_min_L_A6 | le | 0.321 | 1 | 0.3210 | no | thesis constraint 1: L_A6 >= 0.5 um |
-| w_min_W_A7 | le | 0.1546 | 1 | 0.1546 | no | thesis constraint 1: W_A7 >= 1 um |
-| w_min_W_A8 | le | 0.6183 | 1 | 0.6183 | no | thesis constraint 1: W_A8 >= 1 um |
-| d_min | le | 0.4535 | 1 | 0.4535 | no | thesis constraint 2: D >= 2.0794 (N >= 8) |
-| d_max | le | 1 | 1 | 1.0000 | yes | thesis constraint 2: D <= 4.585 |
-| r_area_R_1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_b | le | 0.355 | 1 | 0.3550 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_3b | le | 0.5114 | 1 | 0.5114 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_ab | le | 0.232 | 1 | 0.2320 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| wr_min | le | 0.2747 | 1 | 0.2747 | no | W_R >= 0.35 um (res_xhigh_po) |
-| wr_max | le | 0.2224 | 1 | 0.2224 | no | W_R <= 5.73 um (res_xhigh_po) |
-| mirror_M1 | le | 1 | 1 | 1.0000 | yes | thesis constraint 4: sigma of M1's current <= 0.01 |
-| mirror_M3 | le | 0.9142 | 1 | 0.9142 | no | thesis constraint 4: sigma of M3's current <= 0.01 |
-| ptat | eq | 0.1186 | 0.1186 | 1.0000 | yes | PTAT current: I_Q R_1 = (kT/q) D |
-| tc | eq | 0.0001002 | 0.0001002 | 1.0000 | yes | first-order TC: R_ab (k/q) D = R_1 |dVEB/dT| (slope along the core's bias law) |
-| leg | eq | 4.768 | 4.768 | 1.0000 | yes | leg current: I_L = I_Q (1 + VEB / (T0 |dVEB/dT|)), fitted as a monomial |
-| vref | eq | 0.6 | 0.6 | 1.0000 | yes | VREF = I_3 R_3b |
-| mirror_ratio | eq | 109.8 | 109.8 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
-| drain_match | eq | 0.6979 | 0.6979 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
-| r3_tap | le | 0.8598 | 1 | 0.8598 | no | R_3b <= R_3 |
-| rb_tap | le | 0.6534 | 1 | 0.6534 | no | R_b <= R_ab |
-| av_gain | le | 0.02701 | 1 | 0.0270 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b |
-| ota_balance | eq | 23.15 | 23.15 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
-| bias_tail | eq | 1.617 | 1.617 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
-| bias_stage2 | eq | 1.617 | 1.617 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
-| floor_I_T | le | 1 | 1 | 1.0000 | yes | I_T >= 1 uA (stand-in for the phase-margin bound) |
-| floor_I_2 | le | 1 | 1 | 1.0000 | yes | I_2 >= 1 uA (stand-in for the phase-margin bound) |
-| floor_I_B | le | 1 | 1 | 1.0000 | yes | I_B >= 0.25 uA (stand-in for the phase-margin bound) |
-| offset | le | 1 | 1 | 1.0000 | yes | sigma of VREF from the OTA's offset <= 0.005 V |
-| supply | le | 1 | 1 | 1.0000 | yes | supply current <= 17 uA |
-| cm_in | le | 1 | 1 | 1.0000 | yes | OTA input: tap + VSG_A1 + 2/(gm/I)_A5 <= VDD_min |
-| hr_stage2 | le | 1 | 1 | 1.0000 | yes | OTA output: VSG_M1 + 2/(gm/I)_A6 <= VDD_min |
-| area | le | 0.02661 | 1 | 0.0266 | no | area <= 40000 um^2 |
+| name | group | form | lhs | rhs | lhs/rhs | binds | what |
+|---|---|---|---|---|---|---|---|
+| w_min_W_M | core | le | 0.00727 | 1 | 0.0073 | no | thesis constraint 1: W_M >= 1 um |
+| l_min_L_M | core | le | 0.1321 | 1 | 0.1321 | no | thesis constraint 1: L_M >= 0.5 um |
+| w_min_W_M3 | core | le | 0.01014 | 1 | 0.0101 | no | thesis constraint 1: W_M3 >= 1 um |
+| w_min_W_P1 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P1 >= 1 um |
+| w_min_W_P2 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P2 >= 1 um |
+| l_min_L_P2 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_P2 >= 0.5 um |
+| w_min_W_P3 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P3 >= 1 um |
+| w_min_W_A1 | core | le | 0.003404 | 1 | 0.0034 | no | thesis constraint 1: W_A1 >= 1 um |
+| l_min_L_A1 | core | le | 0.186 | 1 | 0.1860 | no | thesis constraint 1: L_A1 >= 0.5 um |
+| w_min_W_A3 | core | le | 0.001529 | 1 | 0.0015 | no | thesis constraint 1: W_A3 >= 1 um |
+| l_min_L_A3 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A3 >= 0.5 um |
+| w_min_W_A5 | core | le | 0.01449 | 1 | 0.0145 | no | thesis constraint 1: W_A5 >= 1 um |
+| l_min_L_A5 | core | le | 0.1388 | 1 | 0.1388 | no | thesis constraint 1: L_A5 >= 0.5 um |
+| w_min_W_A6 | core | le | 0.0002831 | 1 | 0.0003 | no | thesis constraint 1: W_A6 >= 1 um |
+| l_min_L_A6 | core | le | 0.7909 | 1 | 0.7909 | no | thesis constraint 1: L_A6 >= 0.5 um |
+| w_min_W_A7 | core | le | 0.006786 | 1 | 0.0068 | no | thesis constraint 1: W_A7 >= 1 um |
+| w_min_W_A8 | core | le | 0.05795 | 1 | 0.0580 | no | thesis constraint 1: W_A8 >= 1 um |
+| w_max_W_A1 | core | le | 0.07344 | 1 | 0.0734 | no | W_A1 <= 4000 um |
+| w_max_W_A3 | core | le | 0.1635 | 1 | 0.1635 | no | W_A3 <= 4000 um |
+| w_max_W_A5 | core | le | 0.01726 | 1 | 0.0173 | no | W_A5 <= 4000 um |
+| w_max_W_A6 | core | le | 0.883 | 1 | 0.8830 | no | W_A6 <= 4000 um |
+| w_max_W_A7 | core | le | 0.03684 | 1 | 0.0368 | no | W_A7 <= 4000 um |
+| w_max_W_A8 | core | le | 0.004314 | 1 | 0.0043 | no | W_A8 <= 4000 um |
+| w_max_W_M | core | le | 0.03439 | 1 | 0.0344 | no | W_M <= 4000 um |
+| w_max_W_M3 | core | le | 0.02467 | 1 | 0.0247 | no | W_M3 <= 4000 um |
+| w_max_W_P1 | core | le | 0.00025 | 1 | 0.0003 | no | W_P1 <= 4000 um |
+| w_max_W_P2 | core | le | 0.00025 | 1 | 0.0003 | no | W_P2 <= 4000 um |
+| w_max_W_P3 | core | le | 0.00025 | 1 | 0.0003 | no | W_P3 <= 4000 um |
+| l_max_L_A1 | core | le | 0.1344 | 1 | 0.1344 | no | L_A1 <= 20 um |
+| l_max_L_A3 | core | le | 0.025 | 1 | 0.0250 | no | L_A3 <= 20 um |
+| l_max_L_A5 | core | le | 0.1801 | 1 | 0.1801 | no | L_A5 <= 20 um |
+| l_max_L_A6 | core | le | 0.03161 | 1 | 0.0316 | no | L_A6 <= 20 um |
+| l_max_L_M | core | le | 0.1892 | 1 | 0.1892 | no | L_M <= 20 um |
+| l_max_L_P2 | core | le | 0.025 | 1 | 0.0250 | no | L_P2 <= 20 um |
+| wr_min | core | le | 0.1855 | 1 | 0.1855 | no | W_R >= 0.35 um (res_xhigh_po) |
+| wr_max | core | le | 0.3293 | 1 | 0.3293 | no | W_R <= 5.73 um (res_xhigh_po) |
+| ptat | core | eq | 0.05378 | 0.05378 | 1.0000 | yes | PTAT current: I_Q R_1 = (kT/q) D, D = ln 8 |
+| leg | core | eq | 4.069 | 4.069 | 1.0000 | yes | leg current: I_L = I_Q + VEB / R_ab, fitted as a monomial in I_Q and W_R |
+| vref | core | eq | 0.6 | 0.6 | 1.0000 | yes | VREF = I_3 R_3b |
+| mirror_ratio | core | eq | 401.4 | 401.4 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
+| drain_match | core | eq | 0.6941 | 0.6941 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
+| r3_tap | core | le | 0.8645 | 1 | 0.8645 | no | R_3b <= R_3 |
+| rb_tap | core | le | 0.9944 | 1 | 0.9944 | no | R_b <= R_ab |
+| tc | temperature | eq | 5.351e-05 | 5.351e-05 | 1.0000 | yes | first-order TC at 50 C: R_ab (k/q) D = R_1 |dVEB/dT| along the bias law |
+| av_gain | ota | le | 0.0235 | 1 | 0.0235 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b (tt, 27 C) |
+| ota_balance | ota | eq | 1766 | 1766 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
+| bias_tail | ota | eq | 17.26 | 17.26 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
+| bias_stage2 | ota | eq | 36.84 | 36.84 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
+| floor_I_T | ota | le | 1 | 1 | 1.0000 | yes | I_T >= 1 uA |
+| floor_I_2 | ota | le | 0.4684 | 1 | 0.4684 | no | I_2 >= 1 uA |
+| floor_I_B | ota | le | 1 | 1 | 1.0000 | yes | I_B >= 0.25 uA |
+| supply_ff_100 | supply | le | 1 | 1 | 1.0000 | yes | supply current at ff, 100 C, low R <= 20 uA |
+| hr_in_sf_0 | headroom | le | 1.692 | 1.692 | 1.0000 | yes | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at sf, 0 C, VDD = vdd_min |
+| hr_out_sf_0 | headroom | le | 1.3 | 1.3 | 1.0000 | yes | VSG_M1 + Vsat_A7 <= VDD at sf, 0 C, VDD = vdd_min |
+| hr_mirror_sf_0 | headroom | le | 0.9472 | 1.3 | 0.7286 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at sf, 0 C, VDD = vdd_min |
+| hr_m3_sf_0 | headroom | le | 0.8999 | 1.3 | 0.6922 | no | I_3 R_3 + Vsat_M3 <= VDD at sf, 0 C, VDD = vdd_min |
+| hr_in_ss_0 | headroom | le | 1.656 | 1.728 | 0.9583 | no | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at ss, 0 C, VDD = vdd_min |
+| hr_out_ss_0 | headroom | le | 1.263 | 1.3 | 0.9714 | no | VSG_M1 + Vsat_A7 <= VDD at ss, 0 C, VDD = vdd_min |
+| hr_mirror_ss_0 | headroom | le | 0.9477 | 1.3 | 0.7290 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at ss, 0 C, VDD = vdd_min |
+| hr_m3_ss_0 | headroom | le | 0.8996 | 1.3 | 0.6920 | no | I_3 R_3 + Vsat_M3 <= VDD at ss, 0 C, VDD = vdd_min |
+| hr_in_ss_100 | headroom | le | 0.5433 | 0.5643 | 0.9629 | no | VGS_A1 + Vsat_A5 <= tap at ss, 100 C, VDD = vdd_min |
+| hr_swing_ss_100 | headroom | le | 0.2193 | 0.9306 | 0.2356 | no | Vsat_A6 <= VSG_M1 at ss, 100 C, VDD = vdd_min |
+| hr_in_fs_100 | headroom | le | 0.5641 | 0.5641 | 1.0000 | yes | VGS_A1 + Vsat_A5 <= tap at fs, 100 C, VDD = vdd_min |
+| hr_swing_fs_100 | headroom | le | 0.2201 | 0.8913 | 0.2469 | no | Vsat_A6 <= VSG_M1 at fs, 100 C, VDD = vdd_min |
+| line_sf_0 | line | le | 1 | 1 | 1.0000 | yes | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at sf, 0 C <= 0.001 V |
+| line_ss_0 | line | le | 0.9774 | 1 | 0.9774 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ss, 0 C <= 0.001 V |
+| line_ff_100 | line | le | 0.8987 | 1 | 0.8987 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ff, 100 C <= 0.001 V |
+| noise_ss_100 | noise | le | 0.2947 | 1 | 0.2947 | no | output noise^2 at 1 kHz at ss, 100 C <= (1.5 uV/rtHz)^2 |
+| noise_sf_0 | noise | le | 0.2401 | 1 | 0.2401 | no | output noise^2 at 1 kHz at sf, 0 C <= (1.5 uV/rtHz)^2 |
+| noise_sf_100 | noise | le | 0.272 | 1 | 0.2720 | no | output noise^2 at 1 kHz at sf, 100 C <= (1.5 uV/rtHz)^2 |
+| sigma_vref | mismatch | le | 1 | 1 | 1.0000 | yes | sigma(VREF)^2 from every mismatch term <= (6.5 mV)^2 |
+| offset | mismatch | le | 0.3493 | 1 | 0.3493 | no | sigma of VREF from the OTA's offset <= 0.005 V |
+| r_area_R_1 | mismatch | le | 0.846 | 1 | 0.8460 | no | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_b | mismatch | le | 0.08787 | 1 | 0.0879 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_3b | mismatch | le | 0.1269 | 1 | 0.1269 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_ab | mismatch | le | 0.08737 | 1 | 0.0874 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| pm_ff_0 | stability | le | 1 | 1 | 1.0000 | yes | phase lost at ff, 0 C <= 0.52 rad |
+| pm_ff_100 | stability | le | 0.6216 | 1 | 0.6216 | no | phase lost at ff, 100 C <= 0.52 rad |
+| pm_ss_0 | stability | le | 0.788 | 1 | 0.7880 | no | phase lost at ss, 0 C <= 0.52 rad |
+| pm_ss_100 | stability | le | 0.4918 | 1 | 0.4918 | no | phase lost at ss, 100 C <= 0.52 rad |
+| startup_tt_27 | startup | le | 0.06755 | 1.068 | 0.0633 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at tt, 27 C |
+| startup_ff_0 | startup | le | 0.07034 | 1.18 | 0.0596 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 0 C |
+| startup_ff_100 | startup | le | 0.06598 | 1.478 | 0.0446 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 100 C |
+| startup_ss_0 | startup | le | 0.06805 | 0.8683 | 0.0784 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 0 C |
+| startup_ss_100 | startup | le | 0.06389 | 1.125 | 0.0568 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 100 C |
+| area | area | le | 0.3418 | 1 | 0.3418 | no | area <= 40000 um^2 |
 
 Thesis constraints 5 (equal lengths) and 6 (equal resistor widths) hold by construction: one length variable for each group (L_M for M1, M2, M3, P1; L_P2 for P2, P3; L_A5 for A5, A7, A8; L_A3 for A3, A4; L_A1 for A1, A2) and one width W_R.
 
+## Leg current at each corner
+
+I_L at a corner as the monomial c I_Q^eI W_R^eW that gp.tcl fits (I_Q and W_R the program's values at tt, 27 C), with its error over I_Q and the resistor's widths.
+
+| corner | c | eI | eW | rms % | max % |
+|---|---|---|---|---|---|
+| ff:0 | 2.5070 | 1.0507 | 0.00020 | 0.014 | 0.024 |
+| ff:100 | 3.1412 | 1.0516 | -0.00062 | 0.026 | 0.044 |
+| fs:100 | 2.7109 | 1.0513 | -0.00051 | 0.026 | 0.043 |
+| sf:0 | 2.1228 | 1.0506 | 0.00041 | 0.014 | 0.024 |
+| sf:100 | 2.7058 | 1.0513 | -0.00051 | 0.026 | 0.044 |
+| ss:0 | 1.8445 | 1.0505 | 0.00057 | 0.014 | 0.024 |
+| ss:100 | 2.3905 | 1.0511 | -0.00045 | 0.025 | 0.043 |
+| tt:0 | 2.1264 | 1.0506 | 0.00041 | 0.014 | 0.024 |
+| tt:100 | 2.7095 | 1.0513 | -0.00051 | 0.026 | 0.044 |
+| tt:27 | 2.2684 | 1.0507 | -0.00001 | 0.016 | 0.028 |
+| tt:50 | 2.3979 | 1.0508 | -0.00027 | 0.019 | 0.032 |
+
 ## Fits used
 
-| scope | device | quantity | c | eW | eL | eI | rms % | max % | W range | L range | I range |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | pfet_01v8 | gm_id | 10.36 | 0.28583 | -0.29103 | -0.28594 | 6.153 | 28.010 | 11.97..47.9 | 1.444..5.775 | 2.317..9.267 |
-| M3 | pfet_01v8 | gm_id | 10.36 | 0.28584 | -0.29103 | -0.28594 | 6.154 | 28.016 | 14.17..56.68 | 1.444..5.775 | 2.741..10.97 |
-| all | pnp_05v5 | dveb_dt_ptat | 0.001767 | 0.00000 | 0.00000 | -0.05213 | 0.032 | 0.052 | -..- | -..- | 0.9769..3.908 |
-| all | pnp_05v5 | veb | 0.6797 | 0.00000 | 0.00000 | 0.03766 | 0.011 | 0.017 | -..- | -..- | 0.9769..3.908 |
-| A1 | pfet_01v8 | gm | 10.95 | 0.10477 | -0.04743 | 0.89545 | 1.077 | 3.424 | 68.85..300.2 | 0.25..1 | 0.25..1 |
-| A1 | pfet_01v8 | gds | 0.0286 | 0.05377 | -1.97235 | 0.94605 | 8.534 | 15.280 | 68.85..300.2 | 0.25..1 | 0.25..1 |
-| A3 | nfet_01v8 | gds | 0.08377 | 0.32436 | -0.56711 | 0.71454 | 7.660 | 25.056 | 3.212..12.85 | 2.983..11.93 | 0.25..1 |
-| A3 | nfet_01v8 | gm | 17.05 | 0.17342 | -0.17166 | 0.83678 | 4.865 | 26.378 | 3.212..12.85 | 2.983..11.93 | 0.25..1 |
-| A6 | nfet_01v8 | gm | 15 | 0.24227 | -0.18777 | 0.78846 | 10.457 | 57.181 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |
-| A6 | nfet_01v8 | gds | 0.1159 | 0.14855 | -0.62219 | 0.77222 | 15.842 | 48.693 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |
-| A7 | pfet_01v8 | gds | 0.02229 | 0.13158 | -1.97675 | 0.90173 | 8.831 | 21.825 | 1.999..32.81 | 0.25..1 | 0.5..2 |
-| A1 | pfet_01v8 | gm_id | 10.95 | 0.10477 | -0.04743 | -0.10455 | 1.077 | 3.424 | 68.85..300.2 | 0.25..1 | 0.25..1 |
-| A1 | pfet_01v8 | vgs | 1.226 | -0.06591 | 0.20999 | 0.06645 | 2.518 | 5.261 | 68.85..300.2 | 0.25..1 | 0.25..1 |
-| A5 | pfet_01v8 | gm_id | 14.21 | 0.06009 | -0.00916 | -0.07087 | 5.384 | 34.627 | 1.999..32.81 | 0.25..1 | 0.5..2 |
-| M1 | pfet_01v8 | vgs | 1.177 | -0.06995 | 0.08375 | 0.07208 | 0.687 | 4.006 | 11.97..47.9 | 1.444..5.775 | 2.317..9.267 |
-| A6 | nfet_01v8 | gm_id | 15 | 0.24227 | -0.18777 | -0.21154 | 10.457 | 57.181 | 0.7949..5.167 | 0.3691..4.336 | 0.5..2 |
+Every fit row that the written program reads, with its error and range.
+
+| scope | device | corner | quantity | c | eW | eL | eI | rms % | max % | W range | L range | I range |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| all | pnp_05v5 | tt:27 | veb | 0.6796 | 0.00000 | 0.00000 | 0.03781 | 0.011 | 0.018 | -..- | -..- | 0.8666..3.466 |
+| all | pnp_05v5 | tt:50 | veb | 0.6351 | 0.00000 | 0.00000 | 0.04345 | 0.015 | 0.024 | -..- | -..- | 0.8666..3.466 |
+| all | pnp_05v5 | tt:50 | dveb_dt_ptat | 0.001797 | 0.00000 | 0.00000 | -0.05093 | 0.031 | 0.049 | -..- | -..- | 0.8666..3.466 |
+| A1 | nfet_01v8 | tt:27 | gm | 22.46 | 0.02145 | -0.01540 | 0.97857 | 0.831 | 2.581 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gm | 11.24 | 0.09807 | -0.09536 | 0.90106 | 1.151 | 5.011 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A1 | nfet_01v8 | tt:27 | gds | 0.1673 | 0.04791 | -0.35855 | 0.95068 | 5.801 | 8.630 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gds | 0.03486 | 0.05288 | -1.42032 | 0.94697 | 10.614 | 14.569 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gds | 0.0318 | 0.05657 | -1.56141 | 0.94337 | 7.239 | 9.605 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A7 | nfet_01v8 | tt:27 | gds | 0.09181 | 0.21811 | -0.48758 | 0.78832 | 23.633 | 71.162 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| all | pnp_05v5 | ff:100 | veb | 0.5298 | 0.00000 | 0.00000 | 0.05967 | 0.029 | 0.045 | -..- | -..- | 0.8666..3.466 |
+| all | pnp_05v5 | sf:0 | veb | 0.7287 | 0.00000 | 0.00000 | 0.03214 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
+| A3 | pfet_01v8 | sf:0 | vgs | 1.241 | -0.05308 | 0.09335 | 0.05310 | 0.407 | 0.967 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | gm_id | 24.27 | 0.02344 | -0.01630 | -0.02346 | 0.885 | 2.762 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | vgs | 0.6895 | -0.09161 | 0.02575 | 0.09188 | 1.017 | 2.181 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| M1 | pfet_01v8 | sf:0 | vgs | 1.257 | -0.05171 | 0.05602 | 0.05184 | 0.361 | 1.916 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| A7 | nfet_01v8 | sf:0 | gm_id | 15.34 | 0.15880 | -0.15630 | -0.16803 | 28.765 | 141.332 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| M1 | pfet_01v8 | sf:0 | gm_id | 13.22 | 0.12498 | -0.13094 | -0.12492 | 8.639 | 37.855 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | sf:0 | gm_id | 14.09 | 0.10389 | -0.11057 | -0.10389 | 5.724 | 24.820 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| all | pnp_05v5 | ss:0 | veb | 0.7346 | 0.00000 | 0.00000 | 0.03193 | 0.008 | 0.012 | -..- | -..- | 0.8666..3.466 |
+| A3 | pfet_01v8 | ss:0 | vgs | 1.214 | -0.05504 | 0.10074 | 0.05508 | 0.432 | 0.986 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | ss:0 | gm_id | 24.27 | 0.02351 | -0.01664 | -0.02354 | 0.878 | 2.749 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | ss:0 | vgs | 0.7243 | -0.08269 | 0.01956 | 0.08279 | 1.022 | 1.987 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| M1 | pfet_01v8 | ss:0 | vgs | 1.228 | -0.05289 | 0.05823 | 0.05306 | 0.365 | 1.912 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| A7 | nfet_01v8 | ss:0 | gm_id | 15.25 | 0.16038 | -0.15741 | -0.16928 | 29.028 | 142.771 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| M1 | pfet_01v8 | ss:0 | gm_id | 13.23 | 0.12475 | -0.13027 | -0.12467 | 8.618 | 37.760 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ss:0 | gm_id | 14.09 | 0.10373 | -0.10998 | -0.10370 | 5.709 | 24.760 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| all | pnp_05v5 | ss:100 | veb | 0.5407 | 0.00000 | 0.00000 | 0.05854 | 0.028 | 0.044 | -..- | -..- | 0.8666..3.466 |
+| A1 | nfet_01v8 | ss:100 | vgs | 0.8222 | -0.16044 | 0.05333 | 0.16132 | 2.478 | 5.999 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A5 | nfet_01v8 | ss:100 | gm_id | 12.12 | 0.17639 | -0.18907 | -0.18903 | 27.412 | 118.246 | 1.387..177.8 | 1.479..20 | 0.5..2 |
+| A6 | pfet_01v8 | ss:100 | gm_id | 12.08 | 0.07728 | -0.07462 | -0.07754 | 1.203 | 4.498 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| M1 | pfet_01v8 | ss:100 | vgs | 1.087 | -0.07881 | 0.08857 | 0.07901 | 0.331 | 1.883 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| all | pnp_05v5 | fs:100 | veb | 0.5363 | 0.00000 | 0.00000 | 0.05901 | 0.029 | 0.044 | -..- | -..- | 0.8666..3.466 |
+| A1 | nfet_01v8 | fs:100 | vgs | 0.8231 | -0.15419 | 0.04971 | 0.15494 | 2.373 | 5.736 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A5 | nfet_01v8 | fs:100 | gm_id | 12.25 | 0.17354 | -0.18827 | -0.18791 | 27.040 | 117.310 | 1.387..177.8 | 1.479..20 | 0.5..2 |
+| A6 | pfet_01v8 | fs:100 | gm_id | 12.11 | 0.07700 | -0.07406 | -0.07726 | 1.208 | 4.502 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| M1 | pfet_01v8 | fs:100 | vgs | 1.034 | -0.08274 | 0.09578 | 0.08307 | 0.321 | 1.776 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| A1 | nfet_01v8 | sf:0 | gds_lo | 0.3252 | 0.02265 | -0.36892 | 0.97700 | 4.922 | 9.182 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | gds_lo | 0.08876 | 0.06919 | -0.80581 | 0.93280 | 5.198 | 10.682 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A6 | pfet_01v8 | sf:0 | gds_lo | 0.08981 | 0.06242 | -0.87035 | 0.93694 | 4.048 | 10.107 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A7 | nfet_01v8 | sf:0 | gds_lo | 0.2447 | 0.11668 | -0.41117 | 0.87607 | 25.673 | 148.427 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| A1 | nfet_01v8 | sf:0 | gm | 24.27 | 0.02344 | -0.01630 | 0.97654 | 0.885 | 2.762 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A6 | pfet_01v8 | sf:0 | gm | 11.87 | 0.09123 | -0.08716 | 0.90793 | 2.084 | 8.417 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A1 | nfet_01v8 | ss:0 | gds_lo | 0.3201 | 0.02230 | -0.36036 | 0.97737 | 4.515 | 8.270 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | gds_lo | 0.08799 | 0.06923 | -0.78894 | 0.93279 | 4.940 | 10.502 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A6 | pfet_01v8 | ss:0 | gds_lo | 0.08929 | 0.06233 | -0.84887 | 0.93704 | 3.883 | 9.981 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A7 | nfet_01v8 | ss:0 | gds_lo | 0.2382 | 0.11870 | -0.40595 | 0.87506 | 26.411 | 153.914 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| A1 | nfet_01v8 | ss:0 | gm | 24.27 | 0.02351 | -0.01664 | 0.97646 | 0.878 | 2.749 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A6 | pfet_01v8 | ss:0 | gm | 11.89 | 0.09086 | -0.08593 | 0.90830 | 2.105 | 8.432 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A1 | nfet_01v8 | ff:100 | gds_lo | 0.2337 | 0.02345 | -0.42109 | 0.97602 | 6.153 | 10.770 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | gds_lo | 0.08603 | 0.04781 | -0.91912 | 0.95270 | 6.476 | 11.261 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A6 | pfet_01v8 | ff:100 | gds_lo | 0.08335 | 0.04627 | -1.00612 | 0.95354 | 4.889 | 7.613 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A7 | nfet_01v8 | ff:100 | gds_lo | 0.1851 | 0.10590 | -0.45489 | 0.88391 | 25.406 | 149.215 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| A1 | nfet_01v8 | ff:100 | gm | 18.46 | 0.01883 | -0.01409 | 0.98127 | 0.793 | 2.355 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A6 | pfet_01v8 | ff:100 | gm | 12.14 | 0.07676 | -0.07506 | 0.92298 | 1.217 | 4.538 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A3 | pfet_01v8 | ss:100 | gm | 12.21 | 0.07528 | -0.07598 | 0.92537 | 1.421 | 5.058 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | gm | 18.45 | 0.01895 | -0.01451 | 0.98115 | 0.749 | 2.287 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | sfl | 1.398e-12 | -1.05189 | -0.85114 | 0.05754 | 5.460 | 29.019 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | sth | 1.413e-15 | -0.00411 | -0.01361 | -0.99482 | 2.327 | 8.462 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | sfl | 6.324e-13 | -1.18804 | -0.43268 | 0.19788 | 6.203 | 39.533 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | sth | 6.977e-16 | -0.00912 | -0.04852 | -0.98983 | 1.385 | 5.327 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | ss:100 | gm | 10.63 | 0.12329 | -0.13544 | 0.87681 | 6.199 | 30.198 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | ss:100 | sfl | 2.05e-13 | -0.88478 | -1.00624 | -0.11569 | 4.371 | 14.413 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | ss:100 | sth | 1.946e-15 | -0.28306 | 0.25853 | -0.71670 | 5.709 | 19.630 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ss:100 | gm | 11.22 | 0.10452 | -0.11873 | 0.89550 | 3.847 | 18.677 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | ss:100 | sfl | 1.941e-13 | -0.86696 | -1.00965 | -0.13345 | 3.049 | 11.687 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | ss:100 | sth | 1.886e-15 | -0.27326 | 0.24533 | -0.72656 | 4.126 | 14.376 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A3 | pfet_01v8 | sf:0 | gm | 11.44 | 0.09612 | -0.10330 | 0.90644 | 1.967 | 8.370 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | sfl | 9.99e-13 | -1.04240 | -0.86226 | 0.04417 | 3.060 | 10.615 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | sth | 7.577e-16 | -0.00768 | -0.00569 | -0.99176 | 2.346 | 8.160 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | sfl | 7.785e-13 | -1.19252 | -0.40117 | 0.19139 | 7.586 | 34.739 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | sth | 3.968e-16 | -0.01849 | -0.03693 | -0.98048 | 1.393 | 5.449 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | sf:0 | gm | 13.22 | 0.12499 | -0.13089 | 0.87507 | 8.639 | 37.856 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | sf:0 | sfl | 1.49e-13 | -0.84835 | -1.06182 | -0.15192 | 6.248 | 24.913 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | sf:0 | sth | 1.176e-15 | -0.30643 | 0.28703 | -0.69323 | 5.509 | 19.650 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | sf:0 | gm | 14.09 | 0.10389 | -0.11051 | 0.89610 | 5.724 | 24.822 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | sf:0 | sfl | 1.379e-13 | -0.82419 | -1.07408 | -0.17596 | 4.119 | 16.610 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | sf:0 | sth | 1.142e-15 | -0.29781 | 0.27590 | -0.70192 | 3.993 | 14.354 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| all | pnp_05v5 | sf:100 | veb | 0.534 | 0.00000 | 0.00000 | 0.05920 | 0.029 | 0.045 | -..- | -..- | 0.8666..3.466 |
+| A3 | pfet_01v8 | sf:100 | gm | 12.24 | 0.07501 | -0.07676 | 0.92561 | 1.430 | 5.083 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | gm | 18.45 | 0.01888 | -0.01423 | 0.98123 | 0.768 | 2.309 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | sfl | 1.378e-12 | -1.04720 | -0.86151 | 0.05149 | 4.573 | 21.681 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | sth | 1.431e-15 | -0.00765 | -0.01122 | -0.99126 | 2.174 | 8.071 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | sf:100 | sfl | 6.402e-13 | -1.18930 | -0.43249 | 0.19978 | 6.504 | 41.700 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | sf:100 | sth | 6.974e-16 | -0.00875 | -0.05018 | -0.99021 | 1.388 | 5.382 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | sf:100 | gm | 10.62 | 0.12363 | -0.13624 | 0.87644 | 6.219 | 30.285 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | sf:100 | sfl | 2.063e-13 | -0.88515 | -1.00828 | -0.11516 | 4.363 | 14.519 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | sf:100 | sth | 1.948e-15 | -0.28326 | 0.25921 | -0.71644 | 5.721 | 19.670 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | sf:100 | gm | 11.22 | 0.10481 | -0.11947 | 0.89519 | 3.860 | 18.733 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | sf:100 | sfl | 1.953e-13 | -0.86718 | -1.01204 | -0.13299 | 3.034 | 11.641 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | sf:100 | sth | 1.888e-15 | -0.27339 | 0.24601 | -0.72634 | 4.135 | 14.406 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A1 | nfet_01v8 | tt:27 | gm_id | 22.46 | 0.02145 | -0.01540 | -0.02143 | 0.831 | 2.581 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gm | 11.03 | 0.10018 | -0.10804 | 0.90228 | 1.171 | 4.322 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | gm_id | 12.41 | 0.11930 | -0.12562 | -0.11924 | 8.033 | 36.216 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | tt:27 | gm_id | 13.2 | 0.09846 | -0.10562 | -0.09846 | 5.258 | 23.448 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| all | pnp_05v5 | ff:0 | veb | 0.7263 | 0.00000 | 0.00000 | 0.03226 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
+| A1 | nfet_01v8 | ff:0 | gm | 24.28 | 0.02338 | -0.01619 | 0.97659 | 0.905 | 2.808 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| M1 | pfet_01v8 | ff:0 | gm | 13.28 | 0.12361 | -0.12948 | 0.87641 | 8.605 | 37.746 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | ff:0 | cgg | 5.316 | 0.89199 | 1.09016 | 0.10803 | 1.183 | 3.871 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ff:0 | cgg | 5.362 | 0.89007 | 1.09035 | 0.10997 | 0.846 | 2.651 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A6 | pfet_01v8 | ff:0 | gm | 11.86 | 0.09157 | -0.08667 | 0.90758 | 2.061 | 8.346 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A1 | nfet_01v8 | ff:0 | cgg | 6.131 | 0.91928 | 1.01758 | 0.08025 | 1.373 | 4.176 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ff:0 | cgg | 4.834 | 0.90517 | 0.99880 | 0.09462 | 2.204 | 5.813 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | ff:0 | gm | 11.43 | 0.09642 | -0.10306 | 0.90614 | 1.952 | 8.287 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | ff:100 | gm | 10.67 | 0.12242 | -0.13513 | 0.87762 | 6.165 | 30.089 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | ff:100 | cgg | 4.969 | 0.88223 | 1.09815 | 0.11780 | 0.702 | 1.911 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ff:100 | cgg | 5.003 | 0.88071 | 1.09739 | 0.11933 | 0.559 | 1.340 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A1 | nfet_01v8 | ff:100 | cgg | 5.787 | 0.92319 | 1.00619 | 0.07629 | 1.934 | 5.610 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | cgg | 4.045 | 0.93329 | 0.96714 | 0.06686 | 1.803 | 3.963 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | gm | 12.28 | 0.07465 | -0.07630 | 0.92594 | 1.436 | 5.082 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | ss:0 | gm | 13.23 | 0.12476 | -0.13024 | 0.87533 | 8.618 | 37.760 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | ss:0 | cgg | 5.318 | 0.89193 | 1.09017 | 0.10805 | 1.184 | 3.905 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ss:0 | cgg | 5.365 | 0.89000 | 1.09038 | 0.10998 | 0.846 | 2.677 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A1 | nfet_01v8 | ss:0 | cgg | 6.109 | 0.91858 | 1.02138 | 0.08094 | 1.324 | 4.037 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | cgg | 4.866 | 0.90386 | 0.99769 | 0.09588 | 2.180 | 5.827 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | gm | 11.44 | 0.09587 | -0.10217 | 0.90670 | 1.980 | 8.396 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | ss:100 | cgg | 4.972 | 0.88204 | 1.09840 | 0.11794 | 0.697 | 1.943 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | ss:100 | cgg | 5.006 | 0.88050 | 1.09772 | 0.11947 | 0.552 | 1.327 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A6 | pfet_01v8 | ss:100 | gm | 12.08 | 0.07728 | -0.07462 | 0.92246 | 1.203 | 4.499 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A1 | nfet_01v8 | ss:100 | cgg | 5.766 | 0.92230 | 1.01034 | 0.07718 | 1.866 | 5.473 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | cgg | 4.059 | 0.93233 | 0.96570 | 0.06781 | 1.762 | 4.038 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | cgg | 5.219 | 0.88704 | 1.09485 | 0.11297 | 1.073 | 3.413 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | tt:27 | cgg | 5.264 | 0.88511 | 1.09495 | 0.11490 | 0.776 | 2.169 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A1 | nfet_01v8 | tt:27 | sfl | 1.095e-12 | -1.04368 | -0.86092 | 0.04668 | 3.676 | 15.953 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A1 | nfet_01v8 | tt:27 | sth | 9.112e-16 | -0.00570 | -0.00816 | -0.99360 | 2.379 | 8.305 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | sfl | 7.98e-13 | -1.20735 | -0.38860 | 0.20763 | 5.098 | 23.929 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | sth | 4.724e-16 | -0.01661 | -0.03934 | -0.98234 | 1.410 | 5.431 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | gm | 12.41 | 0.11930 | -0.12560 | 0.88076 | 8.033 | 36.216 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | tt:27 | sfl | 1.634e-13 | -0.84892 | -1.05760 | -0.15137 | 5.513 | 22.683 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M1 | pfet_01v8 | tt:27 | sth | 1.364e-15 | -0.29849 | 0.27798 | -0.70118 | 5.578 | 19.667 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
+| M3 | pfet_01v8 | tt:27 | gm | 13.2 | 0.09846 | -0.10559 | 0.90153 | 5.258 | 23.448 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | tt:27 | sfl | 1.52e-13 | -0.82577 | -1.06855 | -0.17438 | 3.572 | 14.479 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| M3 | pfet_01v8 | tt:27 | sth | 1.323e-15 | -0.28950 | 0.26622 | -0.71022 | 4.042 | 14.391 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
+| A1 | nfet_01v8 | tt:27 | cgg | 6.013 | 0.91977 | 1.01606 | 0.07974 | 1.523 | 4.574 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | cgg | 4.496 | 0.91535 | 0.98549 | 0.08469 | 2.092 | 5.612 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A1 | nfet_01v8 | tt:27 | gds_lo | 0.2926 | 0.02193 | -0.38184 | 0.97770 | 5.111 | 9.333 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gds_lo | 0.08352 | 0.07006 | -0.84360 | 0.93185 | 5.435 | 8.640 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gds_lo | 0.0835 | 0.06476 | -0.91539 | 0.93461 | 4.120 | 7.521 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
+| A7 | nfet_01v8 | tt:27 | gds_lo | 0.2218 | 0.11464 | -0.42310 | 0.87754 | 26.273 | 153.011 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
+| all | pnp_05v5 | tt:0 | veb | 0.7308 | 0.00000 | 0.00000 | 0.03208 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
+| all | pnp_05v5 | tt:100 | veb | 0.5357 | 0.00000 | 0.00000 | 0.05906 | 0.029 | 0.044 | -..- | -..- | 0.8666..3.466 |
