@@ -122,6 +122,7 @@ namespace eval gp {
 source [file join $gp::dir posy.tcl]
 source [file join $gp::dir fit.tcl]
 source [file join $gp::dir core.tcl]
+source [file join $gp::dir arrays.tcl]
 
 # ---- parameters --------------------------------------------------------------
 
@@ -162,37 +163,16 @@ proc gp::params {settings} {
 
 # ---- the drawn PNP arrays ------------------------------------------------------
 
-# Rows of sizing/pnp_arrays.tsv (written by sizing/pnp_area.tcl from the
-# drawn cells): array -> {rows cols N width height area}.
+# The drawn arrays (sizing/pnp_arrays.tsv, written by sizing/pnp_area.tcl
+# from the cells): array -> {rows cols N width height area}.
 proc gp::arrays {{path ""}} {
     variable dir
     if {$path eq ""} { set path [file join $dir pnp_arrays.tsv] }
-    if {![file readable $path]} { error "gp: no table of drawn PNP arrays at [file tail $path]" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
     set out [dict create]
-    set header {array rows cols N width_um height_um area_um2}
-    set seen 0
-    set n 0
-    foreach l $lines {
-        incr n
-        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
-        set cells [split $l \t]
-        if {!$seen} {
-            if {$cells ne $header} { error "gp: [file tail $path] line $n: header is not '$header'" }
-            set seen 1
-            continue
-        }
-        if {[llength $cells] != 7} { error "gp: [file tail $path] line $n: [llength $cells] columns, need 7" }
-        lassign $cells name rows cols N w h a
-        foreach x [list $rows $cols $N $w $h $a] {
-            if {![string is double -strict $x] || !($x > 0)} {
-                error "gp: [file tail $path] line $n: '$x' is not a positive number"
-            }
-        }
-        if {$N != $rows * $cols - 1} { error "gp: [file tail $path] line $n: N = $N is not rows x cols - 1" }
-        dict set out $name [dict create rows $rows cols $cols N $N width $w height $h area $a]
+    foreach r [pnp_arrays::rows $path] {
+        dict set out [dict get $r array] [dict create rows [dict get $r rows] cols [dict get $r cols] \
+            N [dict get $r N] width [dict get $r width_um] height [dict get $r height_um] area [dict get $r area_um2]]
     }
-    if {!$seen} { error "gp: [file tail $path] has no header line" }
     return $out
 }
 
@@ -640,7 +620,7 @@ proc gp::x_headroom {ct side} {
     set a [gp::at $ct]
     set tap [posy::mul [posy::div [gp::v R_b] [gp::v R_ab]] [dict get $a veb]]
     set rho [dict get $a rho]
-    set ota [expr {[gp::device_of A1] eq "pfet_01v8" ? "pmos" : "nmos"}]
+    set ota [dict get $params ota]
     set out {}
     if {$side eq "upper"} {
         if {$ota eq "pmos"} {
@@ -991,43 +971,23 @@ proc gp::build {fittable p {objective area} {prev ""} {arrays ""}} {
         array $arrayinfo transistors $transistors]
 }
 
-# The program with one group's inequalities relaxed by a slack s >= 1
-# (rhs times s), minimising s: feasible when that group alone stands in
-# the way.
-proc gp::relax {prob group} {
-    set cons {}
-    set n 0
-    foreach c [dict get $prob constraints] {
-        if {[dict get $c group] eq $group && [dict get $c kind] eq "le"} {
-            dict set c rhs [posy::mul [dict get $c rhs] [posy::var slack]]
-            incr n
-        }
-        lappend cons $c
-    }
-    if {!$n} { return "" }
-    lappend cons [dict create name slack_floor kind le lhs [posy::pow [posy::var slack] -1] rhs [posy::const 1] \
-        about "slack >= 1" group slack]
-    dict set prob constraints $cons
-    dict set prob objective [posy::var slack]
-    dict set prob objective_name slack
-    dict set prob variables slack "1: factor on the right of the relaxed group"
-    return $prob
-}
-
-# The program with every group's inequalities relaxed, each group by a
-# slack of its own (s_GROUP >= 1), minimising the product of the slacks:
-# a phase one that finds a point where the rounds can start.
-proc gp::relax_all {prob} {
+# The program with the inequalities of each group named relaxed by a
+# slack of that group's own (rhs times s_GROUP, s_GROUP >= 1), minimising
+# the product of the slacks; "" where no group named has an inequality.
+# One group: feasible when that group alone stands in the way. Every
+# group ("all"): a phase one, which finds a point to start the rounds at.
+proc gp::relax {prob groups} {
     set cons {}
     set slacks {}
     foreach c [dict get $prob constraints] {
         set g [dict get $c group]
-        if {[dict get $c kind] eq "le" && $g ne "core"} {
+        if {[dict get $c kind] eq "le" && $g ne "core" && ($groups eq "all" || $g in $groups)} {
             dict set c rhs [posy::mul [dict get $c rhs] [posy::var s_$g]]
             if {"s_$g" ni $slacks} { lappend slacks s_$g }
         }
         lappend cons $c
     }
+    if {![llength $slacks]} { return "" }
     set obj [posy::const 1]
     foreach s $slacks {
         lappend cons [dict create name floor_$s kind le lhs [posy::pow [posy::var $s] -1] rhs [posy::const 1] \
@@ -1037,7 +997,7 @@ proc gp::relax_all {prob} {
     }
     dict set prob constraints $cons
     dict set prob objective $obj
-    dict set prob objective_name slacks
+    dict set prob objective_name slack
     return $prob
 }
 

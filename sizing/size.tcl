@@ -22,8 +22,8 @@ namespace eval size {
     variable t_fit 0.0
     variable log {}
     variable programs {3x3:pmos 3x3:nmos 5x5:pmos 5x5:nmos 7x7:pmos 7x7:nmos}
-    # Rounds of alpha and the condensed constraints settle when alpha
-    # moves less than this (relative) and the objective less than obj_tol
+    # Rounds settle when alpha and the loop factor move less than alpha_tol
+    # (relative) and the objective less than obj_tol
     variable alpha_tol 1e-3
     variable obj_tol   5e-4
     # Points a dimension in a refit
@@ -234,7 +234,7 @@ proc size::program {name table params objective o} {
             set found_point 0
             set last_slack ""
             for {set k 0} {$k < $iterations} {incr k} {
-                set p1 [gp::relax_all $prob]
+                set p1 [gp::relax $prob all]
                 set r1 [size::solve $p1 $pwork ${iter}_phase1_$k $python]
                 lappend solves [list ${iter}p$k [dict get $r1 solve_seconds] [dict get $r1 wall_seconds]]
                 if {[dict get $r1 status] ne "optimal"} break
@@ -248,7 +248,6 @@ proc size::program {name table params objective o} {
             if {$found_point} {
                 size::note "$name: phase one found a feasible point at iteration $iter"
                 set last_obj ""
-                incr iter
                 continue
             }
             size::note "$name: infeasible at iteration $iter"
@@ -363,7 +362,6 @@ proc size::main {argv} {
         error "size: no fit table at $fits"
     }
     set table [fit::read_table $fits]
-    gp::corner_fits $table
 
     set po [dict create work $work python $python fitter $fitter jobs $jobs rounds $rounds local $local \
         iterations $iterations arrays $arraytab]
@@ -539,40 +537,45 @@ proc size::corner_report {r} {
 
 # ---- figures --------------------------------------------------------------------
 
+# A dict of terms evaluated at the values: {sum {name value ...}}.
+proc size::terms {exprs v} {
+    set out [dict create]
+    set sum 0.0
+    dict for {n e} $exprs {
+        set x [posy::eval $e $v]
+        dict set out $n $x
+        set sum [expr {$sum + $x}]
+    }
+    return [list $sum $out]
+}
+
 # Figures of a solved program: dict of numbers from its exprs.
 proc size::figures {r} {
     set v [dict get $r values]
     set ex [dict get $r prob exprs]
     set p [dict get $r params]
     set f [dict create]
-    set ev {{e} { upvar v v; posy::eval $e $v }}
-    dict set f area [apply $ev [dict get $ex area]]
-    foreach k [dict keys $ex supply,*] { dict set f $k [apply $ev [dict get $ex $k]] }
-    foreach k [dict keys $ex line,*] { dict set f $k [apply $ev [dict get $ex $k]] }
-    foreach k [dict keys $ex cgb,*] { dict set f $k [apply $ev [dict get $ex $k]] }
-    foreach k [dict keys $ex tap,*] { dict set f $k [apply $ev [dict get $ex $k]] }
-    foreach k [dict keys $ex vref,*] { dict set f $k [apply $ev [dict get $ex $k]] }
+    dict set f area [posy::eval [dict get $ex area] $v]
+    foreach k [dict keys $ex supply,*] { dict set f $k [posy::eval [dict get $ex $k] $v] }
+    foreach k [dict keys $ex line,*] { dict set f $k [posy::eval [dict get $ex $k] $v] }
+    foreach k [dict keys $ex cgb,*] { dict set f $k [posy::eval [dict get $ex $k] $v] }
+    foreach k [dict keys $ex tap,*] { dict set f $k [posy::eval [dict get $ex $k] $v] }
+    foreach k [dict keys $ex vref,*] { dict set f $k [posy::eval [dict get $ex $k] $v] }
     foreach k [dict keys $ex noise,*] {
-        set terms [dict create]
-        set sum 0.0
-        dict for {n e} [dict get $ex $k] { set x [apply $ev $e]; dict set terms $n $x; set sum [expr {$sum + $x}] }
+        lassign [size::terms [dict get $ex $k] $v] sum terms
         dict set f $k [expr {sqrt($sum)}]
         dict set f ${k},terms $terms
     }
     foreach k [dict keys $ex pm,*] {
-        set terms [dict create]
-        set sum 0.0
-        dict for {n e} [dict get $ex $k] { set x [apply $ev $e]; dict set terms $n $x; set sum [expr {$sum + $x}] }
+        lassign [size::terms [dict get $ex $k] $v] sum terms
         dict set f $k [expr {90.0 - $sum * 180 / acos(-1)}]
         dict set f ${k},terms $terms
     }
-    set terms [dict create]
-    set sum 0.0
-    dict for {n e} [dict get $ex sigma] { set x [apply $ev $e]; dict set terms $n $x; set sum [expr {$sum + $x}] }
+    lassign [size::terms [dict get $ex sigma] $v] sum terms
     dict set f sigma [expr {sqrt($sum)}]
     dict set f sigma,terms $terms
-    dict set f gain_os [apply $ev [dict get $ex gain_os]]
-    dict set f vos [expr {sqrt([apply $ev [dict get $ex vos2]])}]
+    dict set f gain_os [posy::eval [dict get $ex gain_os] $v]
+    dict set f vos [expr {sqrt([posy::eval [dict get $ex vos2] $v])}]
     set vr [lmap T {0 27 50 100} { dict get $f vref,$T }]
     dict set f tc_box [expr {([tcl::mathfunc::max {*}$vr] - [tcl::mathfunc::min {*}$vr]) / [dict get $f vref,27] / 100.0 * 1e6}]
     return $f

@@ -164,18 +164,19 @@ test gp-5.4 {(x + y)^2 at x = 2, y = 3 is 25; like terms combine} {
 } {25.0 3}
 
 # ---- relaxed programs ---------------------------------------------------------
-test gp-6.1 {relaxing one group puts the slack on each of its inequalities and on no other} -body {
+test gp-6.1 {relaxing one group puts its slack on each of its inequalities and on no other} -body {
     set prob [gp::build $made_up [gp::params {}]]
     set r [gp::relax $prob noise]
     set with {}
     foreach c [dict get $r constraints] {
-        if {"slack" in [posy::vars [dict get $c rhs]]} { lappend with [dict get $c name] }
+        if {"s_noise" in [posy::vars [dict get $c rhs]]} { lappend with [dict get $c name] }
     }
-    list [lsort $with] [dict get $r objective] [expr {[gp::relax $prob nosuchgroup] eq ""}]
-} -result {{noise_sf_0 noise_sf_100 noise_ss_100} {{1.0 {slack 1.0}}} 1}
+    list [lsort $with] [dict get $r objective] [expr {[gp::relax $prob nosuchgroup] eq ""}] \
+        [expr {[gp::relax $prob temperature] eq ""}]
+} -result {{noise_sf_0 noise_sf_100 noise_ss_100} {{1.0 {s_noise 1.0}}} 1 1}
 test gp-6.2 {relaxing every group: one slack a group, none on the core, the objective their product} -body {
     set prob [gp::build $made_up [gp::params {}]]
-    set r [gp::relax_all $prob]
+    set r [gp::relax $prob all]
     set bad {}
     set slacks {}
     foreach c [dict get $r constraints] {
@@ -188,3 +189,20 @@ test gp-6.2 {relaxing every group: one slack a group, none on the core, the obje
     }
     list $bad [lsort -unique $slacks] [lsort [posy::vars [dict get $r objective]]]
 } -result {{} {s_area s_headroom s_line s_mismatch s_noise s_ota s_stability s_startup s_supply} {s_area s_headroom s_line s_mismatch s_noise s_ota s_stability s_startup s_supply}}
+
+# ---- the table of drawn arrays ------------------------------------------------
+test gp-7.1 {the committed table of drawn arrays reads: N 8, 24, 48 and the 3 x 3 area} -body {
+    set a [gp::arrays]
+    list [lmap n {3x3 5x5 7x7} {dict get $a $n N}] [dict get $a 3x3 area]
+} -result {{8 24 48} 531.00}
+test gp-7.2 {a garbled or missing table of arrays fails, naming file and line} -body {
+    set out {}
+    foreach c {arrays_bad_n arrays_bad_number arrays_no_header no_such_arrays} {
+        catch {gp::arrays [file join $gpcases $c.tsv]} e
+        lappend out $e
+    }
+    join $out \n
+} -result {pnp_arrays: arrays_bad_n.tsv line 3: N = 9 is not rows x cols - 1
+pnp_arrays: arrays_bad_number.tsv line 3: 'wide' is not a positive number
+pnp_arrays: arrays_no_header.tsv line 2: header is not 'array rows cols N width_um height_um area_um2'
+pnp_arrays: no table of drawn PNP arrays at no_such_arrays.tsv}

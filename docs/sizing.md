@@ -281,19 +281,19 @@ changed by this: the factors are a diagnosis, not a sizing.
 
 ## The run
 
-Run "size 2026-12-25 16:01 UTC", made by `tclsh sizing/size.tcl -jobs 6 -local 1 -rounds 10` (`make size` runs it so).
-Fits: made by sizing/fit.tcl in this run, wall time 25.38 s.
+Run "size 2026-12-25 16:34 UTC", made by `tclsh sizing/size.tcl -jobs 6 -local 1 -rounds 10` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 22.8 s.
 
 Each program was solved in rounds (alpha and the condensed constraints taken from the round before), refitted where its solution left a fit's range, and solved again. The table gives the solves, the refit rounds and the wall time of each.
 
 | program | status | solves | solver time s | refit rounds | refits | wall s |
 |---|---|---|---|---|---|---|
-| 3x3_pmos | optimal | 22 | 21.77 | 5 | 21 | 160 |
-| 3x3_nmos | optimal | 33 | 33.79 | 4 | 19 | 211.6 |
-| 5x5_pmos | optimal | 19 | 20.69 | 4 | 18 | 155.5 |
-| 5x5_nmos | optimal | 26 | 24.35 | 3 | 19 | 140.7 |
-| 7x7_pmos | optimal | 19 | 16.85 | 4 | 18 | 117.6 |
-| 7x7_nmos | optimal | 41 | 35.71 | 5 | 21 | 188.5 |
+| 3x3_pmos | optimal | 22 | 20.99 | 5 | 21 | 150.1 |
+| 3x3_nmos | optimal | 33 | 30.32 | 4 | 19 | 170.5 |
+| 5x5_pmos | optimal | 19 | 16.74 | 4 | 18 | 116.9 |
+| 5x5_nmos | optimal | 26 | 22.65 | 3 | 19 | 129 |
+| 7x7_pmos | optimal | 19 | 16.98 | 4 | 18 | 117.8 |
+| 7x7_nmos | optimal | 41 | 38.11 | 5 | 21 | 205.6 |
 
 ## Arrays and OTA types
 
