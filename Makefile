@@ -11,16 +11,17 @@ B       := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3
-CONFIGS := primitives
+CONFIGS := primitives bandgap
+NETLISTS := cells/kc_bandgap_open.spice cells/kc_bandgap.spice
 LIB     := $(wildcard kouri/*.tcl)
 PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv
 JOBS    ?= 2
 
-.PHONY: all venv models size pnp-areas layout checks check-centroid signoff pending test test-unit test-tcl \
+.PHONY: all venv models size quantise netlists pnp-areas layout checks check-centroid signoff pending test test-unit test-tcl \
         test-magic test-sizing test-sizing-suite clean
 
-all: models size layout signoff
+all: models size quantise netlists layout signoff
 
 # ---- models: the corrected res_xhigh_po body ---------------------------------
 # Written at each build from the installed kit's own card (benches/kit.tcl);
@@ -46,6 +47,18 @@ $(VENV)/.installed: sizing/requirements.txt
 # used, and writes sizing/solution.tcl (the 3 x 3 sizes) and docs/sizing.md.
 size: venv
 	tclsh sizing/size.tcl -jobs $(JOBS) -local 1 -rounds 10
+
+# Layout units: integer counts of unit resistors and mirror units chosen
+# by a bounded enumeration, the program solved again with them fixed;
+# writes cells/kc_bandgap.sizes.tcl and docs/quantise.md.
+quantise: venv
+	tclsh sizing/quantise.tcl
+
+# The schematics of kc_bandgap, written from the sizes file.
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: cells/kc_bandgap.sizes.tcl cells/kc_bandgap_spice.tcl
+	@tclsh cells/kc_bandgap_spice.tcl
 
 # Drawn areas of the PNP arrays the program chooses from (Magic).
 pnp-areas:
@@ -76,7 +89,7 @@ check-centroid: $(B)/gds/kc_pnp_cc3x3.gds
 # ---- sign-off: signoff run, whole, on each configuration -----------------
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means
 # every failing item is on signoff/pending, which is printed after.
-signoff: layout
+signoff: layout netlists
 	@status=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || status=1; done; \
 	    $(MAKE) -s pending; exit $$status
 
@@ -109,7 +122,7 @@ test-sizing: test-sizing-suite
 test-unit: test-tcl test-magic test-sizing-suite
 	@tclsh tests/summary.tcl $(B)/tests tcl magic sizing
 
-test: layout
+test: layout netlists
 	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
 	    $(MAKE) -s signoff || status=1; exit $$status
 

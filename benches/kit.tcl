@@ -8,6 +8,7 @@
 # Sourced, it gives kit::xhigh_po (the text of the corrected body),
 # kit::write_xhigh_po, kit::head (the models part of a deck) and
 # kit::spiceinit (the .spiceinit of a run folder).
+# kit::command_models writes the models part of a command bench's deck.
 #
 # In ngspice 45 the kit's res_xhigh_po body is a resistor given by an
 # expression, so the card's tc1, tc2 and thermal noise are never applied.
@@ -327,6 +328,22 @@ proc kit::head {corner args} {
         then section $sec of sky130.lib.spice with res $res, cap $cap\n"
     if {$body ne ""} { append out ".include \"[file normalize $body]\"\n" }
     append out $text\n
+    return $out
+}
+
+# The models part of a command bench's deck (signoff's command = "...",
+# which has the kit's models in $SIGNOFF_HEADER): the corrected body
+# written into the run folder dir and included first, then the header.
+# Returns the text; a header that can't be read fails.
+proc kit::command_models {dir header} {
+    if {$header eq "" || ![file readable $header]} {
+        error "kit::command_models: no readable header at '$header'"
+    }
+    if {![file isdirectory $dir]} { error "kit::command_models: no run folder at '$dir'" }
+    set body [write_xhigh_po [file join [file normalize $dir] kc_res_xhigh_po.spice]]
+    set out "* models: corrected res_xhigh_po body, then the run's header\n"
+    append out ".include \"$body\"\n"
+    append out ".include \"[file normalize $header]\"\n"
     return $out
 }
 

@@ -45,6 +45,12 @@ namespace eval gp {
     }
     variable objectives {area supply offset}
     variable alpha_min 0.01
+    # Layout counts fixed by sizing/quantise.tcl (empty: the continuous
+    # program). Keys R1 Rab Rb R3 R3b (resistor units), M Mthree (mirror
+    # units of M1 = M2 and of M3), w_r (resistor width), iq0 (the I_Q
+    # about which the leg current is fitted), and the bands tc_band,
+    # vref_band (fractions), drain_band (V) with veb0 (VEB1 there, V).
+    variable counts {}
     # Constraint groups, in the order they are built. Equalities and the
     # core group are never relaxed when a cause of infeasibility is sought.
     variable groups {core temperature ota supply headroom line noise mismatch stability startup area}
@@ -367,6 +373,13 @@ proc gp::leg_value {ct IQ WR} {
     set iq [expr {$IQ * ($T + 273.15) / $T0 / $rho}]
     set S [gp::num dveb_dt_ptat pnp_05v5 tt:$ttc - [expr {$IQ * ($ttc + 273.15) / $T0 / $rho_tc}]]
     set Rab [expr {$T0 * $S / $IQ}]
+    # Counts fixed: R_ab = (n_ab / n_1) R_1, R_1 from the ptat condition
+    variable counts
+    if {[dict size $counts]} {
+        variable k_q
+        variable D
+        set Rab [expr {double([dict get $counts Rab]) / [dict get $counts R1] * $k_q * $T0 * $D / $IQ}]
+    }
     return [expr {$iq + [gp::num veb pnp_05v5 $ct - $iq] / ($rho * $Rab)}]
 }
 
@@ -381,7 +394,8 @@ proc gp::leg_fit {ct} {
     # The fit reads only these rows and parameters: a cache of the last ones
     lassign [split $ct :] c T
     set ttc [dict get $params t_tc]
-    set key [list $ct $ttc [dict get $params wr_min] [dict get $params wr_max] $rv $rs \
+    variable counts
+    set key [list $ct $ttc [dict get $params wr_min] [dict get $params wr_max] $counts $rv $rs \
         [gp::row all pnp_05v5 $c $T veb] [gp::row all pnp_05v5 tt $ttc dveb_dt_ptat] \
         [gp::row all xhigh_po $c $T rsh] [gp::row all xhigh_po tt $ttc rsh] \
         [gp::row all xhigh_po tt 27 rsh]]
@@ -392,6 +406,15 @@ proc gp::leg_fit {ct} {
     if {!($hi > $lo)} { error "gp: the PNP fits of veb and dveb_dt_ptat share no current range" }
     set wlo [dict get $params wr_min]
     set whi [dict get $params wr_max]
+    # Counts fixed: one width, and I_Q near the point the counts were chosen at
+    if {[dict size $counts]} {
+        set w [dict get $counts w_r]
+        set wlo [expr {$w * 0.98}]
+        set whi [expr {$w * 1.02}]
+        set lo [expr {max($lo, 0.5 * [dict get $counts iq0])}]
+        set hi [expr {min($hi, 2.0 * [dict get $counts iq0])}]
+        if {!($hi > $lo)} { error "gp: I_Q [dict get $counts iq0] lies outside the PNP fits' range" }
+    }
     set pts {}
     foreach i [fit::logspace $lo $hi 11] {
         foreach w [fit::logspace $wlo $whi 5] {
@@ -538,13 +561,49 @@ proc gp::group_core {} {
         "PTAT current: I_Q R_1 = (kT/q) D, D = ln [format %g [expr {round(exp($D))}]]"
     gp::eq leg [gp::v I_L] [dict get [gp::at tt:27] il] \
         "leg current: I_L = I_Q + VEB / R_ab, fitted as a monomial in I_Q and W_R"
-    gp::eq vref [posy::mul [gp::v I_3] [gp::v R_3b]] [posy::const [dict get $p vref]] "VREF = I_3 R_3b"
     gp::eq mirror_ratio [posy::mul [gp::v I_3] [gp::v W_M]] [posy::mul [gp::v I_L] [gp::v W_M3]] \
         "M3 : M1 = I_3 : I_L (equal lengths)"
-    gp::eq drain_match [posy::mul [gp::v I_3] [gp::v R_3]] [dict get [gp::at tt:27] veb] \
-        "M3's drain at VEB, as M1's and M2's"
+    variable counts
+    if {![dict size $counts]} {
+        gp::eq vref [posy::mul [gp::v I_3] [gp::v R_3b]] [posy::const [dict get $p vref]] "VREF = I_3 R_3b"
+        gp::eq drain_match [posy::mul [gp::v I_3] [gp::v R_3]] [dict get [gp::at tt:27] veb] \
+            "M3's drain at VEB, as M1's and M2's"
+    } else {
+        gp::group_counts
+    }
     gp::le r3_tap [posy::div [gp::v R_3b] [gp::v R_3]] $one "R_3b <= R_3"
     gp::le rb_tap [posy::div [gp::v R_b] [gp::v R_ab]] $one "R_b <= R_ab"
+}
+
+# Counts fixed by quantise.tcl: every resistor an integer count of one
+# unit, M3 a count of M1's units; the equalities vref and drain_match
+# become two-sided bands, since no integer choice meets them exactly.
+proc gp::group_counts {} {
+    variable counts
+    variable params
+    set c $counts
+    set n1 [dict get $c R1]
+    foreach {var key} {R_ab Rab R_b Rb R_3 R3 R_3b R3b} {
+        gp::eq count_$var [gp::v $var] [posy::scale [gp::v R_1] [expr {double([dict get $c $key]) / $n1}]] \
+            "$var = [dict get $c $key] units, R_1 = $n1 units"
+    }
+    gp::eq count_W_M3 [posy::scale [gp::v W_M3] [dict get $c M]] [posy::scale [gp::v W_M] [dict get $c Mthree]] \
+        "M3 [dict get $c Mthree] units of M1's [dict get $c M]"
+    gp::eq count_W_R [gp::v W_R] [posy::const [dict get $c w_r]] "res_xhigh_po width [dict get $c w_r] um"
+    # A6 at the load mirror's length, so that X sits at XD's voltage: a
+    # shorter A6 left a systematic offset of 0.2 to 0.5 mV in the schematic
+    gp::eq length_A6 [gp::v L_A6] [gp::v L_A3] "L_A6 = L_A3: no systematic offset from the second stage's length"
+    set vref [dict get $params vref]
+    set b [dict get $c vref_band]
+    set v [posy::mul [gp::v I_3] [gp::v R_3b]]
+    gp::le vref_hi $v [posy::const [expr {$vref * (1 + $b)}]] "VREF = I_3 R_3b <= $vref V + [expr {100 * $b}] %"
+    gp::le vref_lo [posy::const [expr {$vref * (1 - $b)}]] $v "VREF = I_3 R_3b >= $vref V - [expr {100 * $b}] %"
+    # The drain band in volts, as a ratio to VEB1 at the point the counts were chosen at
+    set veb [dict get [gp::at tt:27] veb]
+    set d [expr {double([dict get $c drain_band]) / [dict get $c veb0]}]
+    set top [posy::mul [gp::v I_3] [gp::v R_3]]
+    gp::le drain_hi $top [posy::scale $veb [expr {1 + $d}]] "M3's drain at most [dict get $c drain_band] V above VEB1"
+    gp::le drain_lo [posy::scale $veb [expr {1 - $d}]] $top "M3's drain at most [dict get $c drain_band] V below VEB1"
 }
 
 # First-order TC at t_tc, with the slope along the core's bias law there.
@@ -557,8 +616,18 @@ proc gp::group_temperature {} {
     set rho [dict get [gp::at $ct] rho]
     set iq [dict get [gp::at $ct] iq]
     set S [gp::fitted dveb_dt_ptat pnp_05v5 pnp_05v5 "" "" $iq $ct]
-    gp::eq tc [posy::scale [gp::v R_ab] [expr {$k_q * $D}]] [posy::mul [gp::v R_1] $S] \
-        "first-order TC at $ttc C: R_ab (k/q) D = R_1 |dVEB/dT| along the bias law"
+    set lhs [posy::scale [gp::v R_ab] [expr {$k_q * $D}]]
+    set rhs [posy::mul [gp::v R_1] $S]
+    variable counts
+    if {![dict size $counts]} {
+        gp::eq tc $lhs $rhs "first-order TC at $ttc C: R_ab (k/q) D = R_1 |dVEB/dT| along the bias law"
+        return
+    }
+    set b [dict get $counts tc_band]
+    gp::le tc_hi $lhs [posy::scale $rhs [expr {1 + $b}]] \
+        "first-order TC at $ttc C: R_ab (k/q) D / (R_1 |dVEB/dT|) <= 1 + $b"
+    gp::le tc_lo [posy::scale $rhs [expr {1 - $b}]] $lhs \
+        "first-order TC at $ttc C: R_ab (k/q) D / (R_1 |dVEB/dT|) >= 1 - $b"
 }
 
 # The OTA: gain, balance, bias mirrors, floors.

@@ -1,0 +1,518 @@
+# ============================================================================
+#  bandgap.tcl -- DC benches of kc_bandgap, run by signoff
+# ============================================================================
+#
+#   tclsh benches/bandgap.tcl BENCH        BENCH: vref, idd, tc or vdd
+#
+# signoff runs it as a command bench, once for each corner, temperature
+# and mismatch sample, from the project's root, with SIGNOFF_HEADER (the
+# kit's models for the corner, seed, .temp, .param vdd), SIGNOFF_NETLIST
+# (the cells) and SIGNOFF_DIR (the run's own folder) set. Each bench
+# writes its decks into that folder, runs ngspice there (one thread, the
+# log beside each deck), reads the tables the decks write and prints:
+#
+#   bench  figure      what
+#   vref   vref_mv     VREF at the operating point, mV
+#   idd    idd_ua      current drawn from VDD at the operating point, uA
+#   tc     tc_ppm      box method on an .op at each of 0, 5 .. 100 C, ppm/C
+#   vdd    vdd_min_v   lowest VDD of an upward sweep from which VREF stays
+#                      within 2 mV of its value at {vdd} up to {vdd}, V
+#
+# A reference stuck at zero current passes most rows, so every figure
+# rests on two guards: VREF inside 0.4 to 0.8 V, and the PTAT voltage
+# across R1, V(N4) - V(E2) of the inner kc_bandgap_open, at or above
+# 20 mV (about 40 % of its value at 0 C). They hold at the operating
+# point, at every temperature of tc, and at {vdd} and the sweep's last
+# point of vdd. A guard that fails prints which, with its values, and no
+# figure. An ngspice error, a failed measure, a missing or unparsed value
+# voids the run the same way. Every void exits 1.
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+
+namespace eval bandgap {
+    # Benches: bench_NAME runs the decks, figure_NAME gives the figure
+    variable benches {vref idd tc vdd}
+
+    # Guards
+    variable window   {0.4 0.8}     ;# V, VREF
+    variable floor    0.020         ;# V, V(N4) - V(E2)
+    variable probe_p  xdut.x1.n4
+    variable probe_n  xdut.x1.e2
+
+    # Temperatures of tc
+    variable t_start  0             ;# C
+    variable t_stop   100           ;# C
+    variable t_step   5             ;# C
+
+    # Supply sweep. ngspice gave up on one point of one sweep in 15 (sf,
+    # 27 C, 1.42 V: gmin, source stepping and the transient .op all
+    # failed); such a sweep is run once more with a 1 TOhm shunt on every
+    # node (1 pA at 1 V), which gives Newton another path
+    variable retry    ".option rshunt=1e12"
+    variable v_step   0.01          ;# V
+    variable v_band   0.002         ;# V
+
+    variable cload    1p
+    variable done     "BANDGAP DECK DONE"
+
+    # Run inputs, whole paths (bandgap::inputs)
+    variable header   ""
+    variable netlist  ""
+    variable dir      ""
+    variable counts   {runs 0 rejected 0 starts 0}
+}
+
+# ----------------------------------------------------------------------------
+#  Run environment
+# ----------------------------------------------------------------------------
+
+proc bandgap::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc bandgap::optional {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { return "-" }
+    return $::env($name)
+}
+
+# Header, netlist and run folder, as whole paths
+proc bandgap::inputs {} {
+    variable header
+    variable netlist
+    variable dir
+    set header  [file normalize [setting SIGNOFF_HEADER]]
+    set netlist [file normalize [setting SIGNOFF_NETLIST]]
+    set dir     [file normalize [setting SIGNOFF_DIR]]
+    if {![file readable $header]} { error "SIGNOFF_HEADER: no readable file at $header" }
+    if {![file readable $netlist]} { error "SIGNOFF_NETLIST: no readable file at $netlist" }
+    if {![file isdirectory $dir]} { error "SIGNOFF_DIR: no folder at $dir" }
+}
+
+# ----------------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------------
+
+# One deck: title, models, cells, the bench around kc_bandgap, then the
+# analysis as a control script that ends by echoing the done line.
+#   dots      dot cards after the bench (.temp, .csparam)
+#   control   control lines of the analysis
+proc bandgap::deck {bench dots control} {
+    variable header
+    variable netlist
+    variable dir
+    variable cload
+    variable done
+    set title "* kc_bandgap bench $bench: corner [optional SIGNOFF_CORNER]"
+    append title " (process [optional SIGNOFF_PROCESS]), VDD [optional SIGNOFF_VDD] V,"
+    append title " [optional SIGNOFF_TEMP] C, seed [optional SIGNOFF_SEED]"
+
+    set out "$title\n"
+    append out [kit::command_models $dir $header]
+    append out ".include \"$netlist\"\n\n"
+    append out "XDUT VDD 0 VREF kc_bandgap\n"
+    append out "VDD  VDD 0 {vdd}\n"
+    append out "CL   VREF 0 $cload\n"
+    foreach d $dots { append out "$d\n" }
+
+    append out "\n.control\nset wr_vecnames\nset wr_singlescale\n"
+    foreach c $control { append out "$c\n" }
+    append out "echo \"$done\"\n.endc\n.end\n"
+    return $out
+}
+
+# Vectors of the tables: VREF, the PTAT voltage, supply current, supply
+proc bandgap::vectors {} {
+    variable probe_p
+    variable probe_n
+    return [list \
+        "let bg_vref = v(vref)" \
+        "let bg_ptat = v($probe_p) - v($probe_n)" \
+        "let bg_idd = -i(vdd)" \
+        "let bg_vdd = v(vdd)"]
+}
+
+# Control lines of an .op written to NAME.txt
+proc bandgap::op_lines {name} {
+    return [list op {*}[vectors] "wrdata $name.txt bg_vref bg_ptat bg_idd bg_vdd"]
+}
+
+# Columns of the tables, after the scale
+proc bandgap::op_columns {}    { return {bg_vref bg_ptat bg_idd bg_vdd} }
+proc bandgap::sweep_columns {} { return {bg_vref bg_ptat} }
+
+# ----------------------------------------------------------------------------
+#  ngspice
+# ----------------------------------------------------------------------------
+
+# Lines of an ngspice log that void the run, and the count of trial
+# points rejected by the resistor body. The corrected body's noise source
+# (noisy = 1) divides by sqrt(R), and the kit's R of a unit turns negative
+# above about 50 V across it. A Newton trial point that wild stops there
+# on 'Error: X out of range for sqrt' with 'in line b....brbody_N' below
+# it; ngspice rejects the point and goes on, taking no value from it.
+# That pair alone is not a fault. Returns {faults rejected}.
+proc bandgap::log_faults {text} {
+    set lines [split $text \n]
+    set bad {}
+    set rejected 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [string trim [lindex $lines $i]]
+        set next [string trim [lindex $lines [expr {$i + 1}]]]
+        if {[regexp {^Error: -[0-9.eE+-]+ out of range for sqrt$} $line]
+                && [regexp {^in line b\.\S+\.brbody_[0-9]+$} $next]} {
+            incr rejected
+            incr i
+            continue
+        }
+        if {[regexp -nocase {\m(error|aborted)\M|failed!|=\s*failed\M|solution failed} $line]} {
+            lappend bad $line
+        }
+    }
+    return [list $bad $rejected]
+}
+
+# Times a log shows ngspice solving a point afresh (gmin or source stepping)
+proc bandgap::restarts {text} {
+    return [regexp -all -line {^Note: Starting (dynamic gmin|spice3 gmin|source) stepping} $text]
+}
+
+# Writes NAME.sp in the run folder and runs it there; log NAME.log.
+# A non-zero exit, a voiding log line or a missing done line fails.
+proc bandgap::ngspice {name deck} {
+    variable dir
+    variable done
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { error "ngspice is not on PATH" }
+
+    set f [open [file join $dir .spiceinit] w]
+    puts -nonewline $f [kit::spiceinit]
+    close $f
+    set f [open [file join $dir $name.sp] w]
+    puts -nonewline $f $deck
+    close $f
+    file delete [file join $dir $name.log] {*}[glob -nocomplain -directory $dir ${name}_*.txt]
+
+    set old [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec {*}$exe -b $name.sp >& $name.log} msg]
+    } finally {
+        cd $old
+    }
+    set log [file join $dir $name.log]
+    if {![file readable $log]} { error "$name: ngspice wrote no log" }
+    set f [open $log r]
+    set text [read $f]
+    close $f
+    lassign [log_faults $text] bad rejected
+    if {$rc} { set bad [linsert $bad 0 "exit status non-zero"] }
+    if {[llength $bad]} { error "$name: ngspice: [join [lrange $bad 0 2] { | }], see $name.log" }
+    if {![regexp -line "^\"?$done\"?\\s*\$" $text]} {
+        error "$name: ngspice did not finish the control script, see $name.log"
+    }
+    variable counts
+    dict incr counts runs
+    dict incr counts rejected $rejected
+    dict incr counts starts [restarts $text]
+}
+
+# The line printed before the guards, not in 'name = number' form
+proc bandgap::note {} {
+    variable counts
+    if {![dict get $counts runs]} { return {} }
+    set out [list [format "note: %d ngspice runs; the resistor body rejected %d trial points;\
+        gmin or source stepping began %d times" \
+        [dict get $counts runs] [dict get $counts rejected] [dict get $counts starts]]]
+    if {[dict exists $counts retried]} {
+        lappend out "note: run once more with [set bandgap::retry] after [dict get $counts retried]"
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+#  Tables
+# ----------------------------------------------------------------------------
+
+proc bandgap::is_number {s} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]
+}
+
+# A wrdata table: header 'SCALE NAME ...', then rows of numbers. The
+# columns after the scale must be names, in order; scale, if given, the
+# scale's name; rows, if given, the count. Returns the rows, scale first.
+proc bandgap::read_table {path names {scale ""} {rows ""}} {
+    if {![file readable $path]} { error "no table [file tail $path]: the deck did not write it" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set what [file tail $path]
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string trim $l] ne ""} { lappend lines $l }
+    }
+    if {![llength $lines]} { error "$what is empty" }
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [expr {[llength $names] + 1}]
+    if {[llength $head] != $width || [lrange $head 1 end] ne $names
+            || ($scale ne "" && [lindex $head 0] ne $scale)} {
+        error "$what: header '[join $head]' is not '[expr {$scale eq "" ? "SCALE" : $scale}] [join $names]'"
+    }
+    set out {}
+    set n 1
+    foreach l [lrange $lines 1 end] {
+        incr n
+        set cells [regexp -all -inline {\S+} $l]
+        if {[llength $cells] != $width} {
+            error "$what line $n: [llength $cells] values, need $width (cut short or garbled)"
+        }
+        foreach c $cells {
+            if {![is_number $c]} { error "$what line $n: '$c' is not a number" }
+        }
+        lappend out [lmap c $cells { expr {double($c)} }]
+    }
+    if {![llength $out]} { error "$what has no rows" }
+    if {$rows ne "" && [llength $out] != $rows} {
+        error "$what: [llength $out] rows, need $rows (cut short or garbled)"
+    }
+    return $out
+}
+
+# The one row of an .op table as a dict of its columns
+proc bandgap::read_op {name} {
+    variable dir
+    set row [lindex [read_table [file join $dir $name.txt] [op_columns] "" 1] 0]
+    set out [dict create]
+    foreach k [op_columns] v [lrange $row 1 end] { dict set out $k $v }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+#  Guards
+# ----------------------------------------------------------------------------
+
+# points: list of {label vref ptat}. Returns {summary failures}: a line of
+# the values that is not in 'name = number' form, and a line for each
+# guard that fails, naming its points (the first three).
+proc bandgap::guards {points} {
+    variable window
+    variable floor
+    lassign $window lo hi
+    if {![llength $points]} { error "no guard points" }
+    set out_window {}
+    set out_floor {}
+    foreach p $points {
+        lassign $p label v ptat
+        if {!($v >= $lo && $v <= $hi)} {
+            lappend out_window [format "%.5f V at %s" $v $label]
+        }
+        if {!($ptat >= $floor)} {
+            lappend out_floor [format "%.3f mV at %s" [expr {$ptat * 1e3}] $label]
+        }
+    }
+    set fails {}
+    foreach what {window floor} bad [list $out_window $out_floor] {
+        if {![llength $bad]} continue
+        set text [join [lrange $bad 0 2] ", "]
+        if {[llength $bad] > 3} { append text ", and [expr {[llength $bad] - 3}] points more" }
+        if {$what eq "window"} {
+            lappend fails "guard failed: window: VREF outside $lo to $hi V: $text"
+        } else {
+            lappend fails "guard failed: current floor: PTAT below [format %g [expr {$floor * 1e3}]] mV: $text"
+        }
+    }
+
+    set vs [lmap p $points { lindex $p 1 }]
+    set ps [lmap p $points { expr {[lindex $p 2] * 1e3} }]
+    set limits [format "(window %g to %g V, floor %g mV)" $lo $hi [expr {$floor * 1e3}]]
+    if {[llength $points] == 1} {
+        set summary [format "guards at %s: VREF %.5f V, PTAT %.3f mV %s" \
+            [lindex $points 0 0] [lindex $vs 0] [lindex $ps 0] $limits]
+    } else {
+        set summary [format "guards at %d points, %s to %s: VREF %.5f to %.5f V, PTAT %.3f to %.3f mV %s" \
+            [llength $points] [lindex $points 0 0] [lindex $points end 0] \
+            [tcl::mathfunc::min {*}$vs] [tcl::mathfunc::max {*}$vs] \
+            [tcl::mathfunc::min {*}$ps] [tcl::mathfunc::max {*}$ps] $limits]
+    }
+    return [list $summary $fails]
+}
+
+# ----------------------------------------------------------------------------
+#  Figures
+# ----------------------------------------------------------------------------
+
+# Box method: (max - min) / (mean x span) in ppm/C, the mean over all
+# points. temps and vrefs in the same order.
+proc bandgap::box_tc {temps vrefs} {
+    if {[llength $temps] < 2 || [llength $temps] != [llength $vrefs]} {
+        error "box_tc: need two or more temperatures, one VREF each"
+    }
+    set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
+    set sum 0.0
+    foreach v $vrefs { set sum [expr {$sum + $v}] }
+    set mean [expr {$sum / [llength $vrefs]}]
+    if {!($span > 0) || !($mean > 0)} { error "box_tc: span $span C, mean VREF $mean V" }
+    set hi [tcl::mathfunc::max {*}$vrefs]
+    set lo [tcl::mathfunc::min {*}$vrefs]
+    return [expr {($hi - $lo) / ($mean * $span) * 1e6}]
+}
+
+# Lowest swept VDD from which every point up to the sweep's end holds
+# VREF within band of vref_op. sweep: {vdd vref} rows, upward.
+proc bandgap::vdd_min {sweep vref_op band} {
+    set found ""
+    for {set i [expr {[llength $sweep] - 1}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $sweep $i] v vref
+        if {abs($vref - $vref_op) > $band} break
+        set found $v
+    }
+    if {$found eq ""} {
+        lassign [lindex $sweep end] v vref
+        error [format "no swept VDD holds VREF within %g mV: at the last point, %.4f V,\
+            VREF is %.4f mV from the .op's" [expr {$band * 1e3}] $v [expr {($vref - $vref_op) * 1e3}]]
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+#  Benches
+# ----------------------------------------------------------------------------
+#
+# bench_NAME runs the decks and returns {points {label vref ptat ...}
+# figure {args}}; figure_NAME turns the args into {name value} once the
+# guards hold.
+
+proc bandgap::bench_vref {} {
+    ngspice vref [deck vref {} [op_lines vref_op]]
+    set op [read_op vref_op]
+    return [list points [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]]] \
+        figure [list [dict get $op bg_vref]]]
+}
+proc bandgap::figure_vref {vref} {
+    return [list vref_mv [format %.4f [expr {$vref * 1e3}]]]
+}
+
+proc bandgap::bench_idd {} {
+    ngspice idd [deck idd {} [op_lines idd_op]]
+    set op [read_op idd_op]
+    return [list points [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]]] \
+        figure [list [dict get $op bg_idd]]]
+}
+proc bandgap::figure_idd {idd} {
+    return [list idd_ua [format %.4f [expr {$idd * 1e6}]]]
+}
+
+# One .op deck a temperature, .temp after the header's. ngspice solves
+# most points of a .dc temp sweep of kc_bandgap afresh (gmin or source
+# stepping), and some of them land on the zero-current solution where a
+# separate .op at the same temperature does not.
+proc bandgap::bench_tc {} {
+    variable t_start
+    variable t_stop
+    variable t_step
+    set temps {}
+    set vrefs {}
+    set points {}
+    for {set t $t_start} {$t <= $t_stop} {incr t $t_step} {
+        ngspice tc_$t [deck tc_$t [list ".temp $t"] [op_lines tc_${t}_op]]
+        set op [read_op tc_${t}_op]
+        lappend temps $t
+        lappend vrefs [dict get $op bg_vref]
+        lappend points [list "$t C" [dict get $op bg_vref] [dict get $op bg_ptat]]
+    }
+    return [list points $points figure [list $temps $vrefs]]
+}
+proc bandgap::figure_tc {temps vrefs} {
+    return [list tc_ppm [format %.3f [box_tc $temps $vrefs]]]
+}
+
+# An .op at {vdd}, then VDD swept upward from 0 V to {vdd}. The resistor
+# body keeps its noise source: without it Newton reached points of some
+# -10 kV and +150 V through the kit's expression, which goes negative at
+# tens of volts, and held them to the sweep's end. A point that
+# ngspice cannot reach from the one below it is solved afresh (gmin or
+# source stepping) and may land on the zero-current solution; the figure
+# then starts above that point, and a last point there fails the guards.
+proc bandgap::bench_vdd {} {
+    variable dir
+    variable v_step
+    variable v_band
+    variable retry
+    set control [list {*}[op_lines vdd_op] \
+        "dc VDD 0 \$&bg_vsup $v_step" {*}[vectors] "wrdata vdd_sweep.txt [sweep_columns]"]
+    if {[catch {ngspice vdd [deck vdd [list ".csparam bg_vsup = {vdd}"] $control]} err]} {
+        variable counts
+        dict set counts retried "vdd: $err"
+        ngspice vdd_retry [deck vdd_retry [list ".csparam bg_vsup = {vdd}" $retry] $control]
+    }
+    set op [read_op vdd_op]
+    set vsup [dict get $op bg_vdd]
+    set n [expr {int(round($vsup / $v_step)) + 1}]
+    if {abs(($n - 1) * $v_step - $vsup) > 1e-6} {
+        error "VDD [format %g $vsup] V is not a whole number of [format %g $v_step] V steps"
+    }
+    set rows [read_table [file join $dir vdd_sweep.txt] [sweep_columns] v-sweep $n]
+    set k 0
+    foreach r $rows {
+        set want [expr {$k * $v_step}]
+        if {abs([lindex $r 0] - $want) > 1e-6} {
+            error "vdd_sweep.txt row [expr {$k + 1}]: VDD [lindex $r 0] V, need $want V"
+        }
+        incr k
+    }
+    lassign [lindex $rows end] v_last vref_last ptat_last
+    set points [list \
+        [list "[format %g $vsup] V (.op)" [dict get $op bg_vref] [dict get $op bg_ptat]] \
+        [list "[format %g $v_last] V (sweep's last point)" $vref_last $ptat_last]]
+    set sweep [lmap r $rows { lrange $r 0 1 }]
+    return [list points $points figure [list $sweep [dict get $op bg_vref] $v_band]]
+}
+proc bandgap::figure_vdd {sweep vref_op band} {
+    return [list vdd_min_v [format %.3f [vdd_min $sweep $vref_op $band]]]
+}
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+# Runs one bench; returns {status lines}, status 0 with its figures or 1
+proc bandgap::main {bench} {
+    variable benches
+    if {$bench ni $benches} {
+        return [list 1 [list "bandgap: unknown bench '$bench' (known: [join $benches {, }])"]]
+    }
+    variable counts
+    set counts {runs 0 rejected 0 starts 0}
+    if {[catch {
+        inputs
+        set result [bench_$bench]
+        lassign [guards [dict get $result points]] summary fails
+    } err]} {
+        return [list 1 [list {*}[note] "bandgap $bench: void: $err"]]
+    }
+    set lines [note]
+    lappend lines $summary
+    if {[llength $fails]} {
+        lappend lines {*}$fails "bandgap $bench: void: a guard failed, no figure"
+        return [list 1 $lines]
+    }
+    if {[catch {figure_$bench {*}[dict get $result figure]} figures]} {
+        lappend lines "bandgap $bench: void: $figures"
+        return [list 1 $lines]
+    }
+    foreach {name value} $figures { lappend lines "$name = $value" }
+    return [list 0 $lines]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts "usage: tclsh benches/bandgap.tcl BENCH   (BENCH: [join $bandgap::benches {, }])"
+        exit 1
+    }
+    lassign [bandgap::main [lindex $argv 0]] status lines
+    foreach l $lines { puts $l }
+    exit $status
+}

@@ -1,0 +1,10 @@
+* test case: kc_bandgap as ideal sources, guard edge: VREF = 0.801 V, just
+* outside the window's upper limit, 0.8 V.
+.subckt kc_bandgap VDD VSS VREF
+X1 VDD VSS VREF ideal_core
+.ends kc_bandgap
+.subckt ideal_core VDD VSS VREF
+Vref  VREF VSS dc 0.801
+Vptat N4 E2 dc 53.8m
+Re    E2 VSS 1e6
+.ends ideal_core

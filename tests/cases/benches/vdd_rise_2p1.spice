@@ -1,0 +1,13 @@
+* test case: the knee of vdd_knee.spice with a narrow bump at VDD = 1.5 V
+* (a triangle 10 mV wide at its foot) that puts VREF 2.1 mV high at the
+* swept point 1.50 V alone, just past the 2 mV band, so vdd_min_v = 1.51 V
+* by hand.
+.subckt kc_bandgap VDD VSS VREF
+X1 VDD VSS VREF ideal_core
+.ends kc_bandgap
+.subckt ideal_core VDD VSS VREF
+Bref  VREF VSS V = 0.6 - 0.15*max(0, 1.2 - V(VDD,VSS))
++ + 0.0021*max(0, 1 - abs(V(VDD,VSS) - 1.5)/0.005)
+Vptat N4 E2 dc 53.8m
+Re    E2 VSS 1e6
+.ends ideal_core

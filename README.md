@@ -20,8 +20,9 @@ dict of its terminals (net -> list of {layer x1 y1 x2 y2}). A bad argument
 stops with an error and leaves no half-drawn cell.
 
 The first block is `kc_bandgap`, the current-mode sub-1 V bandgap reference
-of the thesis on sizing this circuit with a geometric program (not built
-yet; see `signoff/pending`). The plan is in the architecture notes that come
+of the thesis on sizing this circuit with a geometric program: its
+schematic is built and held to the specification's DC rows at all five
+corners (docs/bandgap.md); its layout is not drawn yet (see `signoff/pending`). The plan is in the architecture notes that come
 with the project; the locked specification is `signoff/*.limits.toml`.
 
 ## Sizing from code
@@ -53,7 +54,16 @@ corners where the fit is used (a bounded number of rounds), names the
 conflicting constraint groups of an infeasible program, and writes the
 3 x 3 sizes to `sizing/solution.tcl` and the report `docs/sizing.md`.
 
+`quantise.tcl` then draws the solution in layout units: every resistor a
+count of one res_xhigh_po unit, M1 to M3 counts of one PMOS unit, OTA
+devices in fingers. The counts come from a bounded enumeration held to
+bands of the TC ratio, VREF and M3's drain, and the program is solved
+again with each of the best choices fixed (docs/quantise.md).
+`cells/kc_bandgap_spice.tcl` writes both schematics from the sizes file.
+
     make size          # sweeps, fits, six programs, refits; writes sizing/solution.tcl and docs/sizing.md
+    make quantise      # layout counts, the program re-solved; writes cells/kc_bandgap.sizes.tcl and docs/quantise.md
+    make netlists      # cells/kc_bandgap_open.spice and cells/kc_bandgap.spice from the sizes file
     make pnp-areas     # draws the three PNP arrays in Magic and writes sizing/pnp_arrays.tsv
     make test-sizing   # the sizing tests alone
 
@@ -81,19 +91,23 @@ the bandgap's benches will put it ahead of $SIGNOFF_HEADER.
 | kc_pnp_cc3x3 | cells/kc_pnp_cc3x3.tcl | cells/kc_pnp_cc3x3.spice | 3 x 3 common-centroid PNP array, N = 8: Q1 the centre unit (E1), Q2 the eight around it (E2), guard ring at VSS |
 | kc_ptap_ring | cells/kc_ptap_ring.tcl | cells/kc_ptap_ring.spice | p-tap ring at VSS around an NMOS capacitor whose only body tie it is |
 | kc_nwell_ring | cells/kc_nwell_ring.tcl | cells/kc_nwell_ring.spice | n-tap ring in n-well at VDD around a PMOS capacitor whose only well tie it is |
+| kc_bandgap_open | not drawn | cells/kc_bandgap_open.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference with the OTA output (OTA_OUT) apart from the mirror gate bus (GATE_BUS) |
+| kc_bandgap | not drawn | cells/kc_bandgap.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference, VDD VSS VREF: kc_bandgap_open with OTA_OUT on GATE_BUS |
 
 Every matched unit is its own instance in the schematic, never `m` or
 `mult` (the kit draws mismatch once per instance); `checks/units.tcl`
-checks it and the unit tests run it on every schematic. `checks/centroid.py`
+checks it and the unit tests run it on every schematic; `checks/devices.tcl`
+holds the bandgap's schematics to the five allowed kit devices with no
+ideal element. `checks/centroid.py`
 (`make check-centroid`) checks on the built GDS that the nets of a matched
 array share one centroid, which LVS cannot see.
 
 ## Use
 
-    make          # main job: the corrected resistor body, sizing (make size), every layout from source, then signoff run on each configuration
-    make test     # what CI runs: layouts, unit tests (closing 'N passed, N failed'), signoff run
+    make          # main job: the corrected resistor body, sizing (make size, make quantise), the schematics, every layout from source, then signoff run on each configuration
+    make test     # what CI runs: layouts and schematics from source, unit tests (closing 'N passed, N failed'), signoff run
 
-Other targets: `make models`, `make size`, `make pnp-areas`, `make venv`, `make layout`, `make checks`, `make signoff`,
+Other targets: `make models`, `make size`, `make quantise`, `make netlists`, `make pnp-areas`, `make venv`, `make layout`, `make checks`, `make signoff`,
 `make test-unit`, `make test-sizing`, `make pending`, `make clean`. `PDK_ROOT` must name the folder that holds sky130A. CI is
 `.ci/run`: it installs the Debian packages it uses, then runs `make test`.
 
@@ -109,14 +123,17 @@ every row, cell, bench, view and fault of the specification not built yet.
 | configuration | cells | benches | faults |
 |---|---|---|---|
 | signoff/primitives.toml | kc_ptap_ring, kc_nwell_ring, kc_pnp_cc3x3 | pnp (pnp.dveb_mv) | pnp_out_of_centroid (2:7, must fail lvs), pnp_swapped_centroid (1:8 with Q1 in a corner, must fail the centroid check) |
+| signoff/bandgap.toml | kc_bandgap, kc_bandgap_open (schematics; no layout yet) | vref, idd, tc, vdd: command benches of benches/bandgap.tcl, the corrected resistor body ahead of the kit's models | mis_sized_mirror (one M1 unit twice as wide through the sizes file, must fail spec:tc) |
 
 ## Layout of the repository
 
     kouri/      Tcl package kouri (package require kouri inside Magic)
-    cells/      NAME.tcl (layout script), NAME.spice (hand-written schematic)
-    benches/    ngspice decks; kit.tcl (corrected res_xhigh_po body, deck head)
-    checks/     own checks (units.tcl, centroid.py)
-    sizing/     fit.tcl, gp.tcl, core.tcl, posy.tcl, solve.py, size.tcl, pnp_area.tcl, arrays.tcl,
+    cells/      NAME.tcl (layout script), NAME.spice (schematic); kc_bandgap.sizes.tcl (generated by
+                sizing/quantise.tcl), kc_bandgap_spice.tcl (writes the bandgap's two schematics)
+    benches/    ngspice decks; kit.tcl (corrected res_xhigh_po body, deck head); bandgap.tcl
+                (the bandgap's DC command benches)
+    checks/     own checks (units.tcl, devices.tcl, centroid.py)
+    sizing/     fit.tcl, gp.tcl, core.tcl, posy.tcl, solve.py, size.tcl, quantise.tcl, pnp_area.tcl, arrays.tcl,
                 derivations.md, requirements.txt, solution.tcl (generated by size.tcl),
                 pnp_arrays.tsv (generated by pnp_area.tcl)
     signoff/    NAME.toml, NAME.limits.toml (locked copies), pending
@@ -124,5 +141,6 @@ every row, cell, bench, view and fault of the specification not built yet.
     tests/      tcltest suites: tcl/ (tclsh), magic/ (inside Magic), sizing/ (tclsh, with the
                 solver's venv); cases/ own inputs;
                 fixtures/ files from elsewhere; faults/ deliberate test bugs; misses.txt
-    docs/       design notes, the review table, sizing.md (generated by make size)
+    docs/       design notes, the review table, sizing.md (generated by make size), quantise.md
+                (generated by make quantise)
     build/      everything built (ignored)
