@@ -45,11 +45,27 @@ namespace eval bandgap {
     variable t_stop   100           ;# C
     variable t_step   5             ;# C
 
-    # Supply sweep. ngspice gave up on one point of one sweep in 15 (sf,
-    # 27 C, 1.42 V: gmin, source stepping and the transient .op all
-    # failed); such a sweep is run once more with a 1 TOhm shunt on every
-    # node (1 pA at 1 V), which gives Newton another path
-    variable retry    ".option rshunt=1e12"
+    # Supply sweep. ngspice gave up on a point of one sweep in 15 (sf,
+    # 27 C, 1.42 V: gmin stepping, source stepping and the transient .op
+    # all failed, and again at 1.48 V with a 1 TOhm shunt on every node).
+    # A sweep that stops on a live point (both guards hold there) goes on
+    # from the next point with a fresh operating point and the next of the
+    # options below (each gave the point at 1.47 V that the defaults did
+    # not, to 0.01 mV of one another), at most restarts times; one that
+    # stops on a dead point voids.
+    variable restarts 6
+    variable restart_options {
+        {.option itl1=1000}
+        {.option gmin=1e-13}
+        {.option rshunt=1e12}
+    }
+    variable stop_lines {
+        {^Error: Transient op failed, timestep too small$}
+        {^Error: The operating point could not be simulated successfully\.$}
+        {^dc simulation\(s\) aborted$}
+        {^Error: incomplete or empty netlist$}
+        {^Error: RHS "[^"]*" invalid$}
+    }
     variable v_step   0.01          ;# V
     variable v_band   0.002         ;# V
 
@@ -182,7 +198,10 @@ proc bandgap::restarts {text} {
 
 # Writes NAME.sp in the run folder and runs it there; log NAME.log.
 # A non-zero exit, a voiding log line or a missing done line fails.
-proc bandgap::ngspice {name deck} {
+# With sweep 1, the lines of a DC sweep that ngspice gave up on at a
+# point (and the exit status they bring) are no fault: returns 1 if the
+# log shows one, 0 if not. The caller reads how far the sweep got.
+proc bandgap::ngspice {name deck {sweep 0}} {
     variable dir
     variable done
     set exe [auto_execok ngspice]
@@ -209,7 +228,18 @@ proc bandgap::ngspice {name deck} {
     set text [read $f]
     close $f
     lassign [log_faults $text] bad rejected
-    if {$rc} { set bad [linsert $bad 0 "exit status non-zero"] }
+    set stopped 0
+    if {$sweep} {
+        variable stop_lines
+        set kept {}
+        foreach b $bad {
+            set hit 0
+            foreach re $stop_lines { if {[regexp $re [string trim $b]]} { set hit 1 } }
+            if {$hit} { set stopped 1 } else { lappend kept $b }
+        }
+        set bad $kept
+    }
+    if {$rc && !$stopped} { set bad [linsert $bad 0 "exit status non-zero"] }
     if {[llength $bad]} { error "$name: ngspice: [join [lrange $bad 0 2] { | }], see $name.log" }
     if {![regexp -line "^\"?$done\"?\\s*\$" $text]} {
         error "$name: ngspice did not finish the control script, see $name.log"
@@ -218,6 +248,7 @@ proc bandgap::ngspice {name deck} {
     dict incr counts runs
     dict incr counts rejected $rejected
     dict incr counts starts [restarts $text]
+    return $stopped
 }
 
 # The line printed before the guards, not in 'name = number' form
@@ -227,8 +258,8 @@ proc bandgap::note {} {
     set out [list [format "note: %d ngspice runs; the resistor body rejected %d trial points;\
         gmin or source stepping began %d times" \
         [dict get $counts runs] [dict get $counts rejected] [dict get $counts starts]]]
-    if {[dict exists $counts retried]} {
-        lappend out "note: run once more with [set bandgap::retry] after [dict get $counts retried]"
+    if {[dict exists $counts continued]} {
+        lappend out "note: ngspice gave up on a sweep point; the sweep went on from a fresh operating point at [join [dict get $counts continued] {, }]"
     }
     return $out
 }
@@ -440,26 +471,46 @@ proc bandgap::bench_vdd {} {
     variable dir
     variable v_step
     variable v_band
-    variable retry
-    set control [list {*}[op_lines vdd_op] \
-        "dc VDD 0 \$&bg_vsup $v_step" {*}[vectors] "wrdata vdd_sweep.txt [sweep_columns]"]
-    if {[catch {ngspice vdd [deck vdd [list ".csparam bg_vsup = {vdd}"] $control]} err]} {
-        variable counts
-        dict set counts retried "vdd: $err"
-        ngspice vdd_retry [deck vdd_retry [list ".csparam bg_vsup = {vdd}" $retry] $control]
-    }
+    variable restarts
+    variable window
+    variable floor
+    variable counts
+    set tail [list {*}[vectors] "wrdata vdd_sweep.txt [sweep_columns]"]
+    ngspice vdd [deck vdd [list ".csparam bg_vsup = {vdd}"] [list {*}[op_lines vdd_op] \
+        "dc VDD 0 \$&bg_vsup $v_step" {*}$tail]] 1
     set op [read_op vdd_op]
     set vsup [dict get $op bg_vdd]
     set n [expr {int(round($vsup / $v_step)) + 1}]
     if {abs(($n - 1) * $v_step - $vsup) > 1e-6} {
         error "VDD [format %g $vsup] V is not a whole number of [format %g $v_step] V steps"
     }
-    set rows [read_table [file join $dir vdd_sweep.txt] [sweep_columns] v-sweep $n]
+    set rows [read_table [file join $dir vdd_sweep.txt] [sweep_columns] v-sweep]
+    set part 0
+    while {[llength $rows] < $n} {
+        lassign [lindex $rows end] v_last vref_last ptat_last
+        lassign $window lo hi
+        if {!($vref_last >= $lo && $vref_last <= $hi && $ptat_last >= $floor)} {
+            error [format "the sweep stopped after %.2f V, where VREF is %.5f V and the PTAT voltage %.3f mV: not a live point to go on from" \
+                $v_last $vref_last [expr {$ptat_last * 1e3}]]
+        }
+        if {[incr part] > $restarts} { error "the sweep stopped more than $restarts times" }
+        set start [format %.2f [expr {[llength $rows] * $v_step}]]
+        variable restart_options
+        set option [lindex $restart_options [expr {($part - 1) % [llength $restart_options]}]]
+        dict lappend counts continued "$start ($option)"
+        file delete [file join $dir vdd_sweep.txt]
+        ngspice vdd_$part [deck vdd_$part [list ".csparam bg_vsup = {vdd}" $option] \
+            [list "dc VDD $start \$&bg_vsup $v_step" {*}$tail]] 1
+        if {![file exists [file join $dir vdd_sweep.txt]]} continue
+        if {[catch {read_table [file join $dir vdd_sweep.txt] [sweep_columns] v-sweep} more]} continue
+        lappend rows {*}$more
+    }
+    if {[llength $rows] != $n} { error "vdd_sweep.txt: [llength $rows] rows, need $n" }
     set k 0
     foreach r $rows {
         set want [expr {$k * $v_step}]
         if {abs([lindex $r 0] - $want) > 1e-6} {
-            error "vdd_sweep.txt row [expr {$k + 1}]: VDD [lindex $r 0] V, need $want V"
+            error "vdd sweep row [expr {$k + 1}]: VDD [lindex $r 0] V, need $want V"
         }
         incr k
     }

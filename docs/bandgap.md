@@ -89,28 +89,58 @@ benches/bandgap.tcl holds the DC benches, run by signoff as command benches
 in 10 mV steps). Each deck includes the corrected res_xhigh_po body ahead
 of the kit's models. Every figure rests on two guards: VREF inside 0.4 to
 0.8 V and the PTAT voltage across R1 at or above 20 mV; a run whose guard
-fails prints no figure and fails. The vdd bench writes the resistor body
-without its noise source, which has no part in a DC solution and made each
-sweep point some five times slower.
+fails prints no figure and fails. A .dc temp sweep is not used: it reached
+false solutions, so tc takes a separate .op at each temperature. The
+resistor body keeps its noise source in the vdd sweep too. Without it the
+kit's expression, which goes negative at tens of volts, let Newton reach
+points of -10 kV and +150 V and hold them to the sweep's end; with it such
+trial points are rejected, at the cost of gmin stepping at most points
+(some six minutes a sweep).
 
-## 5. Fault mis_sized_mirror
+## 5. Figures of the schematic
+
+Sign-off run "signoff bandgap 2026-12-25 20:28 UTC" (signoff 1.6c,
+`signoff run signoff/bandgap.toml`, schematic items) read the figures
+below; the limits are the specification's.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| vref (mV, 27 C) | 575 to 625 | 608.88 | 609.20 | 608.51 | 606.95 | 610.14 |
+| tc (ppm/C) | 40 | 24.22 | 23.96 | 23.86 | 16.88 | 30.39 |
+| idd (uA, 0 / 27 / 100 C) | 20 | 13.43 / 14.30 / 17.02 | 11.64 / 12.44 / 15.00 | 15.84 / 16.81 / 19.75 | 13.30 / 14.17 / 16.90 | 13.55 / 14.41 / 17.13 |
+| vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.02 | 1.17 / void / 1.04 | 1.08 / 1.04 / 1.00 |
+
+The 30 mismatch samples at tt read a mean VREF of 606.43 mV and a sigma of
+5.76 mV (limit 8 mV; the sizing allotted 6.5 mV), from 595.46 to
+619.33 mV. One of the 15 upward VDD sweeps (sf, 27 C) was void: ngspice
+gave up on the point at 1.42 V (gmin stepping, source stepping and the
+transient operating point all failed; a second try with a 1 TOhm shunt on
+every node gave up at 1.48 V). The vdd bench now goes on from the next
+point with a fresh operating point when a sweep stops on a live point
+(both guards hold there), at most four times, and says so in its note; a
+sweep that stops on a dead point still voids. The supply current at ff, 100 C is 19.75 uA,
+1.2 % under its limit: the row with the least margin.
+
+## 6. Fault mis_sized_mirror
 
 The fault draws one of M1's four units twice as wide, through an
 adjustment in the sizes file, and its build rewrites the netlists. M1 then
 carries 1 + delta = 1.25 times M2's current. With the taps held equal, N3
 and N4 sit at one voltage, and the PTAT voltage across R1 gains
 Vt ln(1 + delta I_L / I_Q). At tt, I_L / I_Q is 2.54 at 0 C and 1.86 at
-100 C (schematic .op), which gives 11.57 mV at 0 C and 12.28 mV at 100 C: a
-slope of 7.1 uV/K across R1, some 34 uV/K at VREF through m3 R3b / R1 =
-4.75, so about 52 ppm/C by the box method at first order, against the
-row's 40 ppm/C. The schematic read VREF 656.5 mV at 0 C and 663.7 mV at
-100 C, 110 ppm/C; the first-order figure leaves out the change of
-I_L / I_Q that the fault itself makes. A 25 % wider unit (delta = 0.0625)
-reads only 28.5 ppm/C: the added term is nearly flat over temperature,
-because I_L / I_Q falls as T rises, so it moves VREF (by 18 mV) more than
-its slope.
+100 C (.op of the schematic before the last re-solve), which gives
+11.57 mV at 0 C and 12.28 mV at 100 C: a slope of 7.1 uV/K across R1,
+some 34 uV/K at VREF through m3 R3b / R1 = 4.75, so about 56 ppm/C by the
+box method at first order, against the row's 40 ppm/C. The fault copy of
+sign-off run "signoff bandgap 2026-12-25 20:28 UTC" read 99.1 ppm/C at tt
+and 96.3 to 102.8 ppm/C at the five corners, so spec:tc fails as it must;
+the first-order figure leaves out the change of I_L / I_Q that the fault
+itself makes. A 25 % wider unit (delta = 0.0625) read only 28.5 ppm/C on
+the netlist before MS5 and the last re-solve. The added term is nearly
+flat over temperature, because I_L / I_Q falls as T rises, so it moves
+VREF (by 18 mV) more than its slope.
 
-## 6. Start-up rule
+## 7. Start-up rule
 
 - The start-up stage releases only once the PNPs conduct, never on the
   current of a leg: at a low leg current the taps sit near the divider's
@@ -121,7 +151,7 @@ its slope.
   the input-referred sigma budget, at 0 and 100 C; a run that settles with
   VREF out of its window voids, as a dead reference does (design review L3).
 
-## 7. Hand-over model
+## 8. Hand-over model
 
 - The Verilog-A model carries a fitted output resistance for each corner
   and temperature, not an ideal source.

@@ -10,7 +10,7 @@ repository; its row is in `signoff/pending` under `todo:`.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 5: about 52 ppm/C at first order, 110 ppm/C on the schematic at tt. A 25 % wider unit reads only 28.5 ppm/C here (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
+| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 6: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-25 20:28 UTC" read 99.1 ppm/C at tt (96.3 to 102.8 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
 | O2 | the kit PNP's own collector ring hides a deleted segment of the array's ring | the ring check, fault ring_segment_deleted, a C-shaped ring case that must fail | not built yet |
 | O3 / B1 | supply current fitted at tt fails at ff, low R | sizing/gp.tcl holds the supply current at ff, low R, 100 C (supply_ff_100, <= 20 uA), every branch scaled by the leg current there from the corrected resistor body; `tests/sizing/gp_corners.test` gp_corners-1.2 (18.414 uA by hand with rho 0.85), 10.9 (0.1 % below the least current is infeasible), `tests/sizing/size.test` size-2.1; docs/sizing.md prints the supply at every corner (run "size" named there) | sizing built; the idd row needs kc_bandgap (`todo:bandgap:spec:idd`) |
 | O4 | with area only as the objective, a tight offset never comes back infeasible | `tests/sizing/size.test`: size-1.2 (vrefos_max 0.2 mV with a_max 1000 um^2 comes back infeasible, exit 3, no sizes written, and the report names the groups mismatch and area as the conflict), size-1.3 (the same offset with a large area is optimal), size-1.5 and 1.6 (a tight noise limit with a tight supply limit is infeasible and names noise and supply; each alone is feasible); area <= a_max is a constraint of sizing/gp.tcl | built; passes in `make test-sizing` (on the made-up fit table of tests/cases/gp) |
