@@ -561,11 +561,13 @@ proc gp::group_core {} {
         "PTAT current: I_Q R_1 = (kT/q) D, D = ln [format %g [expr {round(exp($D))}]]"
     gp::eq leg [gp::v I_L] [dict get [gp::at tt:27] il] \
         "leg current: I_L = I_Q + VEB / R_ab, fitted as a monomial in I_Q and W_R"
-    gp::eq mirror_ratio [posy::mul [gp::v I_3] [gp::v W_M]] [posy::mul [gp::v I_L] [gp::v W_M3]] \
-        "M3 : M1 = I_3 : I_L (equal lengths)"
     variable counts
     if {![dict size $counts]} {
         gp::eq vref [posy::mul [gp::v I_3] [gp::v R_3b]] [posy::const [dict get $p vref]] "VREF = I_3 R_3b"
+    }
+    gp::eq mirror_ratio [posy::mul [gp::v I_3] [gp::v W_M]] [posy::mul [gp::v I_L] [gp::v W_M3]] \
+        "M3 : M1 = I_3 : I_L (equal lengths)"
+    if {![dict size $counts]} {
         gp::eq drain_match [posy::mul [gp::v I_3] [gp::v R_3]] [dict get [gp::at tt:27] veb] \
             "M3's drain at VEB, as M1's and M2's"
     } else {
