@@ -416,30 +416,28 @@ proc bandgap::vdd_min {sweep vref_op band} {
 # figure {args}}; figure_NAME turns the args into {name value} once the
 # guards hold.
 
-proc bandgap::bench_vref {} {
-    ngspice vref [deck vref {} [op_lines vref_op]]
-    set op [read_op vref_op]
+# One .op: the guard point and the figure's value, column col of the table
+proc bandgap::op_bench {name col} {
+    ngspice $name [deck $name {} [op_lines ${name}_op]]
+    set op [read_op ${name}_op]
     return [list points [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]]] \
-        figure [list [dict get $op bg_vref]]]
+        figure [list [dict get $op $col]]]
 }
+
+proc bandgap::bench_vref {} { return [op_bench vref bg_vref] }
 proc bandgap::figure_vref {vref} {
     return [list vref_mv [format %.4f [expr {$vref * 1e3}]]]
 }
 
-proc bandgap::bench_idd {} {
-    ngspice idd [deck idd {} [op_lines idd_op]]
-    set op [read_op idd_op]
-    return [list points [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]]] \
-        figure [list [dict get $op bg_idd]]]
-}
+proc bandgap::bench_idd {} { return [op_bench idd bg_idd] }
 proc bandgap::figure_idd {idd} {
     return [list idd_ua [format %.4f [expr {$idd * 1e6}]]]
 }
 
-# One .op deck a temperature, .temp after the header's. ngspice solves
-# most points of a .dc temp sweep of kc_bandgap afresh (gmin or source
-# stepping), and some of them land on the zero-current solution where a
-# separate .op at the same temperature does not.
+# One .op deck a temperature, .temp after the header's. A .dc temp sweep
+# of kc_bandgap needs gmin stepping at most points and took some four
+# times as long, and on an earlier netlist it landed on the zero-current
+# solution at some temperatures where a separate .op did not.
 proc bandgap::bench_tc {} {
     variable t_start
     variable t_stop

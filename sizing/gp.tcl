@@ -358,6 +358,15 @@ proc gp::num {quantity device ct W I} {
     return [fit::eval $row $W 1 $I]
 }
 
+# |dVEB/dT| of one PNP unit at t_tc along the core's bias law, for the
+# program's I_Q and W_R at tt, 27 C: the unit is fed I_Q (T/T0) / rho_tc.
+proc gp::slope_tc {IQ WR} {
+    variable params
+    set ttc [dict get $params t_tc]
+    set rho_tc [expr {double([gp::num rsh xhigh_po tt:$ttc $WR -]) / [gp::num rsh xhigh_po tt:27 $WR -]}]
+    return [gp::num dveb_dt_ptat pnp_05v5 tt:$ttc - [expr {$IQ * ($ttc + 273.15) / 300.15 / $rho_tc}]]
+}
+
 # Leg current I_L at corner ct as a function of I_Q and W_R (the program's
 # values at tt, 27 C), numerically: the core's current goes as T / R(T),
 # so I_Q' = I_Q (T / T0) / rho with rho = rsh(ct) / rsh(tt, 27), and the
@@ -367,12 +376,9 @@ proc gp::leg_value {ct IQ WR} {
     variable params
     lassign [split $ct :] c T
     set T0 300.15
-    set ttc [dict get $params t_tc]
     set rho [expr {double([gp::num rsh xhigh_po $ct $WR -]) / [gp::num rsh xhigh_po tt:27 $WR -]}]
-    set rho_tc [expr {double([gp::num rsh xhigh_po tt:$ttc $WR -]) / [gp::num rsh xhigh_po tt:27 $WR -]}]
     set iq [expr {$IQ * ($T + 273.15) / $T0 / $rho}]
-    set S [gp::num dveb_dt_ptat pnp_05v5 tt:$ttc - [expr {$IQ * ($ttc + 273.15) / $T0 / $rho_tc}]]
-    set Rab [expr {$T0 * $S / $IQ}]
+    set Rab [expr {$T0 * [gp::slope_tc $IQ $WR] / $IQ}]
     # Counts fixed: R_ab = (n_ab / n_1) R_1, R_1 from the ptat condition
     variable counts
     if {[dict size $counts]} {

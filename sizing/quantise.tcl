@@ -74,11 +74,8 @@ proc quantise::core {c IQ} {
     set T0 300.15
     set D $gp::D
     set k_q $gp::k_q
-    set ttc [dict get $gp::params t_tc]
-    set w [dict get $c w_r]
     set Ru [expr {$k_q * $T0 * $D / ([dict get $c R1] * $IQ)}]
-    set rho_tc [expr {double([gp::num rsh xhigh_po tt:$ttc $w -]) / [gp::num rsh xhigh_po tt:27 $w -]}]
-    set S [gp::num dveb_dt_ptat pnp_05v5 tt:$ttc - [expr {$IQ * ($ttc + 273.15) / $T0 / $rho_tc}]]
+    set S [gp::slope_tc $IQ [dict get $c w_r]]
     set veb [gp::num veb pnp_05v5 tt:27 - $IQ]
     set IL [expr {$IQ + $veb / ([dict get $c Rab] * $Ru)}]
     set I3 [expr {double([dict get $c Mthree]) / [dict get $c M] * $IL}]

@@ -89,8 +89,9 @@ benches/bandgap.tcl holds the DC benches, run by signoff as command benches
 in 10 mV steps). Each deck includes the corrected res_xhigh_po body ahead
 of the kit's models. Every figure rests on two guards: VREF inside 0.4 to
 0.8 V and the PTAT voltage across R1 at or above 20 mV; a run whose guard
-fails prints no figure and fails. A .dc temp sweep is not used: it reached
-false solutions, so tc takes a separate .op at each temperature. The
+fails prints no figure and fails. tc takes a separate .op at each temperature:
+a .dc temp sweep took some four times as long (gmin stepping at most
+points), and without the body's noise source it reached false solutions. The
 resistor body keeps its noise source in the vdd sweep too. Without it the
 kit's expression, which goes negative at tens of volts, let Newton reach
 points of -10 kV and +150 V and hold them to the sweep's end; with it such
@@ -118,7 +119,9 @@ transient operating point all failed; a second try with a 1 TOhm shunt on
 every node gave up at 1.48 V). The vdd bench now goes on from the next
 point with a fresh operating point when a sweep stops on a live point
 (both guards hold there), at most four times, and says so in its note; a
-sweep that stops on a dead point still voids. The supply current at ff, 100 C is 19.75 uA,
+sweep that stops on a dead point still voids. In CI run "CI 2026-12-25
+21:38 UTC" the sf, 27 C sweep went on from 1.43 V with itl1 = 1000 and
+read 1.12 V; every other figure equals the table's. The supply current at ff, 100 C is 19.75 uA,
 1.2 % under its limit: the row with the least margin.
 
 ## 6. Fault mis_sized_mirror
