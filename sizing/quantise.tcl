@@ -33,14 +33,18 @@ namespace eval quantise {
     variable hand {
         MF  {nfet 1 20 1 4 {low-pass resistor (four long devices on at VDD) from BIAS to A7's gate: a bias mirrored from the gate bus closes a positive loop through A7 whose gain is near one above the main loop's dominant pole}}
         CF  {pfet 20 20 2 1 {PMOS capacitor on A7's gate (about 7 pF with A7's own gate), which puts the filter's pole near 30 kHz, far below the loop's crossover}}
-        MS1 {pfet 0.42 20 1 4 {start-up pull-up of SU, always on: four long devices in series keep its standing current near 0.1 uA}}
+        MS1 {pfet 0.42 18 1 4 {start-up pull-up of SU, always on: four long devices in series keep its standing current near 0.1 uA. L 18 um, since at ss the kit's pfet_01v8 bin for W 0.42 to 0.55 um has Pclm below zero from about L 20 um, which BSIM4's parameter check calls fatal}}
         MS2 {nfet 2 1 1 1 {start-up release: holds SU low once Q1 conducts (N3 near VEB1)}}
         MS3 {nfet 0.5 20 1 1 {start-up injection: pulls the gate bus down from SU, 1.6 to 3 uA at 1.8 V; one device, since the inner nodes of an off stack float and stall every DC solution}}
         MS4 {nfet 0.5 20 1 1 {start-up: pulls the load mirror's gate down from SU, so that A4 holds X at VDD and A6 cannot hold the gate bus high against MS3 while nothing is biased}}
         MS5 {pfet - - 1 1 {a sliver of M1 beside it (gate on the gate bus, drain at N3), imbalance times M1's width: with the PNPs all but off the dividers set N3 and N4 alike, and mismatch alone held two of 30 samples near VREF 0.26 V; the extra current raises TAP3 over TAP4 there. A copy of the leg current, it follows VDD as M1 does (a fixed current from a long device moved VREF 4.4 mV from 1.3 to 1.8 V)}}
     }
-    # The kit's nfet_01v8 gives NaN at ss for W 0.42 um with L of 19.5 um or
-    # more above threshold: no such device is drawn (W 0.5 or 1 um at L 20)
+    # At ss the kit's bins for W 0.42 to 0.55 um and L 8 to 20.2 um have
+    # Pclm below zero from about L 18.8 um (nfet_01v8 at W 0.42 um) and
+    # L 20 um (pfet_01v8), as has pfet_01v8's bin for W 1 to 3 um (same L)
+    # below W 1.04 um. BSIM4's parameter check stops the run there, and
+    # with the check off the nfet's operating point can come out NaN. No
+    # such device is drawn (checks/modelcheck.tcl runs the check)
     # MB's drain sits some 0.2 V below M1's, and at L_M its DIBL gives it
     # 12 % more current than its width ratio (schematic, tt, 27 C): its
     # width is scaled by mb_scale

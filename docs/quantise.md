@@ -94,7 +94,7 @@ Written to cells/kc_bandgap.sizes.tcl:
     # Devices the program does not size:
     #   MF: low-pass resistor (four long devices on at VDD) from BIAS to A7's gate: a bias mirrored from the gate bus closes a positive loop through A7 whose gain is near one above the main loop's dominant pole
     #   CF: PMOS capacitor on A7's gate (about 7 pF with A7's own gate), which puts the filter's pole near 30 kHz, far below the loop's crossover
-    #   MS1: start-up pull-up of SU, always on: four long devices in series keep its standing current near 0.1 uA
+    #   MS1: start-up pull-up of SU, always on: four long devices in series keep its standing current near 0.1 uA. L 18 um, since at ss the kit's pfet_01v8 bin for W 0.42 to 0.55 um has Pclm below zero from about L 20 um, which BSIM4's parameter check calls fatal
     #   MS2: start-up release: holds SU low once Q1 conducts (N3 near VEB1)
     #   MS3: start-up injection: pulls the gate bus down from SU, 1.6 to 3 uA at 1.8 V; one device, since the inner nodes of an off stack float and stall every DC solution
     #   MS4: start-up: pulls the load mirror's gate down from SU, so that A4 holds X at VDD and A6 cannot hold the gate bus high against MS3 while nothing is biased
@@ -130,7 +130,7 @@ Written to cells/kc_bandgap.sizes.tcl:
             A8   {nfet 20.63  4.09  1  1}
             MF   {nfet 1      20    1  4}
             CF   {pfet 20     20    2  1}
-            MS1  {pfet 0.42   20    1  4}
+            MS1  {pfet 0.42   18    1  4}
             MS2  {nfet 2      1     1  1}
             MS3  {nfet 0.5    20    1  1}
             MS4  {nfet 0.5    20    1  1}
