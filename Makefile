@@ -18,7 +18,7 @@ PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv
 JOBS    ?= 2
 
-.PHONY: all venv models size quantise netlists pnp-areas layout checks check-centroid signoff pending test test-unit test-tcl \
+.PHONY: all venv models size quantise netlists pnp-areas body-compare layout checks check-centroid signoff pending test test-unit test-tcl \
         test-magic test-sizing test-sizing-suite clean
 
 all: models size quantise netlists layout signoff
@@ -67,6 +67,12 @@ pnp-areas:
 	@KOURI_PNP_AREAS=sizing/pnp_arrays.tsv $(MAGIC) sizing/pnp_area.tcl </dev/null \
 	    >$(B)/log/pnp_areas.log 2>&1 || { tail -n 40 $(B)/log/pnp_areas.log; exit 1; }
 	@grep '^pnp_area:' $(B)/log/pnp_areas.log
+
+# The benches' linear res_xhigh_po body against the kit's whole expression
+# on kc_bandgap: tc at the five corners and vdd_min at each corner and
+# 0, 27, 100 C (benches/bodies.tcl; a few minutes, one thread).
+body-compare:
+	@tclsh benches/bodies.tcl all $(B)/bodies
 
 # ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
 layout: $(CELLS:%=$(B)/gds/%.gds)
@@ -122,9 +128,18 @@ test-sizing: test-sizing-suite
 test-unit: test-tcl test-magic test-sizing-suite
 	@tclsh tests/summary.tcl $(B)/tests tcl magic sizing
 
+# The sign-off runs start in the background as soon as the layouts and
+# netlists exist, and the unit tests run beside them; their output is
+# printed after the tests, so the last lines are the verdicts and the
+# pending list.
 test: layout netlists
-	@status=0; $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
-	    $(MAKE) -s signoff || status=1; exit $$status
+	@mkdir -p $(B)/log; rm -f $(B)/log/signoff.out $(B)/log/signoff.status
+	@status=0; \
+	    ( $(MAKE) -s signoff >$(B)/log/signoff.out 2>&1; echo $$? >$(B)/log/signoff.status ) & \
+	    $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
+	    wait; cat $(B)/log/signoff.out; \
+	    [ "$$(cat $(B)/log/signoff.status 2>/dev/null)" = 0 ] || { echo "make test: signoff failed"; status=1; }; \
+	    exit $$status
 
 clean:
 	rm -rf $(B)

@@ -14,7 +14,7 @@
 #   bench  figure      what
 #   vref   vref_mv     VREF at the operating point, mV
 #   idd    idd_ua      current drawn from VDD at the operating point, uA
-#   tc     tc_ppm      box method on an .op at each of 0, 5 .. 100 C, ppm/C
+#   tc     tc_ppm      box method on a .dc sweep of 0, 5 .. 100 C, ppm/C
 #   vdd    vdd_min_v   lowest VDD of an upward sweep from which VREF stays
 #                      within 2 mV of its value at {vdd} up to {vdd}, V
 #
@@ -45,10 +45,9 @@ namespace eval bandgap {
     variable t_stop   100           ;# C
     variable t_step   5             ;# C
 
-    # Supply sweep. ngspice gave up on a point of one sweep in 15 (sf,
-    # 27 C, 1.42 V: gmin stepping, source stepping and the transient .op
-    # all failed, and again at 1.48 V with a 1 TOhm shunt on every node).
-    # A sweep that stops on a live point (both guards hold there) goes on
+    # Supply sweep. When each point was solved afresh (ngspice's hsa
+    # behaviour), ngspice gave up on a point of one sweep in 15 (sf, 27 C,
+    # 1.42 V). A sweep that stops on a live point (both guards hold there) goes on
     # from the next point with a fresh operating point and the next of the
     # options below (each gave the point at 1.47 V that the defaults did
     # not, to 0.01 mV of one another), at most restarts times; one that
@@ -71,6 +70,21 @@ namespace eval bandgap {
 
     variable cload    1p
     variable done     "BANDGAP DECK DONE"
+
+    # Body of res_xhigh_po: 0 linear, 1 the kit's whole expression. The
+    # whole one costs five to ten times more and landed on false solutions
+    # inside the guards (docs/bandgap.md, section 5)
+    variable voltage  0
+
+    # reltol of the operating points and of tc, set in the control script:
+    # at the default a fresh .op sat up to 0.29 mV off. The VDD sweep keeps
+    # the default, since at 1e-5 its points near the headroom limit could
+    # not meet the tolerance and zigzagged (docs/bandgap.md, section 4)
+    variable reltol       1e-5
+    variable sweep_reltol 1e-3
+
+    # Lines added to every deck (benches/bodies.tcl sets them)
+    variable extra    {}
 
     # Run inputs, whole paths (bandgap::inputs)
     variable header   ""
@@ -122,17 +136,19 @@ proc bandgap::deck {bench dots control} {
     variable dir
     variable cload
     variable done
+    variable voltage
+    variable extra
     set title "* kc_bandgap bench $bench: corner [optional SIGNOFF_CORNER]"
     append title " (process [optional SIGNOFF_PROCESS]), VDD [optional SIGNOFF_VDD] V,"
     append title " [optional SIGNOFF_TEMP] C, seed [optional SIGNOFF_SEED]"
 
     set out "$title\n"
-    append out [kit::command_models $dir $header]
+    append out [kit::command_models $dir $header $voltage]
     append out ".include \"$netlist\"\n\n"
     append out "XDUT VDD 0 VREF kc_bandgap\n"
     append out "VDD  VDD 0 {vdd}\n"
     append out "CL   VREF 0 $cload\n"
-    foreach d $dots { append out "$d\n" }
+    foreach d [list {*}$extra {*}$dots] { append out "$d\n" }
 
     append out "\n.control\nset wr_vecnames\nset wr_singlescale\n"
     foreach c $control { append out "$c\n" }
@@ -153,7 +169,8 @@ proc bandgap::vectors {} {
 
 # Control lines of an .op written to NAME.txt
 proc bandgap::op_lines {name} {
-    return [list op {*}[vectors] "wrdata $name.txt bg_vref bg_ptat bg_idd bg_vdd"]
+    variable reltol
+    return [list "option reltol=$reltol" op {*}[vectors] "wrdata $name.txt bg_vref bg_ptat bg_idd bg_vdd"]
 }
 
 # Columns of the tables, after the scale
@@ -165,7 +182,8 @@ proc bandgap::sweep_columns {} { return {bg_vref bg_ptat} }
 # ----------------------------------------------------------------------------
 
 # Lines of an ngspice log that void the run, and the count of trial
-# points rejected by the resistor body. The corrected body's noise source
+# points rejected by the resistor body. Under the whole expression
+# (voltage 1) the corrected body's noise source
 # (noisy = 1) divides by sqrt(R), and the kit's R of a unit turns negative
 # above about 50 V across it. A Newton trial point that wild stops there
 # on 'Error: X out of range for sqrt' with 'in line b....brbody_N' below
@@ -434,23 +452,31 @@ proc bandgap::figure_idd {idd} {
     return [list idd_ua [format %.4f [expr {$idd * 1e6}]]]
 }
 
-# One .op deck a temperature, .temp after the header's. A .dc temp sweep
-# of kc_bandgap needs gmin stepping at most points and took some four
-# times as long, and on an earlier netlist it landed on the zero-current
-# solution at some temperatures where a separate .op did not.
+# One .dc sweep of temperature, each point started from the one before.
+# It gave the VREF of a separate .op at each temperature within 8 uV at
+# the five corners.
 proc bandgap::bench_tc {} {
+    variable dir
     variable t_start
     variable t_stop
     variable t_step
+    variable reltol
+    set n [expr {($t_stop - $t_start) / $t_step + 1}]
+    ngspice tc [deck tc {} [list "option reltol=$reltol" "dc temp $t_start $t_stop $t_step" {*}[vectors] \
+        "wrdata tc_sweep.txt [sweep_columns]"]]
+    set rows [read_table [file join $dir tc_sweep.txt] [sweep_columns] temp-sweep $n]
     set temps {}
     set vrefs {}
     set points {}
-    for {set t $t_start} {$t <= $t_stop} {incr t $t_step} {
-        ngspice tc_$t [deck tc_$t [list ".temp $t"] [op_lines tc_${t}_op]]
-        set op [read_op tc_${t}_op]
-        lappend temps $t
-        lappend vrefs [dict get $op bg_vref]
-        lappend points [list "$t C" [dict get $op bg_vref] [dict get $op bg_ptat]]
+    set k 0
+    foreach r $rows {
+        lassign $r t vref ptat
+        set want [expr {$t_start + $k * $t_step}]
+        if {abs($t - $want) > 1e-6} { error "tc sweep row [expr {$k + 1}]: [format %g $t] C, need $want C" }
+        lappend temps $want
+        lappend vrefs $vref
+        lappend points [list "$want C" $vref $ptat]
+        incr k
     }
     return [list points $points figure [list $temps $vrefs]]
 }
@@ -458,15 +484,15 @@ proc bandgap::figure_tc {temps vrefs} {
     return [list tc_ppm [format %.3f [box_tc $temps $vrefs]]]
 }
 
-# An .op at {vdd}, then VDD swept upward from 0 V to {vdd}. The resistor
-# body keeps its noise source: without it Newton reached points of some
-# -10 kV and +150 V through the kit's expression, which goes negative at
-# tens of volts, and held them to the sweep's end. A point that
-# ngspice cannot reach from the one below it is solved afresh (gmin or
-# source stepping) and may land on the zero-current solution; the figure
-# then starts above that point, and a last point there fails the guards.
+# An .op at {vdd}, then VDD swept upward from 0 V to {vdd}, each point
+# started from the one below, so a reference that stays dead on the way up
+# reads dead. A point that ngspice cannot reach from the one below it is
+# solved afresh (gmin or source stepping) and may land on the zero-current
+# solution; the figure then starts above that point, and a last point
+# there fails the guards.
 proc bandgap::bench_vdd {} {
     variable dir
+    variable sweep_reltol
     variable v_step
     variable v_band
     variable restarts
@@ -475,7 +501,7 @@ proc bandgap::bench_vdd {} {
     variable counts
     set tail [list {*}[vectors] "wrdata vdd_sweep.txt [sweep_columns]"]
     ngspice vdd [deck vdd [list ".csparam bg_vsup = {vdd}"] [list {*}[op_lines vdd_op] \
-        "dc VDD 0 \$&bg_vsup $v_step" {*}$tail]] 1
+        "option reltol=$sweep_reltol" "dc VDD 0 \$&bg_vsup $v_step" {*}$tail]] 1
     set op [read_op vdd_op]
     set vsup [dict get $op bg_vdd]
     set n [expr {int(round($vsup / $v_step)) + 1}]
@@ -498,7 +524,7 @@ proc bandgap::bench_vdd {} {
         dict lappend counts continued "$start ($option)"
         file delete [file join $dir vdd_sweep.txt]
         ngspice vdd_$part [deck vdd_$part [list ".csparam bg_vsup = {vdd}" $option] \
-            [list "dc VDD $start \$&bg_vsup $v_step" {*}$tail]] 1
+            [list "option reltol=$sweep_reltol" "dc VDD $start \$&bg_vsup $v_step" {*}$tail]] 1
         if {![file exists [file join $dir vdd_sweep.txt]]} continue
         if {[catch {read_table [file join $dir vdd_sweep.txt] [sweep_columns] v-sweep} more]} continue
         lappend rows {*}$more

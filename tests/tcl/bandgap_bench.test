@@ -9,8 +9,7 @@
 # just outside their limits, missing and garbled input, and the project's
 # cells at tt 27 C with the kit's models: live, with a dead gate bus, and
 # without the start-up stage (tests/faults/drop_startup.tcl, on a copy).
-# The runs on the cells take from a few seconds to minutes each; they are
-# started together when this file is read, each in its own folder with
+# The runs on the cells take a few seconds each; they are started together when this file is read, each in its own folder with
 # one ngspice thread, and every test that reads one waits for it.
 package require tcltest
 namespace import -force tcltest::*
@@ -169,10 +168,7 @@ set bb_drop [list [catch {exec [info nameofexecutable] [file join $kt_root tests
 set bb_nostart [bb_netlist [file join $bb_out netlist_nostart] \
     [list [file join $bb_cells kc_bandgap.spice] $bb_open_nostart]]
 
-# The real cell's upward sweep takes some six minutes a run; signoff run
-# measures it at all fifteen corners and temperatures in CI, so no unit
-# test repeats it
-foreach bb_bench {vref idd tc} { bb_start real_$bb_bench $bb_bench $bb_real kit }
+foreach bb_bench {vref idd tc vdd} { bb_start real_$bb_bench $bb_bench $bb_real kit }
 foreach bb_bench {vref idd tc}     { bb_start dead_$bb_bench $bb_bench $bb_dead kit }
 bb_start nostart_vdd vdd $bb_nostart kit
 
@@ -395,6 +391,11 @@ test bandgap_bench-7.3 {kc_bandgap: tc passes, 0 to 100 ppm/C} -body {
     set v [bb_figure real_tc tc_ppm]
     expr {$v >= 0 && $v < 100}
 } -result 1
+test bandgap_bench-7.4 {kc_bandgap: vdd passes, 0.9 to 1.3 V, the sweep never stopped} -body {
+    set v [bb_figure real_vdd vdd_min_v]
+    lassign [bb_result real_vdd] status out
+    list [expr {$v > 0.9 && $v <= 1.3}] [regexp {gave up on a sweep point} $out]
+} -result {1 0}
 # Status, figure count and both guards named, of a dead run
 proc bb_dead {run} {
     lassign [bb_result $run] status out

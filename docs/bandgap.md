@@ -78,53 +78,124 @@ most 100 um. The counts and their continuous values are given below.
 Devices that the program does not size are hand choices of the sizes
 file's generator, each with its reason there (MB's width scale, MF, CF,
 MS1 to MS5). The re-solve holds the supply at ff, low R, 100 C to 18.6 uA,
-since the schematic drew some 6 % more than the program there. The kit's nfet_01v8 gives NaN at ss for W 0.42 um with L of
-19.5 um or more above threshold, so no such device is drawn.
+since the schematic drew some 6 % more than the program there.
+
+MS1 is drawn 18 um long (four units of W 0.42 um in series). At 20 um its
+units fell in a pfet_01v8 bin whose ss card has Pclm = -0.00102, which
+BSIM4's parameter check calls fatal, so every .op at ss ran only because
+the check was off. The change raised MS1's standing current from 0.135
+to 0.150 uA at 1.8 V and moved VREF at tt, 27 C by 4.4 uV.
+checks/modelcheck.tcl runs one .op of a cell with the check on and fails
+on any fatal parameter message, NaN or missing result. Its tests
+(tests/tcl/modelcheck.test) hold both bandgap schematics at the five
+corners, and known cases of pfet_01v8 and nfet_01v8 at W 0.42 um, L 20 um
+at ss must fail. At ss the nfet's bin fails the check (Pclm = -0.00432)
+before its NaN shows.
 
 ## 4. DC benches
 
 benches/bandgap.tcl holds the DC benches, run by signoff as command benches
-(signoff/bandgap.toml): vref and idd (.op), tc (an .op at each of 0, 5 ..
-100 C, box method) and vdd (an .op at 1.8 V and VDD swept upward from 0 V
-in 10 mV steps). Each deck includes the corrected res_xhigh_po body ahead
-of the kit's models. Every figure rests on two guards: VREF inside 0.4 to
-0.8 V and the PTAT voltage across R1 at or above 20 mV; a run whose guard
-fails prints no figure and fails. tc takes a separate .op at each temperature:
-a .dc temp sweep took some four times as long (gmin stepping at most
-points), and without the body's noise source it reached false solutions. The
-resistor body keeps its noise source in the vdd sweep too. Without it the
-kit's expression, which goes negative at tens of volts, let Newton reach
-points of -10 kV and +150 V and hold them to the sweep's end; with it such
-trial points are rejected, at the cost of gmin stepping at most points
-(some six minutes a sweep).
+(signoff/bandgap.toml). vref and idd take one .op. tc takes one .dc sweep
+of temperature, 0 to 100 C in 5 C steps, for the box method. vdd takes an
+.op at 1.8 V and a .dc sweep of VDD upward from 0 V in 10 mV steps. Each
+deck includes the corrected res_xhigh_po body (section 5) ahead of the
+kit's models. Every figure rests on two guards: VREF inside 0.4 to 0.8 V
+and the PTAT voltage across R1 at or above 20 mV. A run whose guard fails
+prints no figure and fails.
 
-## 5. Figures of the schematic
+The sweeps start each point from the one before. The kit's own ngspice
+initialisation sets ngbehavior=hsa, and under it ngspice 45 solves every
+point of a .dc sweep as a fresh operating point. That was the cause of
+the gmin stepping at most points: a fresh operating point of kc_bandgap
+from an all-zero start needs gmin stepping (its start-up stage closes a
+second loop through the gate bus), while the point before is a good start.
+The project's .spiceinit (kit::spiceinit) now sets wnflag=1, the one
+thing hsa was set for (BSIM4's binning on W per finger), and leaves hsa
+out. The study runs of 2026-12-26 (one thread, tt, 27 C, whole resistor
+expression) took 182 s for the upward sweep with hsa and 3.3 s without
+it, with the same minimum VDD and VREF at 1.8 V within 1 uV. With hsa
+the sweep also held one point at ss, 0 C, 1.30 V some 0.18 mV off its
+neighbours.
 
-Sign-off run "signoff bandgap 2026-12-25 20:28 UTC" (signoff 1.6c,
-`signoff run signoff/bandgap.toml`, schematic items) read the figures
-below; the limits are the specification's.
+The solver's tolerance is set per analysis in the control script. An
+.op and the temperature sweep use reltol = 1e-5: at the default of 1e-3 a
+fresh .op sat up to 0.29 mV from its value at 1e-5 (ss, 100 C), and the
+temperature sweep up to 57 uV from separate operating points, some
+0.5 ppm/C of box TC. At 1e-5 the temperature sweep gave the VREF of
+separate operating points within 8 uV at the five corners. The VDD sweep
+keeps the default reltol. At 1e-5 and 1e-4 its points near the headroom
+limit at 0 C could not meet the tolerance, and ngspice's fallbacks (gmin
+stepping, source stepping, the transient operating point) left them
+zigzagging from point to point by up to 0.7 mV, and under the whole
+resistor expression by hundreds of mV. At the default, in the fifteen
+sweeps of sign-off run "signoff bandgap 2026-12-26 01:57 UTC" (five
+corners, 0, 27 and 100 C), gmin stepping began at most twice a run, the
+fresh .op at 1.8 V among them, and never failed. Every point lay on a
+smooth curve (no second difference above 3.9 uV more than 0.1 V above
+the minimum VDD), and the point at 1.8 V met the separate .op within
+0.1 uV.
+
+## 5. Resistor body
+
+The benches load a linear corrected body: the kit's res_xhigh_po with
+its body mismatch, heads, parasitic capacitance, the card's tc1 and tc2
+and thermal noise, but without the expression's voltage and substrate
+terms (`kit::xhigh_po -voltage 0` in benches/kit.tcl). The sizing's fits
+keep the whole expression (`make models`). The choice rests on the
+measurements below, all one thread.
+
+| measure | whole expression | linear body |
+|---|---|---|
+| VDD sweep, tt, 27 C, each point fresh (hsa) | 182 s | 13 s |
+| VDD sweep, tt, 27 C, from the point before | 3.3 s | 0.66 s |
+| temperature sweep, tt | 3.6 s | 0.8 s |
+| transient, 1 ms VDD ramp, tt, 27 C | 7.5 s | 1.0 s |
+| fresh .op at 21 temperatures, reltol 1e-5, five corners | 2 false operating points in 105 (ss, 70 C: VREF 494 mV; ff, 10 C: 569 mV) | none |
+| tc at sf from the bench's first .op | the .op failed with the defaults, ran with itl1 = 1000 | ran |
+
+The whole expression is a resistor whose value depends on node voltages,
+which ngspice solves as a behavioural source. It costs five to ten times
+as much, and at tight tolerances it landed on false solutions inside the
+guards' window, which the guards cannot catch.
+
+The comparison `make body-compare` (benches/bodies.tcl) runs the tc and
+vdd benches with each body at the five corners. Its run of 2026-12-26
+01:58 UTC read the box TC of the linear body 0.449 to 0.451 ppm/C below the
+whole expression's at every corner (limit 0.5 ppm/C) and the same minimum
+VDD at every corner and at 0, 27 and 100 C (limit 1 mV). The whole
+expression's tc at sf needed itl1 = 1000. The linear body reads TC
+systematically low by that much. The worst corner (fs) reads 29.94 ppm/C
+linear and 30.39 ppm/C whole, against 40. In CI, tests/tcl/bodies.test
+holds the two bodies to each other by .op at tt at 0, 27 and 100 C: VREF
+within 0.2 mV (the run above read 0.07 mV at most).
+
+## 6. Figures of the schematic
+
+Sign-off run "signoff bandgap 2026-12-26 01:57 UTC" (signoff 1.6c,
+`signoff run signoff/bandgap.toml`, schematic items, linear body, MS1 at
+18 um) read the figures below; the limits are the specification's.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| vref (mV, 27 C) | 575 to 625 | 608.88 | 609.20 | 608.51 | 606.95 | 610.14 |
-| tc (ppm/C) | 40 | 24.22 | 23.96 | 23.86 | 16.88 | 30.39 |
-| idd (uA, 0 / 27 / 100 C) | 20 | 13.43 / 14.30 / 17.02 | 11.64 / 12.44 / 15.00 | 15.84 / 16.81 / 19.75 | 13.30 / 14.17 / 16.90 | 13.55 / 14.41 / 17.13 |
-| vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.02 | 1.17 / void / 1.04 | 1.08 / 1.04 / 1.00 |
+| vref (mV, 27 C) | 575 to 625 | 608.82 | 609.14 | 608.44 | 606.88 | 610.07 |
+| tc (ppm/C) | 40 | 23.77 | 23.51 | 23.41 | 16.43 | 29.94 |
+| idd (uA, 0 / 27 / 100 C) | 20 | 13.44 / 14.31 / 17.03 | 11.65 / 12.45 / 15.01 | 15.85 / 16.82 / 19.77 | 13.31 / 14.18 / 16.91 | 13.56 / 14.43 / 17.14 |
+| vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.17 / 1.12 / 1.04 | 1.08 / 1.04 / 1.00 |
 
-The 30 mismatch samples at tt read a mean VREF of 606.43 mV and a sigma of
-5.76 mV (limit 8 mV; the sizing allotted 6.5 mV), from 595.46 to
-619.33 mV. One of the 15 upward VDD sweeps (sf, 27 C) was void: ngspice
-gave up on the point at 1.42 V (gmin stepping, source stepping and the
-transient operating point all failed; a second try with a 1 TOhm shunt on
-every node gave up at 1.48 V). The vdd bench now goes on from the next
-point with a fresh operating point when a sweep stops on a live point
-(both guards hold there), at most four times, and says so in its note; a
-sweep that stops on a dead point still voids. In CI run "CI 2026-12-25
-21:38 UTC" the sf, 27 C sweep went on from 1.43 V with itl1 = 1000 and
-read 1.12 V; every other figure equals the table's. The supply current at ff, 100 C is 19.75 uA,
+The 30 mismatch samples at tt read a mean VREF of 607.14 mV and a sigma of
+6.80 mV (limit 8 mV; the sizing allotted 6.5 mV), from 593.80 to
+623.30 mV. The last run before these changes read 5.76 mV. The same 30
+seeds draw a different realisation under each body and each ngspice
+behaviour, since the kit's mismatch is drawn instance by instance in the
+order ngspice evaluates it: the whole expression read 5.76 mV with hsa and
+7.24 mV without, and the linear body 6.80 mV under both (runs of
+2026-12-26). A unit's own mismatch is the same under both bodies (0.72 %
+and 0.77 % sigma over 30 seeds, 0.71 % by the kit's coefficient). A
+30-sample sigma is uncertain by some 13 %, so the three figures do not
+differ beyond their sampling. The supply current at ff, 100 C is 19.77 uA,
 1.2 % under its limit: the row with the least margin.
 
-## 6. Fault mis_sized_mirror
+## 7. Fault mis_sized_mirror
 
 The fault draws one of M1's four units twice as wide, through an
 adjustment in the sizes file, and its build rewrites the netlists. M1 then
@@ -135,15 +206,83 @@ Vt ln(1 + delta I_L / I_Q). At tt, I_L / I_Q is 2.54 at 0 C and 1.86 at
 11.57 mV at 0 C and 12.28 mV at 100 C: a slope of 7.1 uV/K across R1,
 some 34 uV/K at VREF through m3 R3b / R1 = 4.75, so about 56 ppm/C by the
 box method at first order, against the row's 40 ppm/C. The fault copy of
-sign-off run "signoff bandgap 2026-12-25 20:28 UTC" read 99.1 ppm/C at tt
-and 96.3 to 102.8 ppm/C at the five corners, so spec:tc fails as it must;
-the first-order figure leaves out the change of I_L / I_Q that the fault
-itself makes. A 25 % wider unit (delta = 0.0625) read only 28.5 ppm/C on
-the netlist before MS5 and the last re-solve. The added term is nearly
-flat over temperature, because I_L / I_Q falls as T rises, so it moves
-VREF (by 18 mV) more than its slope.
+sign-off run "signoff bandgap 2026-12-26 01:57 UTC" read 96.8 to
+103.3 ppm/C at the five corners (99.5 at tt), so spec:tc fails as it
+must; the first-order figure leaves out the change of I_L / I_Q that the
+fault itself makes. A 25 % wider unit (delta = 0.0625) read only
+28.5 ppm/C on the netlist before MS5 and the last re-solve. The added term
+is nearly flat over temperature, because I_L / I_Q falls as T rises, so it
+moves VREF (by 18 mV) more than its slope.
 
-## 7. Start-up rule
+## 8. Cost of the sign-off run
+
+The bandgap's sign-off run must fit 30 minutes on two cores, and CI 60
+minutes. The CPU time of each bench at each corner, one thread, was
+measured with `signoff sim signoff/bandgap.toml BENCH --corner C
+--schematic` under `taskset` on one core (user and system time of the
+whole command, signoff's own work included; runs of 2026-12-26 02:05 UTC).
+A vref call runs its 30 mismatch samples at the corner given, so its
+figure covers 31 runs; the sign-off run takes the samples at tt only.
+
+| bench | runs a corner in the sign-off run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| vref (31 runs a call) | 1, and 30 samples at tt | 24.9 s | 24.4 s | 22.6 s | 23.7 s | 25.2 s |
+| idd (0, 27, 100 C) | 3 | 3.2 s | 3.2 s | 3.0 s | 2.7 s | 3.0 s |
+| tc (one temperature sweep) | 1 | 1.6 s | 1.7 s | 1.5 s | 1.6 s | 1.3 s |
+| vdd (0, 27, 100 C) | 3 | 3.2 s | 3.3 s | 3.4 s | 3.1 s | 3.4 s |
+
+The whole run "signoff bandgap 2026-12-26 01:57 UTC", with the fault
+copy of mis_sized_mirror (tc at five corners), took 33 s on two cores and
+62 CPU-s; the last CI run before these changes spent 866 s on the same
+items on eight cores.
+
+The known cases of the benches run in `make test-unit`
+(tests/tcl/bandgap_bench.test: ideal decks and the cells at tt, 27 C,
+live, dead and without start-up; tests/tcl/bodies.test: six .op of the
+two bodies; tests/tcl/modelcheck.test: ten .op of the schematics and the
+small cases). The whole tcl suite takes some 70 s on two cores.
+
+The projection below is for the run once every row is measured on the
+extracted netlist with wire resistance, each row once, with the benches
+of the open issues, 30 samples and every fault copy of the plan. The
+costs of the benches not written yet come from decks written for this
+estimate (ngspice alone, one thread, tt, 27 C, linear body): an .op
+0.50 s, the loop's .op and two .ac sweeps 0.94 s, .noise 0.56 s, .ac for
+PSRR 0.55 s, a transient on a 1 us ramp 1.03 s and on a 1 ms ramp 1.15 s.
+On a copy of the schematic in which every device terminal sits on its own
+node, joined to its net by 20 Ohm and 1 fF (625 pieces), they took 0.80,
+0.94, 1.00, 0.77, 1.25 and 1.50 s. The projection takes those times three
+times over for the extracted netlist, whose size is not known yet, and
+adds 0.3 s a run for signoff and the bench's own work (a vref run cost
+0.8 s against 0.5 s of ngspice). Layout checks are scaled from the
+primitives' run by area and device count: Magic's and KLayout's DRC of
+the three primitive cells (660 um2) took 3.4 s, so some 200 s each for
+kc_bandgap and kc_bandgap_open at 40,000 um2; LVS and extraction with
+wire resistance some 75 s a cell; a fault copy that is rebuilt from its
+layout some 95 s before its simulations.
+
+| item | runs | CPU-s a run | CPU-s |
+|---|---|---|---|
+| vref and sigma_vref (5 corners, 30 samples) | 35 | 2.7 | 95 |
+| idd | 15 | 2.7 | 41 |
+| tc | 5 | 7.2 | 36 |
+| vdd_min | 15 | 5.3 | 80 |
+| pm (loop) | 15 | 3.1 | 47 |
+| noise | 15 | 3.3 | 50 |
+| psrr (stretch, printed) | 15 | 2.6 | 39 |
+| startup (two ramps, 0 and 100 C, final value by .op) | 20 + 20 | 4.8, 2.7 | 150 |
+| start-up hazard list (both signs, five corners, 0 and 100 C) | 20 + 20 | 4.8, 2.7 | 150 |
+| model_err (a nested sweep of 25 points a corner, costed as tc) | 5 | 8 | 40 |
+| faults mis_sized_mirror, shorted_divider_tc (tc), shorted_divider_vref (vref) | 15 | 5.6 mean | 84 |
+| rebuilds of the three fault copies | 3 | 95 | 285 |
+| DRC of kc_bandgap and kc_bandgap_open | 2 | 200 | 400 |
+| LVS and extraction of both | 2 | 75 | 150 |
+| total | | | 1650 |
+
+1650 CPU-s is 14 minutes on two fully used cores, against the plan's
+30 minutes for the bandgap run. CI's own part is measured in section 8.1.
+
+## 9. Start-up rule
 
 - The start-up stage releases only once the PNPs conduct, never on the
   current of a leg: at a low leg current the taps sit near the divider's
@@ -154,7 +293,7 @@ VREF (by 18 mV) more than its slope.
   the input-referred sigma budget, at 0 and 100 C; a run that settles with
   VREF out of its window voids, as a dead reference does (design review L3).
 
-## 8. Hand-over model
+## 10. Hand-over model
 
 - The Verilog-A model carries a fitted output resistance for each corner
   and temperature, not an ideal source.

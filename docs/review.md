@@ -10,13 +10,13 @@ repository; its row is in `signoff/pending` under `todo:`.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 6: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-25 20:28 UTC" read 99.1 ppm/C at tt (96.3 to 102.8 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
+| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 6: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-26 01:57 UTC" read 99.5 ppm/C at tt (96.8 to 103.3 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
 | O2 | the kit PNP's own collector ring hides a deleted segment of the array's ring | the ring check, fault ring_segment_deleted, a C-shaped ring case that must fail | not built yet |
 | O3 / B1 | supply current fitted at tt fails at ff, low R | sizing/gp.tcl holds the supply current at ff, low R, 100 C (supply_ff_100, <= 20 uA), every branch scaled by the leg current there from the corrected resistor body; `tests/sizing/gp_corners.test` gp_corners-1.2 (18.414 uA by hand with rho 0.85), 10.9 (0.1 % below the least current is infeasible), `tests/sizing/size.test` size-2.1; docs/sizing.md prints the supply at every corner (run "size" named there) | sizing built; the idd row needs kc_bandgap (`todo:bandgap:spec:idd`) |
 | O4 | with area only as the objective, a tight offset never comes back infeasible | `tests/sizing/size.test`: size-1.2 (vrefos_max 0.2 mV with a_max 1000 um^2 comes back infeasible, exit 3, no sizes written, and the report names the groups mismatch and area as the conflict), size-1.3 (the same offset with a large area is optimal), size-1.5 and 1.6 (a tight noise limit with a tight supply limit is infeasible and names noise and supply; each alone is feasible); area <= a_max is a constraint of sizing/gp.tcl | built; passes in `make test-sizing` (on the made-up fit table of tests/cases/gp) |
 | O5 | a model-against-itself case passes a wrong error measure | vamodel cases: 0.4 mV passes, 0.6 mV fails, unequal errors in both orders | not built yet |
 | L1 | sizing at tt, 27 C cannot see VDDmin at sf/ss, 0 C | sizing/gp.tcl holds every headroom constraint at VDD = 1.3 V with the sf and ss, 0 C fits (one constraint a corner, so the worse binds) and the lower bound at ss and fs, 100 C, each saturation margin 2/(gm/I) + 4 kT/q; `tests/sizing/gp_corners.test` gp_corners-2.1 to 2.4 (each side by hand, both OTA types), 10.8 (vdd_min 0.1 % below the least is infeasible), 11.1 and 11.2 (the worse of sf and ss in both orders binds); docs/sizing.md prints each side and margin | sizing built; crossing run (sf, 0 C, 1.3 V) on the schematic not run (`todo:sizing:crossing_run`) |
-| L2 | the kit's res_xhigh_po is flat over temperature and noiseless in ngspice | `benches/kit.tcl` writes a corrected body from the installed kit's own card (tc1, tc2 rewritten about 27 C, noisy=1) and `kit::head` loads it ahead of the kit in every deck of the fits. `tests/sizing/kit.test`: kit-5.2 to kit-5.4 (R(0 C), R(100 C) within 0.5 % of the card's polynomial at two widths and at ss), kit-5.5 (R(27 C) within 0.1 % of the kit's body), kit-6.2 (noise within 5 % of sqrt(4kTR)), kit-5.6 and kit-6.3 (the kit's own body: flat within 0.1 %, noise below a tenth), kit-2.1 to kit-2.7 (a missing card, no tc1, a garbled card, missing files: each error names the file and the line); `tests/sizing/fit.test` fit-6.7 (the fitted sres is 4kT within 1 %) | built; passes in `make test-sizing`. The bandgap's benches (command benches with this head ahead of $SIGNOFF_HEADER) are not written yet |
+| L2 | the kit's res_xhigh_po is flat over temperature and noiseless in ngspice | `benches/kit.tcl` writes a corrected body from the installed kit's own card (tc1, tc2 rewritten about 27 C, noisy=1) and `kit::head` loads it ahead of the kit in every deck of the fits. `tests/sizing/kit.test`: kit-5.2 to kit-5.4 (R(0 C), R(100 C) within 0.5 % of the card's polynomial at two widths and at ss), kit-5.5 (R(27 C) within 0.1 % of the kit's body), kit-6.2 (noise within 5 % of sqrt(4kTR)), kit-5.6 and kit-6.3 (the kit's own body: flat within 0.1 %, noise below a tenth), kit-2.1 to kit-2.7 (a missing card, no tc1, a garbled card, missing files: each error names the file and the line); `tests/sizing/fit.test` fit-6.7 (the fitted sres is 4kT within 1 %) | built; passes in `make test-sizing`. The bandgap's benches load the linear form of the body (`kit::xhigh_po -voltage 0`: tc1, tc2, noise and mismatch kept, the expression's voltage terms left out); `tests/tcl/bodies.test` holds it to the whole expression by .op at tt, 0, 27 and 100 C (VREF within 0.2 mV), and `make body-compare` at the five corners (docs/bandgap.md, section 5) |
 | L3 | a reference stuck at zero current passes most rows | benches/bandgap.tcl: every figure rests on VREF inside 0.4 to 0.8 V and the PTAT voltage across R1 at or above 20 mV (at every temperature of tc, at 1.8 V and the sweep's last point of vdd); `tests/tcl/bandgap_bench.test` bandgap_bench-5.1 to 5.6 (just inside and just past each guard limit), 3.7, 3.8, 7.5 to 7.7 (GATE_BUS of kc_bandgap_open tied to VDD voids vref, idd and tc on both guards), 7.10 (the copy without start-up voids the upward sweep) | built; passes in `make test-unit` |
 | L5 | a plain deck cannot pick the corner's model parameters | vamodel command bench: unknown corner fails; model_err at all corners | not built yet |
 | B2 | noise is not in the sizing, and the area objective shrinks the noisy devices | sizing/gp.tcl holds the output noise at 1 kHz <= 1.5 uV/rtHz at ss, 100 C and at sf, 0 and 100 C, every source (OTA input pair and load, M1, M2, M3, Q1, Q2, each resistor) times its gain from sizing/core.tcl; `tests/sizing/core.test` (each gain against a linear ngspice deck within 1e-6), `tests/sizing/gp_corners.test` gp_corners-5.1, 5.2 (each term by hand from core::gains), 10.2, 10.10 (just past the limit), 11.3, 11.4 (worse corner in both orders); noise models: `tests/sizing/fit_models.test` fit_models-2.1, 2.2, 3.1 (listed miss), 3.2 | sizing built; predicted noise against the noise bench not made (next issues) |
