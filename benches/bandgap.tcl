@@ -182,31 +182,14 @@ proc bandgap::sweep_columns {} { return {bg_vref bg_ptat} }
 # ----------------------------------------------------------------------------
 
 # Lines of an ngspice log that void the run, and the count of trial
-# points rejected by the resistor body. Under the whole expression
-# (voltage 1) the corrected body's noise source
-# (noisy = 1) divides by sqrt(R), and the kit's R of a unit turns negative
-# above about 50 V across it. A Newton trial point that wild stops there
-# on 'Error: X out of range for sqrt' with 'in line b....brbody_N' below
-# it; ngspice rejects the point and goes on, taking no value from it.
-# That pair alone is not a fault. Returns {faults rejected}.
+# points the resistor body rejected (kit::log_faults). Returns
+# {faults rejected}.
 proc bandgap::log_faults {text} {
-    set lines [split $text \n]
-    set bad {}
-    set rejected 0
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [string trim [lindex $lines $i]]
-        set next [string trim [lindex $lines [expr {$i + 1}]]]
-        if {[regexp {^Error: -[0-9.eE+-]+ out of range for sqrt$} $line]
-                && [regexp {^in line b\.\S+\.brbody_[0-9]+$} $next]} {
-            incr rejected
-            incr i
-            continue
-        }
-        if {[regexp -nocase {\m(error|aborted)\M|failed!|=\s*failed\M|solution failed} $line]} {
-            lappend bad $line
-        }
-    }
-    return [list $bad $rejected]
+    set numbered {}
+    set n 0
+    foreach line [split $text \n] { lappend numbered [incr n] [string trim $line] }
+    lassign [kit::log_faults $numbered] bad rejected
+    return [list [lmap {n line} $bad { set line }] $rejected]
 }
 
 # Times a log shows ngspice solving a point afresh (gmin or source stepping)

@@ -9,7 +9,8 @@
 # or, with -voltage 0, linear: without the expression's voltage terms),
 # kit::write_xhigh_po, kit::head (the models part of a deck) and
 # kit::spiceinit (the .spiceinit of a run folder).
-# kit::command_models writes the models part of a command bench's deck.
+# kit::command_models writes the models part of a command bench's deck,
+# kit::log_faults reads an ngspice log for the lines that void a run.
 #
 # In ngspice 45 the kit's res_xhigh_po body is a resistor given by an
 # expression, so the card's tc1, tc2 and thermal noise are never applied.
@@ -396,6 +397,40 @@ proc kit::camimc {corner} {
 # upward direction meaningless (docs/bandgap.md, section 4).
 proc kit::spiceinit {} {
     return "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset wnflag=1\n"
+}
+
+# ----------------------------------------------------------------------------
+#  ngspice logs
+# ----------------------------------------------------------------------------
+
+# Lines of an ngspice log that void a run, and the count of trial points
+# rejected by the resistor body. Under the whole expression the corrected
+# body's noise source (noisy = 1) divides by sqrt(R), and the kit's R of a
+# unit turns negative above about 50 V across it. A Newton trial point
+# that wild stops there on 'Error: X out of range for sqrt' with 'in line
+# b....brbody_N' below it; ngspice rejects the point and goes on, taking
+# no value from it. That pair alone is not a fault.
+#   lines   {number text ...}, the log's lines in order, trimmed
+# Returns {{number text ...} rejected}.
+proc kit::log_faults {lines} {
+    set bad {}
+    set rejected 0
+    set count [expr {[llength $lines] / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set n    [lindex $lines [expr {2 * $i}]]
+        set line [lindex $lines [expr {2 * $i + 1}]]
+        set next [lindex $lines [expr {2 * $i + 3}]]
+        if {[regexp {^Error: -[0-9.eE+-]+ out of range for sqrt$} $line]
+                && [regexp {^in line b\.\S+\.brbody_[0-9]+$} $next]} {
+            incr rejected
+            incr i
+            continue
+        }
+        if {[regexp -nocase {\m(error|aborted)\M|failed!|=\s*failed\M|solution failed} $line]} {
+            lappend bad $n $line
+        }
+    }
+    return [list $bad $rejected]
 }
 
 # ----------------------------------------------------------------------------

@@ -149,18 +149,14 @@ proc modelcheck::has_nan {line} {
 #   garbled   {line text ...} of the print that are not 'name = value'
 #   done      1 if the control script finished
 #
-# The corrected body's noise source (noisy = 1) divides by sqrt(R), and
-# the kit's R of a unit turns negative at tens of volts across it. A
-# Newton trial point that wild gives 'Error: X out of range for sqrt'
-# with 'in line b....brbody_N' below it, and ngspice rejects the point.
-# That pair alone is no fault (benches/bandgap.tcl reads it the same way).
+# Lines outside the print and the parameter check go to kit::log_faults,
+# which counts the resistor body's rejected trial points.
 proc modelcheck::read_log {text} {
     variable done
     set lines [split $text \n]
     set fatal {}
     set nan {}
-    set errors {}
-    set rejected 0
+    set rest {}
     set plot ""
     set values {}
     set garbled {}
@@ -215,17 +211,9 @@ proc modelcheck::read_log {text} {
             continue
         }
 
-        # errors
-        if {[regexp {^Error: -[0-9.eE+-]+ out of range for sqrt$} $line]
-                && [regexp {^in line b\.\S+\.brbody_[0-9]+$} $next]} {
-            incr rejected
-            incr i
-            continue
-        }
-        if {[regexp -nocase {\m(error|aborted)\M|failed!|=\s*failed\M|solution failed} $line]} {
-            lappend errors $n $line
-        }
+        lappend rest $n $line
     }
+    lassign [kit::log_faults $rest] errors rejected
 
     # devices of the fatal messages, from the lines that close the check
     set named {}
