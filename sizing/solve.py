@@ -15,13 +15,23 @@ sum of c * prod(VAR ** exponent); c > 0, an empty "e" is a constant. MONO is
 a POSY of exactly one term. Every variable is positive. The sense is
 "minimize" of a posynomial or "maximize" of a monomial.
 
+One key is optional at the top level:
+    "first_iteration_limit": N
+caps Clarabel's first attempt at N iterations, N a JSON integer from 1 to
+ITERATION_LIMIT (Clarabel's own limit, which holds without the key), so
+that the first attempt stops short and the retry runs. Tests use it to
+make the retry run on every host; a program of the sizing never carries it.
+
 The program is solved by CVXPY's disciplined geometric programming with the
-Clarabel solver. Exit status:
+Clarabel solver, on one thread. An attempt that ends optimal, infeasible or
+unbounded is final; any other end (inaccurate, stopped at its iteration
+limit, a solver failure) is followed by the next of the retries, at most
+len(RETRY_STEPS), each at RETRY_TOL. Exit status:
     0  a definite answer: "optimal" (with every value) or "infeasible"
        (with no value at all) was written to RESULT.json;
-    1  the solver gave no definite answer (unbounded, inaccurate after one
-       retry at RETRY_TOL, an exception, a point that breaks a constraint
-       by more than 1e-4);
+    1  the solver gave no definite answer (unbounded, none after the
+       retries, an exception, a point that breaks a constraint by more
+       than 1e-4);
     2  the input is missing or malformed.
 On status 1 or 2 no RESULT.json is left behind: one that existed before
 is removed, so that a stale answer cannot pass for a new one. The result
@@ -37,13 +47,26 @@ import tempfile
 import time
 import warnings
 
+# One thread, set before numpy loads: its BLAS would start a thread a core,
+# which on programs this small burn CPU and save no time.
+for _threads in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_threads] = "1"
+
 # A "le" constraint binds when lhs/rhs >= 1 - BIND_TOL.
 BIND_TOL = 1e-3
-# Gap and feasibility tolerance of the one retry after an inaccurate solve.
+# Gap and feasibility tolerance of the retries
 RETRY_TOL = 1e-6
+# The retries, in order: each a new solver whose steps go at most this
+# fraction of the way to the cone's edge. With constraints and terms
+# shuffled, Clarabel's own 0.99 stalled on some programs of the sizing
+# where 0.9 ended, and the other way round; neither failed where the
+# other did (704 solves, 175 of them retried).
+RETRY_STEPS = (0.9, 0.99)
 # The returned point must satisfy every constraint within this relative
 # tolerance: le: lhs/rhs <= 1 + CHECK_TOL; eq: |lhs/rhs - 1| <= CHECK_TOL.
 CHECK_TOL = 1e-4
+# Clarabel's iteration limit; "first_iteration_limit" may only lower it.
+ITERATION_LIMIT = 200
 
 NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
@@ -133,8 +156,16 @@ def parse_posy(p, where, declared, used):
 
 
 def parse_problem(doc):
-    _keys(doc, "problem", ("name", "variables", "objective", "constraints"))
+    _keys(doc, "problem", ("name", "variables", "objective", "constraints"),
+          ("first_iteration_limit",))
     name = _string(doc, "name", "problem")
+    first_limit = None
+    if "first_iteration_limit" in doc:
+        first_limit = doc["first_iteration_limit"]
+        if (not isinstance(first_limit, int) or isinstance(first_limit, bool)
+                or not 1 <= first_limit <= ITERATION_LIMIT):
+            raise InputError(f"first_iteration_limit must be a whole number from 1 to "
+                             f"{ITERATION_LIMIT}, got {first_limit!r}")
     variables = doc["variables"]
     if not isinstance(variables, dict) or not variables:
         raise InputError("variables: expected a non-empty object")
@@ -189,7 +220,8 @@ def parse_problem(doc):
     if unused:
         raise InputError(f"variables declared but never used: {', '.join(unused)}")
     return {"name": name, "variables": list(variables), "sense": sense,
-            "objective": objective, "constraints": constraints}
+            "objective": objective, "constraints": constraints,
+            "first_limit": first_limit}
 
 
 def evaluate(terms, values):
@@ -223,30 +255,39 @@ def solve(prob):
     if not problem.is_dgp():
         raise SolveError("the problem is not a disciplined geometric program")
 
+    # Clarabel can stall short of its default 1e-8 gap, or give up on an
+    # infeasible program, in some orders of a program and not in others, so
+    # on one host and not on another. Each retry gets a new solver: cvxpy
+    # would hand it the last attempt's, settings and all. Its point is
+    # still checked at CHECK_TOL below.
+    first = {} if prob["first_limit"] is None else {"max_iter": prob["first_limit"]}
+    attempts = [first] + [dict(warm_start=False, tol_gap_abs=RETRY_TOL, tol_gap_rel=RETRY_TOL,
+                               tol_feas=RETRY_TOL, max_iter=ITERATION_LIMIT,
+                               max_step_fraction=step) for step in RETRY_STEPS]
     t0 = time.perf_counter()
-    retried = False
     try:
         # cvxpy warns of an inaccurate answer; the status says it, below
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", UserWarning)
-            problem.solve(gp=True, solver=cp.CLARABEL)
-        # Clarabel can stall a little short of its default 1e-8 gap on a
-        # badly scaled program; one retry at RETRY_TOL, the point still
-        # checked at CHECK_TOL below.
-        if problem.status == cp.OPTIMAL_INACCURATE:
-            retried = True
-            problem.solve(gp=True, solver=cp.CLARABEL, tol_gap_abs=RETRY_TOL,
-                          tol_gap_rel=RETRY_TOL, tol_feas=RETRY_TOL)
-    except Exception as e:  # any solver failure is no answer
+            for n, options in enumerate(attempts):
+                try:
+                    problem.solve(gp=True, solver=cp.CLARABEL, **options)
+                    status = problem.status
+                except cp.SolverError as e:
+                    status = f"failed ({e})"
+                if status in (cp.OPTIMAL, cp.INFEASIBLE, cp.UNBOUNDED):
+                    break
+    except Exception as e:  # any other failure is no answer
         raise SolveError(f"the solver failed: {type(e).__name__}: {e}")
     seconds = time.perf_counter() - t0
+    retried = n > 0
     head = {"name": prob["name"], "solver": "CLARABEL",
             "cvxpy": cp.__version__, "solve_seconds": seconds, "retried": retried}
 
-    if problem.status == cp.INFEASIBLE:
+    if status == cp.INFEASIBLE:
         return dict(status="infeasible", **head)
-    if problem.status != cp.OPTIMAL:
-        raise SolveError(f"no definite answer: the solver status is {problem.status!r}")
+    if status != cp.OPTIMAL:
+        raise SolveError(f"no definite answer: the solver status is {status!r}")
 
     values = {}
     for v, x in xs.items():

@@ -308,6 +308,11 @@ test fit_models-5.1 {nfet W=10 L=1 I=2: vds_lo within 1 % of 2/(gm/I) + 4kT/q, g
 # source, its drain swept 2 mV either side of the sweep's vds_lo; the
 # slope of the drain current there, (I(+2 mV) - I(-2 mV)) / 4 mV, against
 # the fitted gds_lo at W = 10, L = 1, I = 2 (10 %: a factor 2 misses).
+# The current moves 1 to 2 nA over the 4 mV, no more than the 2 nA (reltol
+# 1e-3 of 2 uA) by which ngspice's default lets a converged point stray:
+# the slope moved 0.4 % between a .dc that starts each point afresh (hsa)
+# and one that starts from the point before. The run is held at reltol
+# 1e-6, where both gave the same five digits.
 proc models_gds_lo_case {d} {
     global models_out
     set r [models_row point $d 10 1 2]
@@ -322,7 +327,7 @@ proc models_gds_lo_case {d} {
     set vg [expr {$sign * [dict get $r vgs]}]
     set vd [expr {$sign * [dict get $r vds_lo]}]
     set deck "* fit_models.test: gds at the low drain voltage\n[kit::head tt -body $body]"
-    append deck ".temp 27\n.option noinit\nVg g 0 dc $vg\nVd d 0 dc $vd\n"
+    append deck ".temp 27\n.option noinit reltol=1e-6\nVg g 0 dc $vg\nVd d 0 dc $vd\n"
     append deck "X1 d g 0 0 sky130_fd_pr__$d W=10 L=1\n"
     append deck ".control\ndc Vd [expr {$vd - 0.002}] [expr {$vd + 0.002}] 0.002\n"
     append deck "let g = abs(i(vd)\[2\] - i(vd)\[0\]) / 0.004\necho \"GDS \$&g\"\necho \"DONE\"\n.endc\n.end\n"

@@ -603,9 +603,24 @@ test gp_corners-9.1 {area at the point: 938 um^2 of gate + 921.5 um^2 of resisto
 # ---------------------------------------------------------------------------
 
 # Loose limits: at the least area no group below binds but supply,
-# headroom and stability (Cc shrinks until the phase binds). Looser
-# still (i_max 200, noise_max 1e-4) the solver needs its retry, and a
-# figure read at 1e-6 cannot place a limit 0.1 % away.
+# headroom and stability (Cc shrinks until the phase binds). Whether a
+# program here is solved at the first attempt or on the retry is a matter
+# of rounding, which differs between hosts: with its constraints and terms
+# shuffled, the loose program was retried in 6 of 32 orders. So no case
+# asks which; an answer is good to the retry's tolerance (1e-6) at worst.
+#
+# The loose answer is one point of a face of equal area along which noise,
+# line, sigma and the slewing time can move, and where on it the solver
+# stops is again a matter of rounding. A limit set inside such a figure
+# binds only where it cuts below the whole face: 0.1 % inside, the
+# slewing time's did not bind in 3 of 24 orders; 10 % inside, the least
+# lhs/rhs of each group over 24 orders was 0.99992 or more, against the
+# 0.999 that "binds" asks for. Those limits sit 10 % inside.
+#
+# A limit set below a least figure must make the program infeasible, which
+# the solver proves less surely the closer it lies: 0.1 % below the least
+# noise it gave no answer in 15 of 32 orders, 1 % below it proved the
+# program infeasible in all 48 tried. Those limits sit 1 % below.
 set corners_loose {i_max=40 noise_max=1e-5 line_max=0.01 sigma_max=0.05 pm_loss=1 t_slew=1000 a_max=1e5}
 proc corners_loose_answer {} {
     global corners_loose_cached corners_base corners_loose corners_point
@@ -633,61 +648,62 @@ proc corners_least {prob p scale name} {
     list optimal [expr {[dict get $answer objective] / $scale}]
 }
 
-test gp_corners-10.1 {at the loose limits the least area is optimal without a retry and none of noise, line, sigma, start-up, area binds} -body {
+# The largest lhs/rhs of these groups was 0.16 (noise at ss, 100 C).
+test gp_corners-10.1 {at the loose limits the least area is optimal and none of noise, line, sigma, start-up, area binds} -body {
     set a [corners_loose_answer]
     set binding {}
     foreach p {noise_* line_* sigma_vref startup_*_* area} {
         lassign [corners_worst $a $p] n r
         if {$r >= 0.999} { lappend binding $n }
     }
-    list [dict get $a status] [dict get $a retried] $binding
-} -result {optimal false {}}
+    list [dict get $a status] $binding
+} -result {optimal {}}
 
-test gp_corners-10.2 {noise_max at 0.999 of the loose figure: a noise constraint binds or the program is infeasible} -body {
+test gp_corners-10.2 {noise_max at 0.9 of the loose figure: a noise constraint binds or the program is infeasible} -body {
     lassign [corners_worst [corners_loose_answer] noise_*] n r
     # the limit is noise_max^2: the figure is 1e-5 sqrt(ratio)
     set F [expr {1e-5 * sqrt($r)}]
-    corners_binds [corners_past noise [format noise_max=%.9g [expr {0.999 * $F}]]] noise_*
+    corners_binds [corners_past noise [format noise_max=%.9g [expr {0.9 * $F}]]] noise_*
 } -result binds
 
-test gp_corners-10.3 {line_max at 0.999 of the loose figure: a line constraint binds or infeasible} -body {
+test gp_corners-10.3 {line_max at 0.9 of the loose figure: a line constraint binds or infeasible} -body {
     lassign [corners_worst [corners_loose_answer] line_*] n r
-    corners_binds [corners_past line [format line_max=%.9g [expr {0.999 * 0.01 * $r}]]] line_*
+    corners_binds [corners_past line [format line_max=%.9g [expr {0.9 * 0.01 * $r}]]] line_*
 } -result binds
 
-test gp_corners-10.4 {sigma_max at 0.999 of the loose figure: sigma_vref binds or infeasible} -body {
+test gp_corners-10.4 {sigma_max at 0.9 of the loose figure: sigma_vref binds or infeasible} -body {
     set r [corners_ratio [corners_loose_answer] sigma_vref]
-    corners_binds [corners_past sigma [format sigma_max=%.9g [expr {0.999 * 0.05 * sqrt($r)}]]] sigma_vref
+    corners_binds [corners_past sigma [format sigma_max=%.9g [expr {0.9 * 0.05 * sqrt($r)}]]] sigma_vref
 } -result binds
 
 # The slewing time at the loose answer: t_slew x ratio(startup)
-test gp_corners-10.5 {t_slew at 0.999 of the slewing time: a start-up constraint binds or infeasible} -body {
+test gp_corners-10.5 {t_slew at 0.9 of the slewing time: a start-up constraint binds or infeasible} -body {
     set a [corners_loose_answer]
     lassign [corners_worst $a startup_*_*] n r
     set F [expr {1000 * $r}]
-    corners_binds [corners_past slew [format t_slew=%.9g [expr {0.999 * $F}]]] startup_*_*
+    corners_binds [corners_past slew [format t_slew=%.9g [expr {0.9 * $F}]]] startup_*_*
 } -result binds
 
-test gp_corners-10.6 {a_max 0.1 % below the least area (the loose answer) is infeasible} -body {
+test gp_corners-10.6 {a_max 1 % below the least area (the loose answer) is infeasible} -body {
     set a [corners_loose_answer]
     set F [dict get $a objective]
     list [corners_near [expr {1e5 * [corners_ratio $a area]}] $F 1e-6] \
-        [dict get [corners_past area [format a_max=%.9g [expr {0.999 * $F}]]] status]
+        [dict get [corners_past area [format a_max=%.9g [expr {0.99 * $F}]]] status]
 } -result {1 infeasible}
 
 # Cc shrinks until the phase binds at the least area, so the figure is
 # the least phase lost at ff, 100 C, the worst corner of this table
-test gp_corners-10.7 {pm_loss 0.1 % below the least phase lost at ff, 100 C is infeasible; 0.1 % above it binds} -body {
+test gp_corners-10.7 {pm_loss 1 % below the least phase lost at ff, 100 C is infeasible; 1 % above it binds} -body {
     set prob [corners_loose_build pm_loss=1]
     lassign [corners_least $prob [gp::sum_terms [gp::x_pm ff:100]] 1 pm_least] status F
-    set below [corners_past pm_below [format pm_loss=%.9g [expr {0.999 * $F}]]]
-    set above [corners_past pm_above [format pm_loss=%.9g [expr {1.001 * $F}]]]
+    set below [corners_past pm_below [format pm_loss=%.9g [expr {0.99 * $F}]]]
+    set above [corners_past pm_above [format pm_loss=%.9g [expr {1.01 * $F}]]]
     list $status [dict get $below status] [corners_binds $above pm_ff_100]
 } -result {optimal infeasible binds}
 
 # The least VDD: each upper headroom constraint (a PMOS pair's have the
 # constant VDD on the right) against a variable VDD, which is minimised
-test gp_corners-10.8 {vdd_min 0.1 % below the least VDD of the upper headroom is infeasible} -body {
+test gp_corners-10.8 {vdd_min 1 % below the least VDD of the upper headroom is infeasible} -body {
     set prob [corners_loose_build vdd_min=1.3]
     set cons {}
     foreach c [dict get $prob constraints] {
@@ -699,14 +715,14 @@ test gp_corners-10.8 {vdd_min 0.1 % below the least VDD of the upper headroom is
     dict set prob constraints $cons
     dict set prob variables VDD "V: supply of the upper headroom"
     lassign [corners_least $prob [posy::var VDD] 1 vdd_least] status F
-    set below [corners_past vdd_below [format vdd_min=%.9g [expr {0.999 * $F}]]]
+    set below [corners_past vdd_below [format vdd_min=%.9g [expr {0.99 * $F}]]]
     list $status [expr {$F < 1.3}] [dict get $below status]
 } -result {optimal 1 infeasible}
 
-test gp_corners-10.9 {i_max 0.1 % below the least supply current (objective supply) is infeasible} -body {
+test gp_corners-10.9 {i_max 1 % below the least supply current (objective supply) is infeasible} -body {
     set least [corners_past supply_least i_max=40 supply]
     set F [dict get $least objective]
-    set answer [corners_past supply [format i_max=%.9g [expr {0.999 * $F}]]]
+    set answer [corners_past supply [format i_max=%.9g [expr {0.99 * $F}]]]
     list [dict get $least status] [expr {[corners_ratio $least supply_ff_100] < 0.999}] [dict get $answer status]
 } -result {optimal 1 infeasible}
 

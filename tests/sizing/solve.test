@@ -1,7 +1,8 @@
 # Tests of sizing/solve.py: geometric programs in tests/cases/gp/*.json are
 # solved with the project's virtual environment, build/venv; without it every
 # test here fails (none is skipped). The expected optima are worked by hand
-# in the comments.
+# in the comments. Each margin is ten times the solver's tolerance or more,
+# so that another host's rounding cannot move a case across it.
 package require tcltest
 namespace import -force tcltest::*
 
@@ -60,8 +61,9 @@ import json, sys
 print(" ".join(sorted(json.load(open(sys.argv[1])))))
 } [gp_result $name]
 }
-# 1 if A is within relative REL of B.
-proc near {a b {rel 1e-6}} {
+# 1 if A is within relative REL of B. An answer of the retry is good to
+# about RETRY_TOL (1e-6) only, so values are held at ten times that.
+proc near {a b {rel 1e-5}} {
     expr {abs($a - $b) <= $rel * abs($b)}
 }
 
@@ -106,7 +108,8 @@ test solve-2.2 {one variable: 4/x <= 1 binds, x <= 10 is slack at ratio 0.4} -bo
         [near [gp_field one_var constraints hi lhs] 4] [gp_field one_var constraints hi rhs]
 } -result {true false 1 1 10.0}
 # "binds" is lhs/rhs >= 1 - 1e-3. With x = 4 and x <= 4.006 the ratio is
-# 0.998502 (not binding); with x <= 4.002 it is 0.999500 (binding).
+# 0.998502 (not binding); with x <= 4.002 it is 0.999500 (binding). Either
+# ratio is 5e-4 from the threshold, 500 times the retry's tolerance.
 test solve-2.3 {a ratio of 0.9985, just past 1 - 1e-3, is reported not binding} -body {
     list [gp_case bind_slack] [gp_field bind_slack constraints hi binds]
 } -result {{0 1 {}} false}
@@ -132,25 +135,43 @@ test solve-4.3 {maximize x with x >= 1 alone is unbounded: exit 1, no result} -b
     gp_case unbounded
 } -result {1 0 {solve.py: * no definite answer: the solver status is 'unbounded'}} -match glob
 
-# Just past a limit: x <= 1 with x >= 1.0001 has no point; with
-# x >= 0.9999 the largest x is 1.
-test solve-5.1 {x <= 1 and 1.0001/x <= 1 is infeasible} -body {
+# Just past a limit: x <= 1 with x >= 1.001 has no point; with x >= 0.999
+# the largest x is 1. The 1e-3 apart is ten times CHECK_TOL (1e-4), the
+# most by which solve.py lets a returned point break a constraint.
+test solve-5.1 {x <= 1 and 1.001/x <= 1 is infeasible} -body {
     list [gp_case limit_past] [gp_field limit_past status] [gp_keys limit_past]
 } -result {{0 1 {}} {"infeasible"} {cvxpy name retried solve_seconds solver status}}
-test solve-5.2 {x <= 1 and 0.9999/x <= 1 is optimal at x = 1} -body {
+test solve-5.2 {x <= 1 and 0.999/x <= 1 is optimal at x = 1} -body {
     list [gp_case limit_inside] [gp_field limit_inside status] [near [gp_field limit_inside variables x] 1] \
-        [near [gp_field limit_inside constraints lo ratio] 0.9999]
+        [near [gp_field limit_inside constraints lo ratio] 0.999]
 } -result {{0 1 {}} {"optimal"} 1 1}
 # inaccurate.json is a round of the 3 x 3 NMOS program that sizing/size.tcl
-# wrote in a run here: Clarabel stops on it at "almost solved" (gap 2e-7
-# against its 1e-8), and the retry at RETRY_TOL ends optimal.
-test solve-5.3 {a program that stalls at the default gap is solved on the retry, once} -body {
+# wrote in a run here. In the order written Clarabel stopped on it at
+# "almost solved" (gap 2e-7 against its 1e-8); with its constraints and
+# terms shuffled (eleven orders) it solved at the default gap, so whether
+# it stalls is a matter of rounding, which differs between hosts. The case
+# caps the first attempt at 5 iterations (first_iteration_limit), where
+# the gap is still near 2 against the default stop of 1e-8, so the retry
+# runs on every host; it ended optimal in each of 32 orders.
+test solve-5.3 {a program whose first attempt stops at its input's iteration limit is solved on the retry, once} -body {
     list [gp_case inaccurate] [gp_field inaccurate status] [gp_field inaccurate retried] \
         [expr {abs([gp_field inaccurate objective] / 13754.6 - 1) < 1e-3}]
 } -result {{0 1 {}} {"optimal"} true 1}
 test solve-5.4 {a program solved at once is not retried} -body {
     list [gp_case limit_inside] [gp_field limit_inside retried]
 } -result {{0 1 {}} false}
+
+# first_iteration_limit takes 1 to 200 (Clarabel's own limit). The box
+# needed 8 iterations here: at 1 its first attempt stops and the retry
+# solves it; at 200 the first attempt does.
+test solve-5.5 {first_iteration_limit 1 (the least): the box is retried and solved, volume 2000 by hand} -body {
+    list [gp_case box_first_1] [gp_field box_first_1 status] [gp_field box_first_1 retried] \
+        [near [gp_field box_first_1 objective] 2000]
+} -result {{0 1 {}} {"optimal"} true 1}
+test solve-5.6 {first_iteration_limit 200 (the most): the box is solved at once, volume 2000} -body {
+    list [gp_case box_first_200] [gp_field box_first_200 status] [gp_field box_first_200 retried] \
+        [near [gp_field box_first_200 objective] 2000]
+} -result {{0 1 {}} {"optimal"} false 1}
 
 # Garbled inputs: exit 2, a message, no result.
 foreach {id name message} {
@@ -172,6 +193,13 @@ foreach {id name message} {
     6.16 bad_max_posy     {*only a monomial can be maximized, this has 2 terms}
     6.17 bad_no_constraints {*constraints: expected a non-empty list}
     6.18 bad_duplicate_key {*duplicate key 'kind'*}
+    6.22 bad_first_zero   {*first_iteration_limit must be a whole number from 1 to 200, got 0}
+    6.23 bad_first_negative {*first_iteration_limit must be a whole number from 1 to 200, got -3}
+    6.24 bad_first_201    {*first_iteration_limit must be a whole number from 1 to 200, got 201}
+    6.25 bad_first_fraction {*first_iteration_limit must be a whole number from 1 to 200, got 2.5}
+    6.26 bad_first_float  {*first_iteration_limit must be a whole number from 1 to 200, got 10.0}
+    6.27 bad_first_string {*first_iteration_limit must be a whole number from 1 to 200, got '5'}
+    6.28 bad_first_bool   {*first_iteration_limit must be a whole number from 1 to 200, got True}
 } {
     test solve-$id "$name: exit 2, no result" -body [list gp_case $name] \
         -match glob -result [list 2 0 $message]
