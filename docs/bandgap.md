@@ -240,7 +240,8 @@ The known cases of the benches run in `make test-unit`
 (tests/tcl/bandgap_bench.test: ideal decks and the cells at tt, 27 C,
 live, dead and without start-up; tests/tcl/bodies.test: six .op of the
 two bodies; tests/tcl/modelcheck.test: ten .op of the schematics and the
-small cases). The whole tcl suite takes some 70 s on two cores.
+small cases). The whole tcl suite took 56 s on two cores (2026-12-26
+03:35 UTC).
 
 The projection below is for the run once every row is measured on the
 extracted netlist with wire resistance, each row once, with the benches
@@ -280,7 +281,19 @@ layout some 95 s before its simulations.
 | total | | | 1650 |
 
 1650 CPU-s is 14 minutes on two fully used cores, against the plan's
-30 minutes for the bandgap run. CI's own part is measured in section 8.1.
+30 minutes for the bandgap run.
+
+### 8.1 CI on two cores
+
+CI run "CI 2026-12-26 02:26 UTC" (a clean clone of commit 17d6126 with an
+empty HOME, `taskset -c 0,1 bash .ci/run`) took 573 s for `make test`,
+green, with the sign-off runs beside the unit tests: 528 unit tests
+passed and the listed miss fit_models-3.1 failed, SIGNOFF OPEN primitives
+and SIGNOFF OPEN bandgap. The sizing suite alone takes some 550 s on two
+cores (run of 2026-12-26 03:20 UTC) and is the longest part. With the
+bandgap run's projection of 1650 CPU-s and a primitives run that grows
+with the cells of the open issues, CI stays under its 60 minutes on two
+cores.
 
 ## 9. Start-up rule
 

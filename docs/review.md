@@ -1,9 +1,10 @@
 # Review table
 
 Each finding of the design review of the plan (ids O, L, B), of the
-review of the sizing stage (ids S) and each case of the second review of
-the plan (ids R2-1 to R2-3), with the test or run that shows it in this
-project. "Not built yet" means the part is not in the
+review of the sizing stage (ids S), of the reviews of the work orders
+(ids W, X), each case of the second review of the plan (ids R2-1 to
+R2-3) and the project's own findings (ids P), with the test or run that
+shows it in this project. "Not built yet" means the part is not in the
 repository; its row is in `signoff/pending` under `todo:`.
 
 ## Design review of the plan
@@ -51,6 +52,24 @@ show it with unequal values in both orders.
 | W3 | "start-up removed must void" does not make a dead reference for .op | the .op benches' dead case ties GATE_BUS of kc_bandgap_open to VDD (bandgap_bench-7.5 to 7.7); the copy without start-up (tests/faults/drop_startup.tcl) serves the upward VDD sweep (7.10) | built; passes in `make test-unit` |
 | W4 | the start-up hazard list was too mild | forced offset of 4.5 times the input-referred budget, both signs, every corner, 0 and 100 C | not built yet (`todo:runs:startup_mismatch`) |
 | W5 | mis_sized_mirror changed nothing that signoff simulates | the fault's build is `tclsh cells/kc_bandgap_spice.tcl`, which rewrites the committed netlists from the patched sizes file | built; the faults check of signoff/bandgap.toml |
+
+## Review of the work orders for the layout stage
+
+| id | finding, in short | test or run that shows it | state |
+|---|---|---|---|
+| X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | not built yet (the cells are not drawn) |
+| X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | not built yet |
+| X3 | the CI budget was argued from a false premise and gated loosely | docs/bandgap.md, section 8: each bench's CPU time at each corner (one thread, `signoff sim` under one core), the projection of the bandgap run with every row extracted, the benches of the open issues, 30 samples and every fault copy (1650 CPU-s, 14 minutes on two cores against 30), and the clean-clone CI run on two cores; the known case of the two resistor bodies runs .op points at tt in CI (`tests/tcl/bodies.test`), all corners through `make body-compare` | cost table and projection built; the projection rests on decks written for it and a synthetic wire network, and is to be measured again once kc_bandgap is extracted |
+| X4 | MB and MS5 do not belong to the mirror array | kc_pmos_mirror holds M1, M2, M3 only; mirror_ratio at five corners; LVS of kc_bandgap | not built yet |
+| X5 | mis_sized_mirror cannot be drawn by an array of one unit width | kouri::mos_array with a per-unit size; the faults check on the extracted netlist | not built yet |
+
+## The project's own findings
+
+| id | finding | test or run that shows it | state |
+|---|---|---|---|
+| P1 | tests that sat at a solver's or simulator's tolerance passed on one host and failed on another (size-2.1, solve-5.3) | each limit in tests/sizing now sits ten times the solver's stated tolerance or more away, with the reason in the case: size-2.1 and gp_corners-10.6 to 10.8 at 1 % past the least figure, gp_corners-10.2 to 10.5 at 10 % inside the loose figure, solve-5.1 and 5.2 at 1e-3 (ten times the 1e-4 that solve.py checks points to), the fit_models gds_lo case at reltol 1e-6. The retry of solve.py runs in solve-5.3 because the case's input caps the first attempt at 5 iterations (`first_iteration_limit`, refused when garbled: solve-6.22 to 6.28; 5.5 and 5.6 at 1 and 200). Host differences were stood in for by shuffling each program's constraints and terms (up to 48 orders) | built; `make test-sizing` |
+| P2 | most DC points of kc_bandgap needed gmin stepping, and a VDD sweep cost 150 s | the cause: ngspice's hsa behaviour, which the kit's initialisation sets, solves each .dc point as a fresh operating point; kit::spiceinit sets wnflag=1 in its place (docs/bandgap.md, section 4). The linear resistor body (section 5) and reltol 1e-5 for operating points and the temperature sweep. bandgap_bench-7.4 (the real cell's upward sweep at tt, 27 C, never stopped), 7.10 (the copy without start-up still voids when each point starts from the one below), bodies-3.1, `make body-compare`; sign-off run "signoff bandgap 2026-12-26 01:57 UTC": every DC row met at the five corners in 33 s on two cores | built |
+| P3 | MS1 sat in a model bin that BSIM4's parameter check calls fatal at ss | MS1 drawn 18 um long; `checks/modelcheck.tcl` and `tests/tcl/modelcheck.test` (both bandgap schematics at five corners with the check on; the kit's W 0.42 um, L 20 um pfet and nfet at ss must fail) | built |
 
 ## Second review of the plan
 
