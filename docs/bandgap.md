@@ -241,7 +241,7 @@ The known cases of the benches run in `make test-unit`
 live, dead and without start-up; tests/tcl/bodies.test: six .op of the
 two bodies; tests/tcl/modelcheck.test: ten .op of the schematics and the
 small cases). The whole tcl suite took 56 s on two cores (2026-12-26
-03:35 UTC).
+03:29 UTC).
 
 The projection below is for the run once every row is measured on the
 extracted netlist with wire resistance, each row once, with the benches
@@ -285,15 +285,16 @@ layout some 95 s before its simulations.
 
 ### 8.1 CI on two cores
 
-CI run "CI 2026-12-26 02:26 UTC" (a clean clone of commit 17d6126 with an
-empty HOME, `taskset -c 0,1 bash .ci/run`) took 573 s for `make test`,
-green, with the sign-off runs beside the unit tests: 528 unit tests
-passed and the listed miss fit_models-3.1 failed, SIGNOFF OPEN primitives
-and SIGNOFF OPEN bandgap. The sizing suite alone takes some 550 s on two
-cores (run of 2026-12-26 03:20 UTC) and is the longest part. With the
-bandgap run's projection of 1650 CPU-s and a primitives run that grows
-with the cells of the open issues, CI stays under its 60 minutes on two
-cores.
+CI run "CI 2026-12-26 03:30 UTC" (a clean clone of commit 0bae213 with an
+empty HOME, `taskset -c 0,1 bash .ci/run`) took 544 s for `make test`,
+green, with the sign-off runs beside the unit tests: 537 unit tests
+passed and the listed miss fit_models-3.1 failed, then SIGNOFF OPEN
+primitives and SIGNOFF OPEN bandgap. The last CI run before these
+changes ("CI 2026-12-25 22:09 UTC") took 1692 s on eight cores. The sizing suite alone took 547 s on
+two cores (run of 2026-12-26 03:14 UTC) and is the longest part. With
+the bandgap run's projection of 1650 CPU-s and a primitives run that
+grows with the cells of the open issues, CI stays under its 60 minutes on
+two cores.
 
 ## 9. Start-up rule
 
