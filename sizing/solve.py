@@ -19,8 +19,8 @@ One key is optional at the top level:
     "first_iteration_limit": N
 caps Clarabel's first attempt at N iterations, N a JSON integer from 1 to
 ITERATION_LIMIT (Clarabel's own limit, which holds without the key), so
-that the first attempt stops short and the retry runs. Tests use it to
-make the retry run on every host; a program of the sizing never carries it.
+that the first attempt stops short and a retry runs. Tests use it to make
+a retry run on every host; a program of the sizing never carries it.
 
 The program is solved by CVXPY's disciplined geometric programming with the
 Clarabel solver, on one thread. An attempt that ends optimal, infeasible or
@@ -57,10 +57,10 @@ BIND_TOL = 1e-3
 # Gap and feasibility tolerance of the retries
 RETRY_TOL = 1e-6
 # The retries, in order: each a new solver whose steps go at most this
-# fraction of the way to the cone's edge. With constraints and terms
-# shuffled, Clarabel's own 0.99 stalled on some programs of the sizing
-# where 0.9 ended, and the other way round; neither failed where the
-# other did (704 solves, 175 of them retried).
+# fraction of the way to the cone's edge. On programs of the sizing with
+# their constraints and terms shuffled, Clarabel's own 0.99 stalled where
+# 0.9 ended and the other way round, but never both (704 solves, 175 of
+# them retried).
 RETRY_STEPS = (0.9, 0.99)
 # The returned point must satisfy every constraint within this relative
 # tolerance: le: lhs/rhs <= 1 + CHECK_TOL; eq: |lhs/rhs - 1| <= CHECK_TOL.
