@@ -435,7 +435,10 @@ proc fit::deck_pnp {head temp grid} {
     lassign $ref_res rw rl
     set t0 [expr {$temp + 273.15}]
     set out "* fit.tcl sweep: pnp_05v5 at $temp C\n$head"
-    append out ".temp $temp\n.option noinit\n"
+    # The slopes are differences of 1.8 mV between points of a .dc that
+    # starts each from the one before; at the default reltol they moved
+    # 0.9 %, at 1e-6 they equal those of fresh operating points
+    append out ".temp $temp\n.option noinit reltol=1e-6\n"
     append out "Vref r 0 1\nXref r 0 0 [res_subckt $rw] l=$rl\nVn n0 0 1\n"
     set k 0
     foreach I $grid {
