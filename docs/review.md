@@ -68,7 +68,7 @@ show it with unequal values in both orders.
 | id | finding | test or run that shows it | state |
 |---|---|---|---|
 | P1 | tests that sat at a solver's or simulator's tolerance passed on one host and failed on another (size-2.1, solve-5.3) | each limit in tests/sizing now sits ten times the solver's stated tolerance or more away, with the reason in the case: size-2.1 and gp_corners-10.6 to 10.10 at 1 % past the least figure, gp_corners-10.2 to 10.5 at 10 % inside the loose figure, solve-5.1 and 5.2 at 1e-3 (ten times the 1e-4 that solve.py checks points to), the fit_models gds_lo case at reltol 1e-6. The retry of solve.py runs in solve-5.3 because the case's input caps the first attempt at 5 iterations (`first_iteration_limit`, refused when garbled: solve-6.22 to 6.28; 5.5 and 5.6 at 1 and 200). solve.py retries any first attempt that ends neither optimal, infeasible nor unbounded, at most twice, at 1e-6 with steps of 0.9 and then 0.99 of the way to the cone's edge (over 704 shuffled solves one or the other ended), numpy on one thread. Host differences were stood in for by shuffling each program's constraints and terms (up to 48 orders) | built; `make test-sizing` |
-| P2 | most DC points of kc_bandgap needed gmin stepping, and a VDD sweep cost 150 s | the cause: ngspice's hsa behaviour, which the kit's initialisation sets, solves each .dc point as a fresh operating point; kit::spiceinit sets wnflag=1 in its place (docs/bandgap.md, section 4). The linear resistor body (section 5) and reltol 1e-5 for operating points and the temperature sweep. bandgap_bench-7.4 (the real cell's upward sweep at tt, 27 C, never stopped), 7.10 (the copy without start-up still voids when each point starts from the one below), bodies-3.1, `make body-compare`; sign-off run "signoff bandgap 2026-12-26 01:57 UTC": every DC row met at the five corners in 33 s on two cores | built |
+| P2 | most DC points of kc_bandgap needed gmin stepping, and a VDD sweep cost 150 s | the cause: ngspice's hsa behaviour, which the kit's initialisation sets, solves each .dc point as a fresh operating point; kit::spiceinit sets wnflag=1 in its place (docs/bandgap.md, section 4). The linear resistor body (section 5) and reltol 1e-5 for operating points and the temperature sweep; sizing/fit.tcl's PNP temperature sweep at reltol 1e-6, whose slopes then equal those under hsa to six digits (0.9 % off at the default). bandgap_bench-7.4 (the real cell's upward sweep at tt, 27 C, never stopped), 7.10 (the copy without start-up still voids when each point starts from the one below), bodies-3.1, `make body-compare`; sign-off run "signoff bandgap 2026-12-26 01:57 UTC": every DC row met at the five corners in 33 s on two cores | built |
 | P3 | MS1 sat in a model bin that BSIM4's parameter check calls fatal at ss | MS1 drawn 18 um long; `checks/modelcheck.tcl` and `tests/tcl/modelcheck.test` (both bandgap schematics at five corners with the check on; the kit's W 0.42 um, L 20 um pfet and nfet at ss must fail) | built |
 
 ## Second review of the plan
