@@ -285,8 +285,8 @@ layout some 95 s before its simulations.
 
 ### 8.1 CI on two cores
 
-CI run "CI 2026-12-26 03:30 UTC" (a clean clone of commit 0bae213 with an
-empty HOME, `taskset -c 0,1 bash .ci/run`) took 544 s for `make test`,
+CI run "CI 2026-12-26 04:09 UTC" (a clean clone of commit dea7f3c with an
+empty HOME, `taskset -c 0,1 bash .ci/run`) took 515 s for `make test`,
 green, with the sign-off runs beside the unit tests: 537 unit tests
 passed and the listed miss fit_models-3.1 failed, then SIGNOFF OPEN
 primitives and SIGNOFF OPEN bandgap. The last CI run before these
