@@ -144,23 +144,31 @@ proc bodies::compare {rows} {
 #  Modes
 # ----------------------------------------------------------------------------
 
-# VREF at 0, 27 and 100 C at one corner, each body
+# One row: bench at corner and temp under each body, {label figure
+# linear whole}; notes of retried runs go to the caller
+proc bodies::row {dir netlist bench figure corner temp label notes} {
+    upvar 1 $notes n
+    set v {}
+    foreach voltage {0 1} {
+        lappend v [value [run $dir $netlist $bench $corner $temp $voltage] $figure \
+            "$bench $label body $voltage" n]
+    }
+    return [list $label $figure {*}$v]
+}
+
+# VREF at 0, 27 and 100 C at one corner
 proc bodies::op_rows {dir corner notes} {
     upvar 1 $notes n
     variable temps
     set netlist [netlist $dir]
     set rows {}
     foreach t $temps {
-        set v {}
-        foreach voltage {0 1} {
-            lappend v [value [run $dir $netlist vref $corner $t $voltage] vref_mv "vref $corner $t C body $voltage" n]
-        }
-        lappend rows [list "$corner $t C" vref_mv {*}$v]
+        lappend rows [row $dir $netlist vref vref_mv $corner $t "$corner $t C" n]
     }
     return $rows
 }
 
-# tc at each corner, vdd_min at each corner and temperature, each body
+# tc at each corner, vdd_min at each corner and temperature
 proc bodies::all_rows {dir notes} {
     upvar 1 $notes n
     variable corners
@@ -168,17 +176,9 @@ proc bodies::all_rows {dir notes} {
     set netlist [netlist $dir]
     set rows {}
     foreach c $corners {
-        set v {}
-        foreach voltage {0 1} {
-            lappend v [value [run $dir $netlist tc $c 27 $voltage] tc_ppm "tc $c body $voltage" n]
-        }
-        lappend rows [list "$c" tc_ppm {*}$v]
+        lappend rows [row $dir $netlist tc tc_ppm $c 27 $c n]
         foreach t $temps {
-            set v {}
-            foreach voltage {0 1} {
-                lappend v [value [run $dir $netlist vdd $c $t $voltage] vdd_min_v "vdd $c $t C body $voltage" n]
-            }
-            lappend rows [list "$c $t C" vdd_min_v {*}$v]
+            lappend rows [row $dir $netlist vdd vdd_min_v $c $t "$c $t C" n]
         }
     }
     return $rows
