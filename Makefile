@@ -19,7 +19,7 @@ VENV    := $(B)/venv
 JOBS    ?= 2
 
 .PHONY: all venv models size quantise netlists pnp-areas body-compare layout checks check-centroid signoff pending test test-unit test-tcl \
-        test-magic test-sizing test-sizing-suite clean
+        test-magic test-sizing test-sizing-suite predictions crossing clean
 
 all: models size quantise netlists layout signoff
 
@@ -73,6 +73,18 @@ pnp-areas:
 # 0, 27, 100 C (benches/bodies.tcl; a few minutes, one thread).
 body-compare:
 	@tclsh benches/bodies.tcl all $(B)/bodies
+
+# The program's predictions (sizing/predictions.tsv, or PREDICTIONS=FILE)
+# held against simulation of the schematic at tt and the corners of the
+# loop (benches/predictions.tcl); writes $(B)/predictions/table.md.
+predictions:
+	@tclsh benches/predictions.tcl -predictions $(or $(PREDICTIONS),sizing/predictions.tsv) $(B)/predictions
+
+# kc_bandgap's schematic at VDD = 1.3 V at the corners of the sizing's
+# headroom and common-mode bounds, with two ss studies at low resistance
+# (benches/crossing.tcl); writes $(B)/crossing/crossing.md. Not run in CI.
+crossing:
+	@tclsh benches/crossing.tcl $(B)/crossing
 
 # ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
 layout: $(CELLS:%=$(B)/gds/%.gds)

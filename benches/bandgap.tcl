@@ -1,8 +1,8 @@
 # ============================================================================
-#  bandgap.tcl -- DC benches of kc_bandgap, run by signoff
+#  bandgap.tcl -- benches of kc_bandgap, run by signoff
 # ============================================================================
 #
-#   tclsh benches/bandgap.tcl BENCH        BENCH: vref, idd, tc or vdd
+#   tclsh benches/bandgap.tcl BENCH        BENCH: vref, idd, tc, vdd or loop
 #
 # signoff runs it as a command bench, once for each corner, temperature
 # and mismatch sample, from the project's root, with SIGNOFF_HEADER (the
@@ -17,28 +17,45 @@
 #   tc     tc_ppm      box method on a .dc sweep of 0, 5 .. 100 C, ppm/C
 #   vdd    vdd_min_v   lowest VDD of an upward sweep from which VREF stays
 #                      within 2 mV of its value at {vdd} up to {vdd}, V
+#   loop   pm_deg      phase margin of the loop gain of kc_bandgap_open
+#                      through a Tian probe from OTA_OUT to GATE_BUS, the
+#                      least where |T| falls through 0 dB, deg
+#          ugf_khz     where |T| falls through 0 dB at that margin, kHz
 #
 # A reference stuck at zero current passes most rows, so every figure
 # rests on two guards: VREF inside 0.4 to 0.8 V, and the PTAT voltage
 # across R1, V(N4) - V(E2) of the inner kc_bandgap_open, at or above
 # 20 mV (about 40 % of its value at 0 C). They hold at the operating
-# point, at every temperature of tc, and at {vdd} and the sweep's last
-# point of vdd. A guard that fails prints which, with its values, and no
-# figure. An ngspice error, a failed measure, a missing or unparsed value
-# voids the run the same way. Every void exits 1.
+# point, at every temperature of tc, at {vdd} and the sweep's last
+# point of vdd, and at the operating point under the .ac sweeps of loop.
+# A guard that fails prints which, with its values, and no figure. An
+# ngspice error, a failed measure, a missing or unparsed value voids the
+# run the same way. Every void exits 1.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval bandgap {
     # Benches: bench_NAME runs the decks, figure_NAME gives the figure
-    variable benches {vref idd tc vdd}
+    variable benches {vref idd tc vdd loop}
+
+    # Cell of each bench, its ports on XDUT and the guard probe
+    variable cells {
+        kc_bandgap       {ports {VDD 0 VREF}                  probe {xdut.x1.n4 xdut.x1.e2}}
+        kc_bandgap_open  {ports {VDD 0 VREF OTA_OUT GATE_BUS} probe {xdut.n4 xdut.e2}}
+    }
+    variable bench_cells {
+        vref  kc_bandgap
+        idd   kc_bandgap
+        tc    kc_bandgap
+        vdd   kc_bandgap
+        loop  kc_bandgap_open
+    }
+    variable cell     kc_bandgap    ;# cell of the bench that runs
 
     # Guards
     variable window   {0.4 0.8}     ;# V, VREF
     variable floor    0.020         ;# V, V(N4) - V(E2)
-    variable probe_p  xdut.x1.n4
-    variable probe_n  xdut.x1.e2
 
     # Temperatures of tc
     variable t_start  0             ;# C
@@ -67,6 +84,15 @@ namespace eval bandgap {
     }
     variable v_step   0.01          ;# V
     variable v_band   0.002         ;# V
+
+    # Loop gain: .ac sweeps under the Tian probe
+    variable ac_start   1           ;# Hz
+    variable ac_stop    1e9         ;# Hz
+    variable ac_points  20          ;# a decade
+    variable dc_phase   45          ;# deg, largest |phase| at ac_start
+
+    # Forced offset of A1 in V (bandgap::offset_netlist), 0 for none
+    variable offset   0
 
     variable cload    1p
     variable done     "BANDGAP DECK DONE"
@@ -138,14 +164,24 @@ proc bandgap::deck {bench dots control} {
     variable done
     variable voltage
     variable extra
+    variable cell
+    variable cells
+    variable offset
     set title "* kc_bandgap bench $bench: corner [optional SIGNOFF_CORNER]"
     append title " (process [optional SIGNOFF_PROCESS]), VDD [optional SIGNOFF_VDD] V,"
     append title " [optional SIGNOFF_TEMP] C, seed [optional SIGNOFF_SEED]"
+    if {![dict exists $cells $cell]} { error "no bench instance for cell '$cell'" }
+    if {![string is double -strict $offset]} { error "bandgap::offset '$offset' is not a number" }
+    set included $netlist
+    if {$offset != 0} {
+        set included [offset_netlist $netlist [file join $dir offset_netlist.spice] $offset]
+        append title ", A1 offset $offset V"
+    }
 
     set out "$title\n"
     append out [kit::command_models $dir $header $voltage]
-    append out ".include \"$netlist\"\n\n"
-    append out "XDUT VDD 0 VREF kc_bandgap\n"
+    append out ".include \"$included\"\n\n"
+    append out "XDUT [join [dict get $cells $cell ports]] $cell\n"
     append out "VDD  VDD 0 {vdd}\n"
     append out "CL   VREF 0 $cload\n"
     foreach d [list {*}$extra {*}$dots] { append out "$d\n" }
@@ -158,8 +194,9 @@ proc bandgap::deck {bench dots control} {
 
 # Vectors of the tables: VREF, the PTAT voltage, supply current, supply
 proc bandgap::vectors {} {
-    variable probe_p
-    variable probe_n
+    variable cell
+    variable cells
+    lassign [dict get $cells $cell probe] probe_p probe_n
     return [list \
         "let bg_vref = v(vref)" \
         "let bg_ptat = v($probe_p) - v($probe_n)" \
@@ -176,6 +213,55 @@ proc bandgap::op_lines {name} {
 # Columns of the tables, after the scale
 proc bandgap::op_columns {}    { return {bg_vref bg_ptat bg_idd bg_vdd} }
 proc bandgap::sweep_columns {} { return {bg_vref bg_ptat} }
+
+# Copy of the netlist source written to target, with A1's gate moved to
+# node TAP3_OS: every XA1_* line of kc_bandgap_open gets that gate, and
+# the bench-only source VOS_BENCH TAP3_OS TAP3 goes into the subcircuit.
+# A positive offset raises A1's gate above TAP3, so the closed loop
+# settles with TAP3 that much below TAP4. Returns target.
+proc bandgap::offset_netlist {source target offset} {
+    if {![string is double -strict $offset]} { error "offset '$offset' is not a number" }
+    set what [file tail $source]
+    if {![file readable $source]} { error "offset: no readable netlist at $source" }
+    set f [open $source r]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    set inside 0
+    set defined 0
+    set moved 0
+    set n 0
+    foreach l $lines {
+        incr n
+        if {!$inside && [regexp -nocase {^\s*\.subckt\s+kc_bandgap_open(\s|$)} $l]} {
+            incr defined
+            set inside $n
+        } elseif {$inside && [regexp -nocase {^\s*\.ends(\s|$)} $l]} {
+            lappend out "* bench only: forced offset of A1" "VOS_BENCH TAP3_OS TAP3 DC $offset"
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*XA1_} $l]} {
+            set fields [regexp -all -inline {\S+} $l]
+            if {[string toupper [lindex $fields 2]] ne "TAP3"} {
+                error "offset: $what line $n: the gate of [lindex $fields 0] is '[lindex $fields 2]', not TAP3"
+            }
+            regexp {^(\s*\S+\s+\S+\s+)\S+(.*)$} $l -> head tail
+
+            # keep the columns where the padding allows
+            regsub {^   (?= )} $tail "" tail
+            set l "${head}TAP3_OS$tail"
+            incr moved
+        }
+        lappend out $l
+    }
+    if {$inside} { error "offset: $what line $inside: kc_bandgap_open is never closed" }
+    if {!$defined} { error "offset: $what does not define kc_bandgap_open" }
+    if {$defined > 1} { error "offset: $what defines kc_bandgap_open $defined times" }
+    if {!$moved} { error "offset: $what: kc_bandgap_open has no XA1_ line" }
+    set f [open $target w]
+    puts -nonewline $f [join $out \n]
+    close $f
+    return $target
+}
 
 # ----------------------------------------------------------------------------
 #  ngspice
@@ -322,6 +408,25 @@ proc bandgap::read_op {name} {
     return $out
 }
 
+# The loop gain's table: header 'frequency tl_db tl_phase' (the deck sets
+# wr_singlescale, so the scale is written once), one row a point of the
+# .ac sweep, from ac_start to ac_stop. Returns the rows {f db phase}.
+proc bandgap::read_ac {path} {
+    variable ac_start
+    variable ac_stop
+    variable ac_points
+    set n [expr {int(round(log10(double($ac_stop) / $ac_start) * $ac_points)) + 1}]
+    set rows [read_table $path {tl_db tl_phase} frequency $n]
+    set what [file tail $path]
+    foreach {k want} [list 0 $ac_start end $ac_stop] {
+        set f [lindex $rows $k 0]
+        if {abs($f / $want - 1) > 1e-6} {
+            error "$what: [expr {$k eq "end" ? "last" : "first"}] frequency [format %g $f] Hz, need [format %g $want] Hz"
+        }
+    }
+    return $rows
+}
+
 # ----------------------------------------------------------------------------
 #  Guards
 # ----------------------------------------------------------------------------
@@ -409,13 +514,64 @@ proc bandgap::vdd_min {sweep vref_op band} {
     return $found
 }
 
+# Phase margin of a loop-gain table, rows {f db phase} with f rising and
+# the phase continuous, in deg. Each point where |T| falls through 0 dB
+# is placed by interpolation in log f between the rows around it, and its
+# phase with it. Returns {margin frequency crossings}: the least of
+# 180 + phase over those points, where it falls, and every point as
+# {f margin}. A loop without gain at the first row, or not negative
+# feedback there, or with gain left at the last row fails.
+proc bandgap::loop_margin {rows} {
+    variable dc_phase
+    if {[llength $rows] < 2} { error "loop gain: [llength $rows] points, need two or more" }
+    set previous ""
+    set k 0
+    foreach r $rows {
+        incr k
+        if {[llength $r] != 3} { error "loop gain row $k: [llength $r] values, need 3" }
+        if {$previous ne "" && !([lindex $r 0] > $previous)} {
+            error "loop gain row $k: [format %g [lindex $r 0]] Hz does not rise from [format %g $previous] Hz"
+        }
+        set previous [lindex $r 0]
+    }
+
+    lassign [lindex $rows 0] f0 db0 phase0
+    if {!($db0 > 0)} {
+        error [format "|T| is %.3f dB at %g Hz, at or below 0 dB: no loop gain to measure" $db0 $f0]
+    }
+    if {!(abs($phase0) <= $dc_phase)} {
+        error [format "the phase of T is %.2f deg at %g Hz, more than %g deg from 0: not a negative-feedback loop there" \
+            $phase0 $f0 $dc_phase]
+    }
+    lassign [lindex $rows end] f_end db_end
+    if {$db_end > 0} {
+        error [format "|T| is still %.3f dB at %g Hz, the sweep's last point: no crossover inside the sweep" $db_end $f_end]
+    }
+
+    set crossings {}
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        lassign $a f1 db1 phase1
+        lassign $b f2 db2 phase2
+        if {!($db1 > 0 && $db2 <= 0)} continue
+        set t [expr {double($db1) / ($db1 - $db2)}]
+        set f [expr {exp(log($f1) + $t * (log($f2) - log($f1)))}]
+        lappend crossings [list $f [expr {180 + $phase1 + $t * ($phase2 - $phase1)}]]
+    }
+    if {![llength $crossings]} { error "|T| never falls through 0 dB" }
+    lassign [lindex $crossings 0] frequency margin
+    foreach c [lrange $crossings 1 end] {
+        if {[lindex $c 1] < $margin} { lassign $c frequency margin }
+    }
+    return [list $margin $frequency $crossings]
+}
+
 # ----------------------------------------------------------------------------
 #  Benches
 # ----------------------------------------------------------------------------
 #
 # bench_NAME runs the decks and returns {points {label vref ptat ...}
-# figure {args}}; figure_NAME turns the args into {name value} once the
-# guards hold.
+# figure {args}}; figure_NAME turns the args into {name value} pairs once
+# the guards hold. A pair named note is printed as a note line.
 
 # One .op: the guard point and the figure's value, column col of the table
 proc bandgap::op_bench {name col} {
@@ -532,6 +688,46 @@ proc bandgap::figure_vdd {sweep vref_op band} {
     return [list vdd_min_v [format %.3f [vdd_min $sweep $vref_op $band]]]
 }
 
+# Loop gain of kc_bandgap_open by a Tian probe at the OTA output: driver
+# side OTA_OUT, load side GATE_BUS, so both loops through the gate bus
+# are in it. After the .op (the guard point), one .ac sweep injects 1 V
+# in series (Tv = -v(ota_out)/v(gate_bus)) and one 1 A into OTA_OUT
+# (Ti = -i(driver)/i(load)). Neither ratio alone is the loop gain when
+# OTA_OUT and the gate bus both have finite impedance; for a unilateral
+# driver (Thevenin a, Zo) into ZL, T = (Tv Ti - 1)/(Tv + Ti + 2) is
+# a ZL/(Zo + ZL). ac1 is the deck's first .ac plot.
+proc bandgap::bench_loop {} {
+    variable dir
+    variable ac_start
+    variable ac_stop
+    variable ac_points
+    set ac "ac dec $ac_points $ac_start $ac_stop"
+    set probe {
+        "VPRB GATE_BUS OTA_OUT DC 0 AC 0"
+        "IPRB 0 OTA_OUT DC 0 AC 0"
+    }
+    ngspice loop [deck loop $probe [list {*}[op_lines loop_op] \
+        "alter @vprb\[acmag\]=1" $ac \
+        "let tv = -v(ota_out)/v(gate_bus)" \
+        "alter @vprb\[acmag\]=0" "alter @iprb\[acmag\]=1" $ac \
+        "let il = -i(vprb)" \
+        "let ti = (1 - il)/il" \
+        "let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)" \
+        "let tl_db = db(tl)" \
+        "let tl_phase = cph(tl)*180/pi" \
+        "wrdata loop_ac.txt tl_db tl_phase"]]
+    set op [read_op loop_op]
+    set rows [read_ac [file join $dir loop_ac.txt]]
+    return [list points [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]]] figure [list $rows]]
+}
+proc bandgap::figure_loop {rows} {
+    lassign [loop_margin $rows] margin frequency crossings
+    set out [list pm_deg [format %.3f $margin] ugf_khz [format %.3f [expr {$frequency / 1e3}]]]
+    set at [lmap c $crossings { format "%.3f kHz (margin %.3f deg)" [expr {[lindex $c 0] / 1e3}] [lindex $c 1] }]
+    lappend out note "|T| falls through 0 dB at [join $at {, }]"
+    return $out
+}
+
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
@@ -543,7 +739,10 @@ proc bandgap::main {bench} {
         return [list 1 [list "bandgap: unknown bench '$bench' (known: [join $benches {, }])"]]
     }
     variable counts
+    variable cell
+    variable bench_cells
     set counts {runs 0 rejected 0 starts 0}
+    set cell [dict get $bench_cells $bench]
     if {[catch {
         inputs
         set result [bench_$bench]
@@ -561,7 +760,9 @@ proc bandgap::main {bench} {
         lappend lines "bandgap $bench: void: $figures"
         return [list 1 $lines]
     }
-    foreach {name value} $figures { lappend lines "$name = $value" }
+    foreach {name value} $figures {
+        lappend lines [expr {$name eq "note" ? "note: $value" : "$name = $value"}]
+    }
     return [list 0 $lines]
 }
 

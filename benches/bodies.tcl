@@ -13,10 +13,9 @@
 # or when any run voids.
 
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] bandgap.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval bodies {
-    variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt ss ff sf fs}
     variable temps   {0 27 100}
 
@@ -32,22 +31,6 @@ namespace eval bodies {
 #  Runs
 # ----------------------------------------------------------------------------
 
-# Netlist of kc_bandgap with kc_bandgap_open, written once into dir
-proc bodies::netlist {dir} {
-    variable root
-    set path [file join $dir cells.spice]
-    set text ""
-    foreach cell {kc_bandgap kc_bandgap_open} {
-        set f [open [file join $root cells $cell.spice] r]
-        append text [read $f] \n
-        close $f
-    }
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
-}
-
 # One bench at corner and temp with body voltage (0 or 1) in its own
 # folder. A run that voids is tried again with each of bandgap.tcl's
 # restart options in turn, added to every deck: under the whole
@@ -60,30 +43,12 @@ proc bodies::run {dir netlist bench corner temp voltage} {
     set tries [list {} {*}[lmap o $bandgap::restart_options { list $o }]]
     set k 0
     foreach extra $tries {
-        set run [file join $dir $name[expr {$k ? "_$k" : ""}]]
+        set run $name[expr {$k ? "_$k" : ""}]
         incr k
-        file delete -force $run
-        file mkdir $run
-        set header [file join $run header.spice]
-        set f [open $header w]
-        puts -nonewline $f [kit::head $corner -body ""]
-        puts $f ".temp $temp\n.param vdd=1.8"
-        close $f
-        array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run \
-            SIGNOFF_CORNER $corner SIGNOFF_PROCESS $corner SIGNOFF_VDD 1.8 SIGNOFF_TEMP $temp SIGNOFF_SEED ""]
-        set bandgap::voltage $voltage
-        set bandgap::extra $extra
-        lassign [bandgap::main $bench] status lines
-        set bandgap::extra {}
-        set f [open [file join $run output.txt] w]
-        puts $f [join $lines \n]
-        close $f
-        if {$status} continue
-        set out [dict create]
-        foreach l $lines {
-            if {[regexp {^(\S+) = (\S+)$} $l -> key v]} { dict set out $key $v }
-        }
-        return [list $out [join $extra]]
+        lassign [runs::bench bodies $dir $netlist $run $bench [runs::point $corner $temp] \
+            [list voltage $voltage extra $extra]] figures lines
+        if {$figures eq "void"} continue
+        return [list $figures [join $extra]]
     }
     return [list void "void in every try"]
 }
@@ -160,7 +125,7 @@ proc bodies::row {dir netlist bench figure corner temp label notes} {
 proc bodies::op_rows {dir corner notes} {
     upvar 1 $notes n
     variable temps
-    set netlist [netlist $dir]
+    set netlist [runs::netlist $dir]
     set rows {}
     foreach t $temps {
         lappend rows [row $dir $netlist vref vref_mv $corner $t "$corner $t C" n]
@@ -173,7 +138,7 @@ proc bodies::all_rows {dir notes} {
     upvar 1 $notes n
     variable corners
     variable temps
-    set netlist [netlist $dir]
+    set netlist [runs::netlist $dir]
     set rows {}
     foreach c $corners {
         lappend rows [row $dir $netlist tc tc_ppm $c 27 $c n]
@@ -208,12 +173,4 @@ proc bodies::main {argv} {
     return [list $status [list {*}$notes {*}$lines]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {bodies::main $argv} result]} {
-        puts "bodies: void: $result"
-        exit 1
-    }
-    lassign $result status lines
-    foreach l $lines { puts $l }
-    exit $status
-}
+runs::command bodies [info script]

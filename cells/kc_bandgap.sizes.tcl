@@ -18,7 +18,7 @@ set kc_bandgap_sizes {
     N       8
     ota     nmos
     res_w   2.85
-    res_l   15.04
+    res_l   14.6
     res {
         R1   3
         Ra   1
@@ -27,31 +27,31 @@ set kc_bandgap_sizes {
         Rd   28
         R3a  3
         R3b  19
-        Rz   5
+        Rz   4
     }
     mos {
-        M1   {pfet 29.7   3.58  4  1}
-        M2   {pfet 29.7   3.58  4  1}
-        M3   {pfet 29.7   3.58  3  1}
-        MB   {pfet 6.98   3.58  1  1}
-        A1   {nfet 96.46  2.06  4  1}
-        A2   {nfet 96.46  2.06  4  1}
-        A3   {pfet 89.23  0.61  8  1}
-        A4   {pfet 89.23  0.61  8  1}
-        A5   {nfet 82.52  4.09  1  1}
-        A6   {pfet 98.16  0.61  26 1}
-        A7   {nfet 73.76  4.09  2  1}
-        A8   {nfet 20.63  4.09  1  1}
+        M1   {pfet 31     3.49  4  1}
+        M2   {pfet 31     3.49  4  1}
+        M3   {pfet 31     3.49  3  1}
+        MB   {pfet 7.07   3.49  1  1}
+        A1   {nfet 83.05  1.56  5  1}
+        A2   {nfet 83.05  1.56  5  1}
+        A3   {pfet 98.13  0.59  8  1}
+        A4   {pfet 98.13  0.59  8  1}
+        A5   {nfet 62.88  6.13  2  1}
+        A6   {pfet 95.86  0.59  24 1}
+        A7   {nfet 92.13  6.13  2  1}
+        A8   {nfet 31.44  6.13  1  1}
         MF   {nfet 1      20    1  4}
         CF   {pfet 20     20    2  1}
         MS1  {pfet 0.42   18    1  4}
         MS2  {nfet 2      1     1  1}
         MS3  {nfet 0.5    20    1  1}
         MS4  {nfet 0.5    20    1  1}
-        MS5  {pfet 1.19   3.58  1  1}
+        MS5  {pfet 1.24   3.49  1  1}
     }
     mim {
-        Cc   {29.37 29.37 7}
+        Cc   {29.86 29.86 18}
     }
     adjustments {}
 }

@@ -28,6 +28,8 @@ namespace eval gp {
         line_max    0.001    {V: VREF(vdd_max) - VREF(vdd_min)}
         noise_max   1.5e-6   {V/rtHz: output noise at 1 kHz (row noise)}
         pm_loss     0.52     {rad: phase lost beyond the dominant pole (PM 60 deg)}
+        null_lo     1.1      {R_z gm_A6 at least, at every stability corner}
+        null_hi     1.7      {R_z gm_A6 at most, at every stability corner (R falls 23 % from 0 to 100 C while gm_A6 stays)}
         t_slew      100      {us: time in which start-up slews the gate bus}
         v_slew      1.2      {V: gate-bus swing that start-up must slew}
         su_ratio    0.5      {start-up current over the OTA's second-stage current I_2}
@@ -89,7 +91,7 @@ namespace eval gp {
     variable start {
         W_M 50 L_M 4 W_M3 55 W_P1 1 W_P2 1 W_P3 1 L_P2 1 W_A1 100 L_A1 1 W_A3 10 L_A3 4
         W_A5 10 L_A5 1 W_A6 10 W_A7 10 L_A6 1 W_A8 2 I_Q 1.5 I_L 3.5 I_3 3.8 I_T 2 I_2 2
-        I_B 0.5 R_1 0.037 R_ab 0.35 R_b 0.2 R_3 0.19 R_3b 0.16 W_R 1.41 Cc 5
+        I_B 0.5 R_1 0.037 R_ab 0.35 R_b 0.2 R_3 0.19 R_3b 0.16 W_R 1.41 Cc 5 R_z 0.05
     }
     variable about {
         W_M  {um: width of M1 and M2, the core mirror}
@@ -122,6 +124,7 @@ namespace eval gp {
         R_3b {MOhm: R3b, from VREF to VSS}
         W_R  {um: width of every resistor (thesis constraint 6)}
         Cc   {pF: Miller capacitor (MiM)}
+        R_z  {MOhm: nulling resistor in series with Cc}
     }
 }
 
@@ -909,28 +912,73 @@ proc gp::mim_ratio {ct} {
     lassign [split $ct :] c T
     return [expr {[dict get $camimc $c] / [dict get $camimc tt]}]
 }
-# Phase lost beyond the dominant pole at a corner (rad): f_u (1/p2 +
-# R_th C_in + C_m / (2 gm_A3)), f_u = gm_A1 gm_M beta lambda R1 / Cc,
-# lambda R1 the core's transfer (core::loop_factor) at the round's point.
+# Phase lost beyond the dominant pole at a corner (rad): f_u (1 / p2 +
+# R_z' C_x + R_core C_in + C_m / (2 gm_A3)), f_u = gm_A1 gm_M beta lambda
+# R1 / Cc, lambda R1 the core's transfer (core::loop_factor) at the
+# round's point. R_z' gm_A6 is held near 1 (gp::x_null), which leaves the
+# zero above p2 and takes no credit for it
 proc gp::x_pm {ct} {
     variable alpha
-    variable lambda
-    set a [gp::at $ct]
-    set rho [dict get $a rho]
+    variable D
+    set rho [dict get [gp::at $ct] rho]
+    set wu [gp::x_wu $ct]
     set cc [posy::scale [gp::v Cc] [gp::mim_ratio $ct]]
-    set wu [posy::div [posy::mul [gp::tq gm A1 $ct] [gp::tq gm M1 $ct] \
-        [posy::div [gp::v R_b] [gp::v R_ab]] [posy::scale [gp::v R_1] $lambda] $rho] $cc]
+    set cx [gp::x_cx $ct]
+    set cgb [gp::x_cgb $ct]
     set t [dict create]
-    dict set t p2 [posy::mul $wu [posy::div [gp::x_cgb $ct] [gp::tq gm A6 $ct]]]
-    dict set t tap [posy::mul $wu [posy::scale [posy::mul $rho [gp::v R_b]] $alpha] \
-        [posy::scale [gp::tq cgg A1 $ct] 1e-3]]
+    dict set t p2 [posy::mul $wu [posy::div [posy::add [posy::div [posy::mul $cx $cgb] $cc] $cx $cgb] \
+        [gp::tq gm A6 $ct]]]
+    dict set t nulling [posy::mul $wu [gp::v R_z] $rho $cx]
+    # The pair's gate sees Ra in series with N3's and N4's impedances,
+    # re || R_ab + (R1 + re) || R_ab = kappa R1 (1 + 2/D) (gp::core_share)
+    variable kappa
+    set rcore [posy::mul $rho [posy::add [posy::scale [gp::v R_1] [expr {$kappa * (1 + 2.0 / $D)}]] \
+        [posy::scale [gp::v R_ab] $alpha]]]
+    dict set t tap [posy::mul $wu $rcore [posy::scale [gp::tq cgg A1 $ct] 1e-3]]
     dict set t mirror [posy::mul $wu [posy::div [posy::scale [gp::tq cgg A3 $ct] 1e-3] [gp::tq gm A3 $ct]]]
     return $t
 }
+# (re || R_ab + (R1 + re) || R_ab) / (R1 (1 + 2/D)) with re = R1 / D: the
+# impedances of N3 and N4 over their bound, taken at the round's point
+proc gp::core_share {R1 Rab D} {
+    if {!($R1 > 0 && $Rab > 0 && $D > 0)} { error "gp: core_share needs positive R1, R_ab and D" }
+    set re [expr {double($R1) / $D}]
+    set z3 [expr {$re * $Rab / ($re + $Rab)}]
+    set z4 [expr {($R1 + $re) * $Rab / ($R1 + $re + $Rab)}]
+    return [expr {($z3 + $z4) / ($R1 * (1 + 2.0 / $D))}]
+}
+# The loop's unity-gain frequency at a corner, rad/us
+proc gp::x_wu {ct} {
+    variable lambda
+    set rho [dict get [gp::at $ct] rho]
+    set cc [posy::scale [gp::v Cc] [gp::mim_ratio $ct]]
+    return [posy::div [posy::mul [gp::tq gm A1 $ct] [gp::tq gm M1 $ct] \
+        [posy::div [gp::v R_b] [gp::v R_ab]] [posy::scale [gp::v R_1] $lambda] $rho] $cc]
+}
+# Gate of the second stage A6 at a corner, pF
+proc gp::x_cx {ct} {
+    return [posy::scale [gp::tq cgg A6 $ct] 1e-3]
+}
+# R_z' gm_A6 at a corner, a monomial: held between null_lo and null_hi,
+# so that the zero 1 / (Cc' (R_z' - 1 / gm_A6)) stays in the left half
+# plane and at or above gm_A6 / (Cc' (null_hi - 1))
+proc gp::x_null {ct} {
+    return [posy::mul [gp::tq gm A6 $ct] [gp::v R_z] [dict get [gp::at $ct] rho]]
+}
 proc gp::group_stability {} {
     variable params
+    variable corners_of
     gp::at_corners stability pm {gp::sum_of gp::x_pm} [dict get $params pm_loss] \
         "phase lost at %s <= [dict get $params pm_loss] rad"
+    set lo [dict get $params null_lo]
+    set hi [dict get $params null_hi]
+    foreach ct [dict get $corners_of stability] {
+        set x [gp::x_null $ct]
+        gp::le null_lo_[string map {: _} $ct] [posy::const $lo] $x \
+            "R_z gm_A6 >= $lo at [gp::ct_text $ct]: the zero in the left half plane"
+        gp::le null_hi_[string map {: _} $ct] $x [posy::const $hi] \
+            "R_z gm_A6 <= $hi at [gp::ct_text $ct]: the zero above gm_A6 / ([expr {$hi - 1}] Cc)"
+    }
 }
 
 # The start-up current is su_ratio times the second stage's current (a
@@ -954,7 +1002,7 @@ proc gp::x_area {} {
     set terms {}
     foreach {t dev w l i} $transistors { lappend terms [posy::mul [gp::v $w] [gp::v $l]] }
     set W_R [gp::v W_R]
-    lappend terms [posy::div [posy::mul [posy::pow $W_R 2] [posy::add [posy::scale [gp::v R_ab] 2] [gp::v R_1] [gp::v R_3]]] [gp::rsh $W_R]]
+    lappend terms [posy::div [posy::mul [posy::pow $W_R 2] [posy::add [posy::scale [gp::v R_ab] 2] [gp::v R_1] [gp::v R_3] [gp::v R_z]]] [gp::rsh $W_R]]
     lappend terms [posy::const [dict get $arrayinfo area]]
     # Cc in pF over camimc in F/um^2
     lappend terms [posy::scale [gp::v Cc] [expr {1e-12 / [dict get $camimc tt]}]]
@@ -998,6 +1046,7 @@ proc gp::build {fittable p {objective area} {prev ""} {arrays ""}} {
     set alpha [expr {max($alpha, $alpha_min)}]
     variable lambda [expr {[dict exists $point lambda] ? [dict get $point lambda]
         : [core::loop_factor [dict get $point R_1] [dict get $point R_ab] $D]}]
+    variable kappa [gp::core_share [dict get $point R_1] [dict get $point R_ab] $D]
     variable arrayinfo
     variable D
     variable camimc
@@ -1019,7 +1068,10 @@ proc gp::build {fittable p {objective area} {prev ""} {arrays ""}} {
     dict set exprs area [gp::x_area]
     dict set exprs sigma [gp::x_sigma]
     foreach ct [list tt:27 {*}[dict get $gp::corners_of noise]] { dict set exprs noise,$ct [gp::x_noise $ct] }
-    foreach ct [list tt:27 {*}[dict get $gp::corners_of stability]] { dict set exprs pm,$ct [gp::x_pm $ct] }
+    foreach ct [list tt:27 {*}[dict get $gp::corners_of stability]] {
+        dict set exprs pm,$ct [gp::x_pm $ct]
+        dict set exprs wu,$ct [gp::x_wu $ct]
+    }
     foreach ct [list tt:27 {*}[dict get $gp::corners_of line]] { dict set exprs line,$ct [gp::x_line $ct] }
     foreach ct {tt:27 ff:100 ff:0 ss:0 ss:100 sf:0 fs:100} { dict set exprs supply,$ct [gp::x_supply $ct] }
     foreach ct [dict get $gp::corners_of startup] { dict set exprs cgb,$ct [gp::x_cgb $ct] }

@@ -221,8 +221,8 @@ proc quantise::sizes {r q} {
     set rsh [posy::eval [gp::rsh [posy::var W_R] tt:27] [dict create W_R $w]]
     dict set s res_w $w
     dict set s res_l [quantise::num [quantise::snap [expr {$Ru * $w / $rsh}] $g]]
-    set gm6 [posy::eval [gp::tq gm A6] $v]
-    set rz [expr {max(1, int(ceil(2.0 / $gm6 / $Ru)))}]
+    # Nulling resistor: the program's R_z, rounded up (its zero at or below p2)
+    set rz [expr {max(1, int(ceil([dict get $v R_z] / $Ru - 1e-9)))}]
     dict set s res [list R1 [dict get $c R1] Ra [expr {[dict get $c Rab] - [dict get $c Rb]}] Rb [dict get $c Rb] \
         Rc [expr {[dict get $c Rab] - [dict get $c Rb]}] Rd [dict get $c Rb] \
         R3a [expr {[dict get $c R3] - [dict get $c R3b]}] R3b [dict get $c R3b] Rz $rz]

@@ -33,8 +33,13 @@ if {[catch {
     set kt_skipped $tcltest::numTests(Skipped)
     close $tcltest::outputChannel
     set f [open $kt_log r]
-    set kt_names [lsort -unique [regexp -all -inline -line {^==== \S+ FAILED} [read $f]]]
+    set kt_text [read $f]
     close $f
+    # A file that calls cleanupTests prints its totals and resets the counts
+    if {[regexp -line {^\S+:\s+Total\s} $kt_text]} {
+        error "a test file of tests/$kt_suite calls cleanupTests, which resets the counts of the suite"
+    }
+    set kt_names [lsort -unique [regexp -all -inline -line {^==== \S+ FAILED} $kt_text]]
     set kt_names [lmap n $kt_names {lindex $n 1}]
     set f [open [file join $kt_out $kt_suite.result] w]
     puts $f [list passed $kt_passed failed [expr {$kt_failed + $kt_skipped}] names $kt_names skipped $kt_skipped]

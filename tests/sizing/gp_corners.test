@@ -32,7 +32,7 @@ set corners_point {
     W_A1 100   L_A1 1     W_A3 10    L_A3 4     W_A5 10    L_A5 1     W_A6 10
     W_A7 10    L_A6 1     W_A8 2     I_Q  1.5   I_L  3.5   I_3  3.8   I_T  2
     I_2  2     I_B  0.5   R_1  0.037 R_ab 0.35  R_b  0.2   R_3  0.19  R_3b 0.16
-    W_R  1.41  Cc   5
+    W_R  1.41  Cc   5     R_z  0.05
 }
 
 # Monomials of fits_made_up.tsv at tt, 27 C and those corner_rows.tcl
@@ -535,8 +535,10 @@ test gp_corners-6.1 {sigma of VREF at tt, 27 C: each mismatch term against core:
 } -result {{} 1}
 
 # Phase lost at a corner: f_u = gm_A1 gm_M1 beta rho R1 / (Cc camimc(c) /
-# camimc(tt)); f_u C_gate / gm_A6, f_u rho R_b alpha C_A1, f_u C_A3 / gm_A3.
-test gp_corners-7.1 {phase lost at ff, 0 C, PMOS pair: p2, tap and mirror terms with ff rows, rho 1.05 and ff MiM} -body {
+# camimc(tt)); f_u (C_x C_gb / Cc' + C_x + C_gb) / gm_A6, f_u rho R_z C_x,
+# f_u rho (kappa R1 (1 + 2 / ln 8) + alpha R_ab) C_A1, f_u C_A3 / gm_A3,
+# kappa 0.885961 at R1 37 kOhm, R_ab 350 kOhm (gp_corners-7.3).
+test gp_corners-7.1 {phase lost at ff, 0 C, PMOS pair: p2, nulling, tap and mirror terms with ff rows, rho 1.05 and ff MiM} -body {
     set v $corners_point
     set prob [gp::build $corners_table [gp::params {}] area $v]
     set h [corners_hand_parts ff:0]
@@ -548,14 +550,40 @@ test gp_corners-7.1 {phase lost at ff, 0 C, PMOS pair: p2, tap and mirror terms 
                   * $R_b / $R_ab * $rho * $R_1 / $cc * [core::loop_factor $R_1 $R_ab [expr {log(8)}]]}]
     # gate bus: 6.5 fF/um^2 x (2 x 50 x 4 + 55 x 4) um^2 = 4.030 pF
     set cgb [expr {6.5e-3 * (2 * $W_M * $L_M + $W_M3 * $L_M)}]
+    # A6's gate: 6 fF/um^2 x 10 um^2 = 0.06 pF
+    set cx [expr {6.0e-3 * $W_A6 * $L_A6}]
+    set gm6 [corners_fit nfet_01v8 gm ff:0 $W_A6 $L_A6 $stage]
     set want [dict create \
-        p2     [expr {$wu * $cgb / [corners_fit nfet_01v8 gm ff:0 $W_A6 $L_A6 $stage]}] \
-        tap    [expr {$wu * $rho * $R_b * $alpha * 6.5e-3 * $W_A1 * $L_A1}] \
-        mirror [expr {$wu * 6.0e-3 * $W_A3 * $L_A3 / [corners_fit nfet_01v8 gm ff:0 $W_A3 $L_A3 $pair]}]]
+        p2      [expr {$wu * ($cx * $cgb / $cc + $cx + $cgb) / $gm6}] \
+        nulling [expr {$wu * $R_z * $rho * $cx}] \
+        tap     [expr {$wu * $rho * ($R_1 * 0.885961 * (1 + 2 / log(8)) + $alpha * $R_ab) * 6.5e-3 * $W_A1 * $L_A1}] \
+        mirror  [expr {$wu * 6.0e-3 * $W_A3 * $L_A3 / [corners_fit nfet_01v8 gm ff:0 $W_A3 $L_A3 $pair]}]]
     lassign [corners_sides $prob pm_ff_0 $v] lhs rhs
     list [corners_off [gp::x_pm ff:0] $want 1e-6 $v] [corners_near [expr {$lhs / $rhs * 0.52}] [corners_sum $want] 1e-6] \
         [format %.4f [posy::eval [gp::x_cgb ff:0] $v]]
 } -result {{} 1 4.0300}
+
+# kappa by hand at R1 37 kOhm, R_ab 350 kOhm, D = ln 8: re = 17.794 kOhm,
+# re || R_ab = 16.932, (R1 + re) || R_ab = 47.376, over 37 x 1.961797
+test gp_corners-7.3 {core_share by hand, near 1 for a large R_ab, and refused for a zero R1} -body {
+    list [format %.6f [gp::core_share 0.037 0.35 [expr {log(8)}]]] \
+        [format %.4f [gp::core_share 0.037 1e6 [expr {log(8)}]]] \
+        [catch {gp::core_share 0 0.35 2} e] $e
+} -result {0.885961 1.0000 1 {gp: core_share needs positive R1, R_ab and D}}
+
+# R_z' gm_A6 at ff, 0 C, held between null_lo 1.1 and null_hi 1.7
+test gp_corners-7.2 {nulling bounds at ff, 0 C, PMOS pair: R_z rho gm_A6 from the ff row, on both sides} -body {
+    set v $corners_point
+    set prob [gp::build $corners_table [gp::params {}] area $v]
+    set h [corners_hand_parts ff:0]
+    dict with h {}
+    dict with v {}
+    set x [expr {$R_z * $rho * [corners_fit nfet_01v8 gm ff:0 $W_A6 $L_A6 $stage]}]
+    lassign [corners_sides $prob null_lo_ff_0 $v] lo_l lo_r
+    lassign [corners_sides $prob null_hi_ff_0 $v] hi_l hi_r
+    list [corners_near [posy::eval [gp::x_null ff:0] $v] $x 1e-6] [corners_near $lo_l 1.1 1e-9] [corners_near $lo_r $x 1e-6] \
+        [corners_near $hi_l $x 1e-6] [corners_near $hi_r 1.7 1e-9]
+} -result {1 1 1 1 1}
 
 test gp_corners-8.1 {start-up at ss, 100 C: 5 fF/um^2 x gate area x 1.2 V / 100 us against 0.5 I_2 at ss, 100 C} -body {
     set v $corners_point
@@ -584,13 +612,13 @@ proc corners_area_rest {v} {
         # 2 x 200 + 220 + 4 + 1 + 1 + 2 x 100 + 2 x 40 + 10 + 10 + 10 + 2 = 938 um^2 of gate
         set gates [expr {2 * $W_M * $L_M + $W_M3 * $L_M + $W_P1 * $L_M + $W_P2 * $L_P2 + $W_P3 * $L_P2
             + 2 * $W_A1 * $L_A1 + 2 * $W_A3 * $L_A3 + $W_A5 * $L_A5 + $W_A6 * $L_A6 + $W_A7 * $L_A5 + $W_A8 * $L_A5}]
-        # 1.41^2 x (0.7 + 0.037 + 0.19) MOhm / 2000e-6 MOhm = 921.5 um^2
-        set resistors [expr {$W_R ** 2 * (2 * $R_ab + $R_1 + $R_3) / 2000e-6}]
+        # 1.41^2 x (0.7 + 0.037 + 0.19 + 0.05) MOhm / 2000e-6 MOhm = 971.2 um^2, R_z included
+        set resistors [expr {$W_R ** 2 * (2 * $R_ab + $R_1 + $R_3 + $R_z) / 2000e-6}]
         set mim [expr {$Cc * 1e-12 / [kit::camimc tt]}]
     }
     expr {$gates + $resistors + $mim}
 }
-test gp_corners-9.1 {area at the point: 938 um^2 of gate + 921.5 um^2 of resistor + the 3x3 array + Cc / camimc} -body {
+test gp_corners-9.1 {area at the point: 938 um^2 of gate + 971.2 um^2 of resistor + the 3x3 array + Cc / camimc} -body {
     set v $corners_point
     set prob [gp::build $corners_table [gp::params {}] area $v]
     set hand [expr {[corners_area_rest $v] + [corners_area_drawn 3x3]}]

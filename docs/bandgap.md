@@ -43,8 +43,8 @@ node SU high; MS2, gated by N3, pulls SU low once Q1 conducts. While SU is
 high, MS3 pulls the gate bus down with a current limited to 1.6 to 3 uA,
 and MS4 pulls the load mirror's gate down so that A4 holds A6's gate at
 VDD. Without MS4 the circuit had a second DC solution with no current: the
-unbiased first stage left A6's gate where leakage put it, and A6, 2.6 mm
-wide, held the gate bus high against MS3 (seen in the upward VDD sweep at
+unbiased first stage left A6's gate where leakage put it, and A6 (then
+2.6 mm wide) held the gate bus high against MS3 (seen in the upward VDD sweep at
 1.27 to 1.66 V, and as a dead state after a 10 us ramp at ss, 0 C).
 
 MS5, a PMOS sliver beside M1 (1 % of its width, gate on the gate bus,
@@ -69,11 +69,20 @@ most 100 um. The counts and their continuous values are given below.
 
 | quantity | continuous | quantised |
 |---|---|---|
-| res_xhigh_po width | 1.887 um | 2.85 um |
-| R1 : R_ab : R3 (units) | 1 : 9.682 : 7.710 | 3 : 29 : 22 |
-| Ra, Rb (units) | alpha = Ra/R_ab = 0.0056 | 1, 28 |
+| res_xhigh_po width | 1.949 um | 2.85 um |
+| R1 : R_ab : R3 (units) | 1 : 9.632 : 10.36 | 3 : 29 : 22 |
+| Ra, Rb (units) | alpha = Ra/R_ab = 0.0062 | 1, 28 |
 | R3a, R3b (units) | | 3, 19 |
-| M1 : M3 (W ratio) | 1 : 0.717 | 4 : 3 units |
+| M1 : M3 (W ratio) | 1 : 0.533 | 4 : 3 units |
+| Rz (units) | 29.2 kOhm | 4 |
+| Cc | 30.1 pF | 18 MiM units of 29.86 um a side |
+
+The continuous values are those of sizing run "size 2026-12-26 05:15 UTC"
+and the quantised ones of quantise run "quantise 2026-12-26 05:29 UTC",
+made after the phase-margin budget was mended (section 11). With the
+counts fixed, the re-solve moves I_Q, I_L and the mirror ratio together,
+so R3 and M3's ratio differ from their continuous values while their
+product, which sets VREF, stays within 1 %.
 
 Devices that the program does not size are hand choices of the sizes
 file's generator, each with its reason there (MB's width scale, MF, CF,
@@ -160,40 +169,47 @@ guards' window, which the guards cannot catch.
 
 The comparison `make body-compare` (benches/bodies.tcl) runs the tc and
 vdd benches with each body at the five corners. Its run of 2026-12-26
-01:58 UTC read the box TC of the linear body 0.449 to 0.451 ppm/C below the
-whole expression's at every corner (limit 0.5 ppm/C) and the same minimum
-VDD at every corner and at 0, 27 and 100 C (limit 1 mV). The whole
-expression's tc at sf needed itl1 = 1000. The linear body reads TC
-systematically low by that much. The worst corner (fs) reads 29.94 ppm/C
-linear and 30.39 ppm/C whole, against 40. In CI, tests/tcl/bodies.test
+05:34 UTC on the sizes of section 3 (2 min 50 s on two cores) read the box
+TC of the linear body 0.448 to 0.458 ppm/C below the whole expression's at
+every corner (limit 0.5 ppm/C) and the same minimum VDD at every corner
+and at 0, 27 and 100 C (limit 1 mV). The whole expression's tc at ff and
+its vdd sweep at ff, 0 C needed gmin = 1e-13. The linear body reads TC
+systematically low by that much, and the difference sits within 0.05 ppm/C
+of its limit. The worst corner (fs) reads 26.14 ppm/C linear and
+26.58 ppm/C whole, against 40. The run of 2026-12-26 01:58 UTC on the
+earlier sizes read 0.449 to 0.451 ppm/C. In CI, tests/tcl/bodies.test
 holds the two bodies to each other by .op at tt at 0, 27 and 100 C: VREF
-within 0.2 mV (the run above read 0.07 mV at most).
+within 0.2 mV.
 
 ## 6. Figures of the schematic
 
-Sign-off run "signoff bandgap 2026-12-26 01:57 UTC" (signoff 1.6c,
-`signoff run signoff/bandgap.toml`, schematic items, linear body, MS1 at
-18 um) read the figures below; the limits are the specification's.
+Sign-off run "signoff bandgap 2026-12-26 05:33 UTC" (signoff 1.6c,
+`signoff run signoff/bandgap.toml`, schematic items, linear body, the
+sizes of section 3) read the figures below; the limits are the
+specification's.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| vref (mV, 27 C) | 575 to 625 | 608.82 | 609.14 | 608.44 | 606.88 | 610.07 |
-| tc (ppm/C) | 40 | 23.77 | 23.51 | 23.41 | 16.43 | 29.94 |
-| idd (uA, 0 / 27 / 100 C) | 20 | 13.44 / 14.31 / 17.03 | 11.65 / 12.45 / 15.01 | 15.85 / 16.82 / 19.77 | 13.31 / 14.18 / 16.91 | 13.56 / 14.43 / 17.14 |
-| vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.17 / 1.12 / 1.04 | 1.08 / 1.04 / 1.00 |
+| vref (mV, 27 C) | 575 to 625 | 608.89 | 609.20 | 608.53 | 606.99 | 610.11 |
+| tc (ppm/C) | 40 | 20.15 | 19.68 | 20.00 | 13.03 | 26.14 |
+| idd (uA, 0 / 27 / 100 C) | 20 | 13.41 / 14.29 / 17.01 | 11.62 / 12.42 / 14.98 | 15.83 / 16.80 / 19.75 | 13.30 / 14.17 / 16.90 | 13.52 / 14.39 / 17.11 |
+| vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.17 / 1.12 / 1.03 | 1.08 / 1.04 / 1.00 |
+| pm (deg, 0 / 27 / 100 C) | 55 | 93.31 / 92.31 / 87.95 | 96.72 / 94.72 / 89.03 | 88.80 / 88.96 / 86.23 | 92.23 / 91.32 / 87.22 | 94.24 / 93.21 / 88.61 |
 
-The 30 mismatch samples at tt read a mean VREF of 607.14 mV and a sigma of
-6.80 mV (limit 8 mV; the sizing allotted 6.5 mV), from 593.80 to
-623.30 mV. The last run before these changes read 5.76 mV. The same 30
-seeds draw a different realisation under each body and each ngspice
-behaviour, since the kit's mismatch is drawn instance by instance in the
-order ngspice evaluates it: the whole expression read 5.76 mV with hsa and
-7.24 mV without, and the linear body 6.80 mV under both (runs of
-2026-12-26). A unit's own mismatch is the same under both bodies (0.72 %
-and 0.77 % sigma over 30 seeds, 0.71 % by the kit's coefficient). A
-30-sample sigma is uncertain by some 13 %, so the three figures do not
-differ beyond their sampling. The supply current at ff, 100 C is 19.77 uA,
-1.2 % under its limit: the row with the least margin.
+The 30 mismatch samples at tt read a mean VREF of 607.67 mV and a sigma of
+7.14 mV (limit 8 mV; the sizing allotted 6.5 mV), from 592.69 to
+622.54 mV. The design before the phase-margin repair (section 11) read
+6.80 mV in run "signoff bandgap 2026-12-26 01:57 UTC". The same 30 seeds
+draw a different realisation under each body, each ngspice behaviour and
+each netlist, since the kit's mismatch is drawn instance by instance in
+the order ngspice evaluates it: the whole expression read 5.76 mV with hsa
+and 7.24 mV without, and the linear body 6.80 mV under both (runs of
+2026-12-26, the earlier sizes). A unit's own mismatch is the same under
+both bodies (0.72 % and 0.77 % sigma over 30 seeds, 0.71 % by the kit's
+coefficient). A 30-sample sigma is uncertain by some 13 %, so these
+figures do not differ beyond their sampling; the 300-sample run
+(`todo:runs:mc300`) is not made. The supply current at ff, 100 C is
+19.75 uA, 1.2 % under its limit: the row with the least margin.
 
 ## 7. Fault mis_sized_mirror
 
@@ -205,9 +221,10 @@ Vt ln(1 + delta I_L / I_Q). At tt, I_L / I_Q is 2.54 at 0 C and 1.86 at
 100 C (.op of the schematic before the last re-solve), which gives
 11.57 mV at 0 C and 12.28 mV at 100 C: a slope of 7.1 uV/K across R1,
 some 34 uV/K at VREF through m3 R3b / R1 = 4.75, so about 56 ppm/C by the
-box method at first order, against the row's 40 ppm/C. The fault copy of
-sign-off run "signoff bandgap 2026-12-26 01:57 UTC" read 96.8 to
-103.3 ppm/C at the five corners (99.5 at tt), so spec:tc fails as it
+box method at first order, against the row's 40 ppm/C. The counts that
+set those ratios are unchanged by the last re-solve. The fault copy of
+sign-off run "signoff bandgap 2026-12-26 05:33 UTC" read 88.8 to
+95.3 ppm/C at the five corners (91.6 at tt), so spec:tc fails as it
 must; the first-order figure leaves out the change of I_L / I_Q that the
 fault itself makes. A 25 % wider unit (delta = 0.0625) read only
 28.5 ppm/C on the netlist before MS5 and the last re-solve. The added term
@@ -234,7 +251,9 @@ figure covers 31 runs; the sign-off run takes the samples at tt only.
 The whole run "signoff bandgap 2026-12-26 01:57 UTC", with the fault
 copy of mis_sized_mirror (tc at five corners), took 33 s on two cores and
 62 CPU-s; the last CI run before these changes spent 866 s on the same
-items on eight cores.
+items on eight cores. With the loop bench at the five corners and 0, 27
+and 100 C, run "signoff bandgap 2026-12-26 05:33 UTC" took 44 s on two
+cores and 80 CPU-s.
 
 The known cases of the benches run in `make test-unit`
 (tests/tcl/bandgap_bench.test: ideal decks and the cells at tt, 27 C,
@@ -315,3 +334,194 @@ two cores.
   VREF pin, besides the unloaded 5 x 5 grid of model_err.
 - The datasheet states the output resistance and the load that VREF may
   carry.
+
+## 11. Loop bench and the phase margin
+
+The loop bench (`loop` in benches/bandgap.tcl) takes the loop gain of
+kc_bandgap_open through a Tian probe at the OTA's output: a series source
+from OTA_OUT (the driver) to GATE_BUS (the load) and a current source into
+OTA_OUT, both bench-only. After the .op, one .ac sweep (1 Hz to 1 GHz, 20
+points a decade) injects a voltage and gives Tv = -v(OTA_OUT) / v(GATE_BUS);
+a second injects a current and gives Ti = -i(driver) / i(load). The loop
+gain is T = (Tv Ti - 1) / (Tv + Ti + 2), which for a driver of Thevenin
+gain a and impedance Zo into a load ZL is a ZL / (Zo + ZL). Both loops
+through the gate bus, the main one and the positive one through MB, A8 and
+A7, are inside it. The bench prints pm_deg, the least of 180 deg plus the
+phase over every frequency where |T| falls through 0 dB, and ugf_khz,
+where that one falls. It voids when the .op fails a guard (section 4),
+when |T| is at or below 0 dB at 1 Hz, when the phase at 1 Hz is more than
+45 deg from 0 (no negative feedback at DC), when |T| is still above 0 dB
+at 1 GHz, and on any ngspice fault.
+
+Known cases (tests/tcl/loop_bench.test, in CI) are decks of ideal
+elements. A two-pole loop with a finite output resistance at OTA_OUT and
+a finite load at GATE_BUS read 69.509 deg at 297.99 kHz against
+69.53 deg at 298.08 kHz by bisection on its transfer function; Tv alone
+would have been 4.7 dB off at the crossover. The same loop with OTA_OUT
+and GATE_BUS swapped in the port order (the probe turned round) voids:
+|T| is -6.0 dB at 1 Hz. Two loops with two crossings each, the lesser
+margin first in one and second in the other, read the lesser (56.87 deg
+against 56.47 by hand, 61.54 against 61.44). Cases just inside and just
+past each void condition, a guard failure and a cell without a loop
+complete the file.
+
+The sizes of 2026-12-25 missed the pm row at 0 C. The phase-margin budget
+of the sizing was mended and the program solved again three times, each
+recorded below with the sign-off run that measured it (schematic, five
+corners, 0, 27 and 100 C).
+
+| attempt | budget of the sizing | Cc, Rz, A6 as drawn | least pm | rows below 55 deg |
+|---|---|---|---|---|
+| 0, sizes of 2026-12-25 | p2 = gm_A6 / C_gb; C_in behind Ra parallel Rb; Rz = 2 / gm_A6 | 12.1 pF (7 units), 5 units, 2552 um | 45.85 deg (ff, 0 C) | tt, ff and fs at 0 C (53.62, 45.85, 51.40); run "signoff bandgap 2026-12-26 05:04 UTC" |
+| 1 | the zero at or below p2 (R_z' gm_A6 at least 1 + C_x C_gb / Cc'^2 + (C_x + C_gb) / Cc'), the pole of R_z and A6's gate counted in p2's place | 13.3 pF (8 units), 8 units, 1358 um | 36.44 deg (ff, 0 C) | six of 15: 0 C at every corner, ff at 27 C; run "signoff bandgap 2026-12-26 05:07 UTC" |
+| 2 | p2 = gm_A6 Cc' / (C_x C_gb + Cc' (C_x + C_gb)) counted whole, R_z' gm_A6 held within 1.1 to 1.7 with no credit for the zero, C_in behind Ra and N3's and N4's impedances | 32.1 pF (18 units), 4 units, 2301 um | 86.23 deg (ff, 100 C) | none; run "signoff bandgap 2026-12-26 05:33 UTC" |
+
+The cause was found in the loop bench's own node transfers (voltage
+injection at ff, 0 C, sizes of attempt 1). The core's transfer from the
+gate bus to the tap difference lagged 25.6 deg at 500 kHz; N4 lagged
+14 deg and N3 2.3 deg. An added 2 pF at N4 raised N4's lag to 24.8 deg,
+which puts some 2.3 pF behind N4's 34 kOhm: the input capacitance of the
+pair, one resistor unit (Ra) away. Budget 0 had put that capacitance
+behind Ra alone and read the tap's loss as 1.4 deg. In attempt 1, the
+zero lay below p2 at most corners, the loop gain flattened between them,
+and |T| crossed over at up to twice the unity-gain frequency of the
+dominant pole (the product |T| f was 240 kHz at ss, 0 C at 10 to 100 kHz
+while the crossover was at 437 kHz). Attempt 2's budget holds the zero
+above 1.4 gm_A6 / Cc' and counts every lag linearly with no credit for
+the zero, so it is conservative: the drawn loop reads 86 to 97 deg against
+59 to 75 deg predicted (section 12), and Cc takes some 16,000 um2, more than
+half of the program's area of 27,046 um2. A budget that credits the zero
+would give the area back; it is not written.
+
+The gain margin is not a row. At 1 MHz, where the phase passes -180 deg,
+|T| read -11.8 dB at ff, 0 C and -14.6 dB at tt, 27 C in the sign-off run.
+
+## 12. Predictions against simulation
+
+sizing/predict.tcl evaluates the sizing's program at the drawn sizes
+(cells/kc_bandgap.sizes.tcl): widths, lengths and counts as drawn,
+resistors from the sheet-resistance fit, Cc by area, I_Q from the ptat
+condition, I_L and I_3 from the core, I_B from MB's copy of I_L and I_T,
+I_2 from A8's mirrors. It writes sizing/predictions.tsv (generated, with
+its generator named in its head), from the fits of the last `make size`.
+`make predictions` (benches/predictions.tcl) simulates each figure on the
+schematic and compares. The tolerances are each set to catch a factor of
+2 or a swapped sign: currents and supply 10 %, taps and VREF 3 %, the
+offset gains 10 %, the changes of VREF with temperature and supply 40 %
+of the prediction with the same sign, sigma 30 %, phase margin 5 deg,
+unity-gain frequency 25 %, gate-bus capacitance 10 %.
+
+Run "predictions 2026-12-26 05:32 UTC" (predictions of run "predict
+2026-12-26 05:32 UTC", the sizes of section 3; 21 s on four cores) read:
+
+| figure | corner | predicted | simulated | comparison | tolerance | status |
+|---|---|---|---|---|---|---|
+| I_Q (uA) | tt, 27 C | 1.671 | 1.903 | ratio 1.138 | 10 % | miss |
+| I_L (uA) | tt, 27 C | 3.899 | 4.070 | ratio 1.044 | 10 % | met |
+| I_3 (uA) | tt, 27 C | 2.924 | 3.053 | ratio 1.044 | 10 % | met |
+| I_T (uA) | tt, 27 C | 0.999 | 1.007 | ratio 1.008 | 10 % | met |
+| I_2 (uA) | tt, 27 C | 1.464 | 1.559 | ratio 1.065 | 10 % | met |
+| TAP3 (mV) | tt, 27 C | 669.06 | 672.42 | ratio 1.005 | 3 % | met |
+| TAP4 (mV) | tt, 27 C | 669.06 | 672.42 | ratio 1.005 | 3 % | met |
+| VREF (mV) | tt, 27 C | 594.81 | 608.89 | ratio 1.024 | 3 % | met |
+| supply (uA) | tt, 27 C | 13.44 | 14.29 | ratio 1.063 | 10 % | met |
+| VREF(0 C) - VREF(27 C) (mV) | tt | -0.366 | +0.233 | ratio -0.636 | 40 %, same sign | miss |
+| VREF(100 C) - VREF(27 C) (mV) | tt | -0.361 | -0.994 | ratio 2.752 | 40 % | miss |
+| VREF(1.8 V) - VREF(1.3 V) (mV) | tt, 27 C | 0.940 | 0.191 | ratio 0.203 | 40 % | miss |
+| offset gain, the derivation's | tt, 27 C | 5.956 | 5.803 | ratio 0.974 | 10 % | met |
+| offset gain, the thesis's | tt, 27 C | 5.696 | 5.803 | ratio 1.019 | 10 % | met |
+| sigma(VREF) (mV) | tt, 27 C | 6.502 | 7.138 | ratio 1.098 | 30 % | met |
+| pm (deg) | tt, 27 C | 66.84 | 92.31 | +25.47 | 5 deg | miss |
+| pm (deg) | ff, 0 C | 59.09 | 88.80 | +29.71 | 5 deg | miss |
+| pm (deg) | ff, 100 C | 71.05 | 86.23 | +15.18 | 5 deg | miss |
+| pm (deg) | ss, 0 C | 65.65 | 96.72 | +31.07 | 5 deg | miss |
+| pm (deg) | ss, 100 C | 75.01 | 89.03 | +14.02 | 5 deg | miss |
+| f_u (kHz) | tt, 27 C | 102.5 | 107.7 | ratio 1.051 | 25 % | met |
+| f_u (kHz) | ff, 0 C | 147.9 | 170.9 | ratio 1.155 | 25 % | met |
+| f_u (kHz) | ff, 100 C | 105.2 | 105.6 | ratio 1.004 | 25 % | met |
+| f_u (kHz) | ss, 0 C | 90.75 | 96.97 | ratio 1.069 | 25 % | met |
+| f_u (kHz) | ss, 100 C | 66.27 | 61.37 | ratio 0.926 | 25 % | met |
+| C_gb (pF) | tt, 27 C | 4.737 | 4.715 | ratio 0.995 | 10 % | met |
+| C_gb (pF) | ff, 0 C | 4.932 | 4.916 | ratio 0.997 | 10 % | met |
+| C_gb (pF) | ff, 100 C | 4.627 | 4.582 | ratio 0.990 | 10 % | met |
+| C_gb (pF) | ss, 0 C | 4.770 | 4.755 | ratio 0.997 | 10 % | met |
+| C_gb (pF) | ss, 100 C | 4.481 | 4.439 | ratio 0.991 | 10 % | met |
+
+The offset gain is (VREF(+1 mV) - VREF(-1 mV)) / 2 mV with a bench-only
+source in series with A1's gate (`bandgap::offset`); a positive offset
+raises A1's gate, so the loop settles with TAP3 below TAP4 and VREF rises,
+the sign both formulas give. sigma(VREF) is over the 30 samples of
+`signoff sim signoff/bandgap.toml vref --corner tt --schematic --samples 30`.
+
+Nine comparisons miss and stay as listed misses:
+- I_Q is 13.8 % high. MS5 adds 0.12 uA (3 % of the leg current) to Q1's
+  emitter, which the program leaves out. One .op of one resistor unit
+  (W 2.85 um, L 14.6 um, tt, 27 C, linear body) read 10.498 kOhm against
+  the program's 10.726 kOhm from its sheet-resistance fit, 2.2 % low. The
+  rest, some 5 %, is not traced.
+- The changes of VREF with temperature miss in shape: the program
+  predicts a bow of -0.36 mV at both ends (its TC condition is written at
+  50 C), the schematic falls monotonically (+0.23 mV at 0 C, -0.99 mV at
+  100 C). The tc row is met (20.15 ppm/C at tt); the cause is not traced.
+- The line figure is 4.9 times the simulated one: the program's gds at
+  low drain voltages (gds_lo) overstates the loss of OTA gain at 1.3 V.
+  It errs on the safe side; the vdd_min row is met with 0.13 V to spare.
+- The phase margin is 14 to 31 deg above the budget's at every corner
+  (section 11): no credit is taken for the zero, and each lag is counted
+  linearly.
+
+The same comparison on the sizes before the repair (run "predictions
+2026-12-26 05:07 UTC", a study run, predictions from the mended program at
+those sizes) read 45.85 deg at ff, 0 C against 47.4 deg predicted by
+budget 1, where budget 0 had predicted 60.2 deg for its own continuous
+solution.
+
+## 13. Crossing run
+
+`make crossing` (benches/crossing.tcl) runs the schematic at VDD = 1.3 V
+where the sizing writes its headroom bounds (sf and ss, 0 C) and its lower
+common-mode bound (ss and fs, 100 C), and at ff, 100 C. The locked corner
+table moves resistors and capacitors with the MOS corner, so ff resistors
+against ss transistors is not a corner; two ss cases with low resistors
+and capacitors are run as a study. Each case takes the vref bench at 1.3
+and 1.8 V (their difference within 2 mV, the vdd_min row's band), the vdd
+bench at 1.8 V, the loop bench at 1.3 V and an .op at 1.3 V with every
+unit of A1 to A8 and M1 to M3, whose margin |VDS| - |VDSAT| must be
+above 0. Tests: tests/tcl/crossing.test.
+
+Run "crossing 2026-12-26 05:33 UTC" (29 s on four cores, the sizes of
+section 3) met every case:
+
+| case | VREF 1.3 V (mV) | VREF 1.8 V (mV) | difference (mV) | vdd_min (V) | pm at 1.3 V (deg) | f_u at 1.3 V (kHz) | least margin (mV) |
+|---|---|---|---|---|---|---|---|
+| sf, 0 C | 606.985 | 607.071 | -0.086 | 1.170 | 89.18 | 125.3 | 134.4 (A7) |
+| ss, 0 C | 609.390 | 609.456 | -0.066 | 1.120 | 93.27 | 105.6 | 169.7 (A7) |
+| ff, 100 C | 606.997 | 607.513 | -0.516 | 1.010 | 85.03 | 110.4 | 168.5 (A5) |
+| ss, 100 C | 607.754 | 608.258 | -0.504 | 1.010 | 88.81 | 65.8 | 158.3 (A5) |
+| fs, 100 C | 608.363 | 608.875 | -0.511 | 1.000 | 87.55 | 86.9 | 142.9 (A5) |
+| ss, low R and C, 0 C (study) | 608.670 | 608.733 | -0.063 | 1.140 | 83.52 | 173.8 | 151.5 (A7) |
+| ss, low R and C, 100 C (study) | 607.027 | 607.535 | -0.508 | 1.020 | 84.38 | 109.7 | 145.3 (A5) |
+
+The least margin of each device over its units at 1.3 V (mV) is given
+below.
+
+| device | sf, 0 C | ss, 0 C | ff, 100 C | ss, 100 C | fs, 100 C |
+|---|---|---|---|---|---|
+| A1 | 188.0 | 253.3 | 489.3 | 484.6 | 554.0 |
+| A2 | 189.9 | 254.7 | 490.6 | 485.5 | 554.8 |
+| A3 | 758.7 | 721.6 | 479.2 | 496.4 | 441.6 |
+| A4 | 756.8 | 720.2 | 478.0 | 495.5 | 440.8 |
+| A5 | 235.5 | 208.0 | 168.5 | 158.3 | 142.9 |
+| A6 | 1086.0 | 1051.3 | 874.1 | 875.8 | 836.3 |
+| A7 | 134.4 | 169.7 | 314.8 | 315.2 | 353.7 |
+| A8 | 424.1 | 460.5 | 345.4 | 362.0 | 380.0 |
+| M1 | 495.3 | 495.1 | 643.0 | 647.8 | 645.2 |
+| M2 | 495.3 | 495.1 | 643.0 | 647.8 | 645.2 |
+| M3 | 532.8 | 532.6 | 507.9 | 513.6 | 510.2 |
+
+A1 to A4 and A6 work in weak inversion (overdrive -180 to -356 mV), where
+BSIM4's VDSAT does not fall below about 2 kT/q / Abulk (38 to 54 mV in this
+run); a weakly inverted device reaches 95 % of its saturated current at
+about 3 kT/q (71 mV at 0 C, 96 mV at 100 C). Every margin above is well
+beyond that. The NMOS pair's tail A5 has the least room at fs, 100 C
+(142.9 mV), where design review W2 placed it, and A7 at sf, 0 C.

@@ -11,29 +11,29 @@ repository; its row is in `signoff/pending` under `todo:`.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 6: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-26 01:57 UTC" read 99.5 ppm/C at tt (96.8 to 103.3 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
+| O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 7: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-26 05:33 UTC" read 91.6 ppm/C at tt (88.8 to 95.3 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
 | O2 | the kit PNP's own collector ring hides a deleted segment of the array's ring | the ring check, fault ring_segment_deleted, a C-shaped ring case that must fail | not built yet |
-| O3 / B1 | supply current fitted at tt fails at ff, low R | sizing/gp.tcl holds the supply current at ff, low R, 100 C (supply_ff_100, <= 20 uA), every branch scaled by the leg current there from the corrected resistor body; `tests/sizing/gp_corners.test` gp_corners-1.2 (18.414 uA by hand with rho 0.85), 10.9 (0.1 % below the least current is infeasible), `tests/sizing/size.test` size-2.1; docs/sizing.md prints the supply at every corner (run "size" named there) | sizing built; the idd row needs kc_bandgap (`todo:bandgap:spec:idd`) |
+| O3 / B1 | supply current fitted at tt fails at ff, low R | sizing/gp.tcl holds the supply current at ff, low R, 100 C (supply_ff_100, <= 20 uA), every branch scaled by the leg current there from the corrected resistor body; `tests/sizing/gp_corners.test` gp_corners-1.2 (18.414 uA by hand with rho 0.85), 10.9 (0.1 % below the least current is infeasible), `tests/sizing/size.test` size-2.1; docs/sizing.md prints the supply at every corner (run "size" named there) | sizing built; supply current predicted 13.44 uA against 14.29 uA simulated at tt, 27 C (met, 10 %), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the idd row is met on the schematic (19.75 uA at ff, 100 C); its extracted item waits for the layout (`bandgap:spec:idd`) |
 | O4 | with area only as the objective, a tight offset never comes back infeasible | `tests/sizing/size.test`: size-1.2 (vrefos_max 0.2 mV with a_max 1000 um^2 comes back infeasible, exit 3, no sizes written, and the report names the groups mismatch and area as the conflict), size-1.3 (the same offset with a large area is optimal), size-1.5 and 1.6 (a tight noise limit with a tight supply limit is infeasible and names noise and supply; each alone is feasible); area <= a_max is a constraint of sizing/gp.tcl | built; passes in `make test-sizing` (on the made-up fit table of tests/cases/gp) |
 | O5 | a model-against-itself case passes a wrong error measure | vamodel cases: 0.4 mV passes, 0.6 mV fails, unequal errors in both orders | not built yet |
-| L1 | sizing at tt, 27 C cannot see VDDmin at sf/ss, 0 C | sizing/gp.tcl holds every headroom constraint at VDD = 1.3 V with the sf and ss, 0 C fits (one constraint a corner, so the worse binds) and the lower bound at ss and fs, 100 C, each saturation margin 2/(gm/I) + 4 kT/q; `tests/sizing/gp_corners.test` gp_corners-2.1 to 2.4 (each side by hand, both OTA types), 10.8 (vdd_min 0.1 % below the least is infeasible), 11.1 and 11.2 (the worse of sf and ss in both orders binds); docs/sizing.md prints each side and margin | sizing built; crossing run (sf, 0 C, 1.3 V) on the schematic not run (`todo:sizing:crossing_run`) |
+| L1 | sizing at tt, 27 C cannot see VDDmin at sf/ss, 0 C | sizing/gp.tcl holds every headroom constraint at VDD = 1.3 V with the sf and ss, 0 C fits (one constraint a corner, so the worse binds) and the lower bound at ss and fs, 100 C, each saturation margin 2/(gm/I) + 4 kT/q; `tests/sizing/gp_corners.test` gp_corners-2.1 to 2.4 (each side by hand, both OTA types), 10.8 (vdd_min 0.1 % below the least is infeasible), 11.1 and 11.2 (the worse of sf and ss in both orders binds); docs/sizing.md prints each side and margin | sizing built; crossing run "crossing 2026-12-26 05:33 UTC" (`make crossing`, docs/bandgap.md section 13): at sf and ss, 0 C and ss, fs and ff, 100 C with VDD 1.3 V, VREF within 0.52 mV of its 1.8 V value, every unit of the OTA and M1..M3 in saturation (least margin 134.4 mV, A7 at sf, 0 C), pm 85.0 to 93.3 deg at 1.3 V; tests/tcl/crossing.test |
 | L2 | the kit's res_xhigh_po is flat over temperature and noiseless in ngspice | `benches/kit.tcl` writes a corrected body from the installed kit's own card (tc1, tc2 rewritten about 27 C, noisy=1) and `kit::head` loads it ahead of the kit in every deck of the fits. `tests/sizing/kit.test`: kit-5.2 to kit-5.4 (R(0 C), R(100 C) within 0.5 % of the card's polynomial at two widths and at ss), kit-5.5 (R(27 C) within 0.1 % of the kit's body), kit-6.2 (noise within 5 % of sqrt(4kTR)), kit-5.6 and kit-6.3 (the kit's own body: flat within 0.1 %, noise below a tenth), kit-2.1 to kit-2.7 (a missing card, no tc1, a garbled card, missing files: each error names the file and the line); `tests/sizing/fit.test` fit-6.7 (the fitted sres is 4kT within 1 %) | built; passes in `make test-sizing`. The bandgap's benches load the linear form of the body (`kit::xhigh_po -voltage 0`: tc1, tc2, noise and mismatch kept, the expression's voltage terms left out); `tests/tcl/bodies.test` holds it to the whole expression by .op at tt, 0, 27 and 100 C (VREF within 0.2 mV), and `make body-compare` at the five corners (docs/bandgap.md, section 5) |
 | L3 | a reference stuck at zero current passes most rows | benches/bandgap.tcl: every figure rests on VREF inside 0.4 to 0.8 V and the PTAT voltage across R1 at or above 20 mV (at every temperature of tc, at 1.8 V and the sweep's last point of vdd); `tests/tcl/bandgap_bench.test` bandgap_bench-5.1 to 5.6 (just inside and just past each guard limit), 3.7, 3.8, 7.5 to 7.7 (GATE_BUS of kc_bandgap_open tied to VDD voids vref, idd and tc on both guards), 7.10 (the copy without start-up voids the upward sweep) | built; passes in `make test-unit` |
 | L5 | a plain deck cannot pick the corner's model parameters | vamodel command bench: unknown corner fails; model_err at all corners | not built yet |
 | B2 | noise is not in the sizing, and the area objective shrinks the noisy devices | sizing/gp.tcl holds the output noise at 1 kHz <= 1.5 uV/rtHz at ss, 100 C and at sf, 0 and 100 C, every source (OTA input pair and load, M1, M2, M3, Q1, Q2, each resistor) times its gain from sizing/core.tcl; `tests/sizing/core.test` (each gain against a linear ngspice deck within 1e-6), `tests/sizing/gp_corners.test` gp_corners-5.1, 5.2 (each term by hand from core::gains), 10.2, 10.10 (just past the limit), 11.3, 11.4 (worse corner in both orders); noise models: `tests/sizing/fit_models.test` fit_models-2.1, 2.2, 3.1 (listed miss), 3.2 | sizing built; predicted noise against the noise bench not made (next issues) |
 | B3 | `m` on kit devices inflates Monte Carlo sigma | `tests/tcl/units.test` (units-1.1: no m= or mult= in any cells/*.spice; units-1.3, 1.4: on a continuation line; units-2.x: garbled files fail); `tests/tcl/bandgap_netlist.test` holds both bandgap schematics to checks/units.tcl and checks/devices.tcl (no V, I, E, F, G, H, B or bare element, only the five allowed kit devices), `tests/tcl/devices.test` (a case of each offence fails) | built; passes in `make test-unit` |
-| B4 | the 8 mV sigma(VREF) row is neither allocated nor margined | sizing/gp.tcl holds the root-sum-square of every mismatch term (OTA offset, M1, M2, M3, each divider resistor, R1, R3b, Q1 and Q2) <= 6.5 mV at tt, 27 C (sigma_vref); `tests/sizing/gp_corners.test` gp_corners-6.1 (each term by hand from core::gains and its sigma), 10.4 (binds just past its limit); docs/sizing.md prints sigma(VREF) by term | sizing built; predicted against the 30-sample and 300-sample runs not made (`todo:runs:mc300`) |
-| B5 | the thesis's mirror rule takes the area and loads the gate bus | the fixed mirror sigma is gone: the mirror's terms are in the sigma(VREF) sum; the gate bus (cgg fits of M1..M3) enters the phase-margin budget and the start-up slew (v_slew C_gb / (0.5 I_2) <= 100 us at tt, ff and ss, 0 and 100 C); `tests/sizing/gp_corners.test` gp_corners-7.1, 8.1 (by hand), 10.5 (binds just past its limit); gp-1.4 (the thesis's numbers give 40,000 um^2, not 3,600) | sizing built; pm and startup rows need kc_bandgap |
+| B4 | the 8 mV sigma(VREF) row is neither allocated nor margined | sizing/gp.tcl holds the root-sum-square of every mismatch term (OTA offset, M1, M2, M3, each divider resistor, R1, R3b, Q1 and Q2) <= 6.5 mV at tt, 27 C (sigma_vref); `tests/sizing/gp_corners.test` gp_corners-6.1 (each term by hand from core::gains and its sigma), 10.4 (binds just past its limit); docs/sizing.md prints sigma(VREF) by term | sizing built; sigma(VREF) predicted 6.50 mV against 7.14 mV over the 30 samples (ratio 1.098, within 30 %), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the 300-sample run is not made (`todo:runs:mc300`) |
+| B5 | the thesis's mirror rule takes the area and loads the gate bus | the fixed mirror sigma is gone: the mirror's terms are in the sigma(VREF) sum; the gate bus (cgg fits of M1..M3) enters the phase-margin budget and the start-up slew (v_slew C_gb / (0.5 I_2) <= 100 us at tt, ff and ss, 0 and 100 C); `tests/sizing/gp_corners.test` gp_corners-7.1, 8.1 (by hand), 10.5 (binds just past its limit); gp-1.4 (the thesis's numbers give 40,000 um^2, not 3,600) | sizing built; C_gb predicted within 1 % of the simulator's operating point at tt, 27 C and ff and ss, 0 and 100 C (run "predictions 2026-12-26 05:32 UTC", docs/bandgap.md section 12); the pm row is met on the schematic; the start-up slew against the startup bench is not made (no startup bench yet) |
 
 ## Review of the sizing stage
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| S1 | the TC constraint used the PNP's slope at a fixed current; in the core the current goes as T/R(T), which makes it shallower by k/q + Vt abs(tc1) | sizing/fit.tcl fits dveb_dt_ptat along the law at the five corners and 0, 27, 50, 100 C; sizing/gp.tcl writes the first-order condition at 50 C with that slope at the current there, and the leg current with the same slope; `tests/sizing/fit_models.test` fit_models-4.1, 4.2; `tests/sizing/fit.test` fit-6.8; `tests/sizing/gp.test` gp-3.2 (I_L at 1 uA 2.3781 uA by hand, the fixed-current slope would give 2.2587); `tests/sizing/gp_corners.test` gp_corners-4.1, 4.2 (tc reads the rows at t_tc) | sizing built; predicted VREF at 0 and 100 C against the tc bench not made |
-| S2 | the sigma(VREF) allocation gave the divider-ratio term no gain | each divider resistor enters sigma_vref as a voltage (alpha or beta VEB1) times its gain from sizing/core.tcl; the plan's form times gain_os overstates it by 1/beta, which docs/sizing.md (section 4) derives; `tests/sizing/gp_corners.test` gp_corners-6.1 (the terms by hand), `tests/sizing/core.test` (the gains against a linear deck) | sizing built; predicted sigma against the 30 samples not made |
-| S3 | gds fitted at VDS = VGS is 5 to 10 times low at the drain voltages a 1.3 V supply leaves | sizing/gp.tcl holds VREF(1.8 V) - VREF(1.3 V) = gain_os x 0.5 V / A_V <= 1 mV at sf and ss, 0 C and ff, 100 C with the gds_lo fits; fits: `tests/sizing/fit_models.test` fit_models-5.1 to 5.3; `tests/sizing/gp_corners.test` gp_corners-3.1 (by hand), 10.3 (binds just past its limit) | sizing built; predicted against the vdd bench and the crossing run not made |
+| S1 | the TC constraint used the PNP's slope at a fixed current; in the core the current goes as T/R(T), which makes it shallower by k/q + Vt abs(tc1) | sizing/fit.tcl fits dveb_dt_ptat along the law at the five corners and 0, 27, 50, 100 C; sizing/gp.tcl writes the first-order condition at 50 C with that slope at the current there, and the leg current with the same slope; `tests/sizing/fit_models.test` fit_models-4.1, 4.2; `tests/sizing/fit.test` fit-6.8; `tests/sizing/gp.test` gp-3.2 (I_L at 1 uA 2.3781 uA by hand, the fixed-current slope would give 2.2587); `tests/sizing/gp_corners.test` gp_corners-4.1, 4.2 (tc reads the rows at t_tc) | sizing built; VREF at 0 and 100 C less VREF at 27 C predicted -0.37 and -0.36 mV against +0.23 and -0.99 mV on the tc bench: a listed miss in shape, cause not traced, run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the tc row is met (26.14 ppm/C at fs) |
+| S2 | the sigma(VREF) allocation gave the divider-ratio term no gain | each divider resistor enters sigma_vref as a voltage (alpha or beta VEB1) times its gain from sizing/core.tcl; the plan's form times gain_os overstates it by 1/beta, which docs/sizing.md (section 4) derives; `tests/sizing/gp_corners.test` gp_corners-6.1 (the terms by hand), `tests/sizing/core.test` (the gains against a linear deck) | sizing built; sigma(VREF) predicted against the 30 samples: 6.50 against 7.14 mV (met, 30 %), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12) |
+| S3 | gds fitted at VDS = VGS is 5 to 10 times low at the drain voltages a 1.3 V supply leaves | sizing/gp.tcl holds VREF(1.8 V) - VREF(1.3 V) = gain_os x 0.5 V / A_V <= 1 mV at sf and ss, 0 C and ff, 100 C with the gds_lo fits; fits: `tests/sizing/fit_models.test` fit_models-5.1 to 5.3; `tests/sizing/gp_corners.test` gp_corners-3.1 (by hand), 10.3 (binds just past its limit) | sizing built; VREF(1.8 V) - VREF(1.3 V) predicted 0.940 mV against 0.191 mV on the vdd bench at tt, 27 C: a listed miss on the safe side (gds_lo overstates the loss of OTA gain), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the crossing run read at most 0.52 mV at its five corners |
 | S4 | quantise and re-solve is infeasible for every choice while ptat, tc, vref and drain_match stay equalities | sizing/quantise.tcl turns tc, vref and drain_match into bands (TC ratio 0.6 %, VREF 1 %, M3's drain 30 mV) and chooses counts by a bounded enumeration; `tests/sizing/quantise.test` quantise-1.1, 1.2 (just inside and just past each edge of each band), 1.3 (the worst share in either order), 2.1 (a choice inside the bands is optimal in the re-solved program; one unit more of R3b or of R_ab is infeasible), 3.1 (a design no choice makes feasible comes back infeasible, exit 3, no sizes) | built; passes in `make test-sizing` |
-| S5 | the phase-margin constraint had no corner and a fixed gate-bus capacitance (B5 too) | sizing/gp.tcl holds the budget of phase losses (second pole on the gate bus, tap node, load mirror) <= 0.52 rad at ff and ss, 0 and 100 C, with cgg fits and the MiM capacitance of each corner (kit::camimc); `tests/sizing/gp_corners.test` gp_corners-7.1 (by hand), 10.7 (just past the limit), 11.5, 11.6 (worse corner in both orders); `tests/sizing/core.test` core-5.1 (the core's loop transfer against the linear deck) | sizing built; predicted phase margin against the loop bench not made |
+| S5 | the phase-margin constraint had no corner and a fixed gate-bus capacitance (B5 too) | sizing/gp.tcl holds the budget of phase losses (second pole with A6's gate and the gate bus, the pole of R_z and A6's gate, the pair's input behind N3's and N4's impedances, load mirror) <= 0.52 rad with R_z gm_A6 within 1.1 to 1.7 at ff and ss, 0 and 100 C, with cgg fits and the MiM capacitance of each corner (kit::camimc); `tests/sizing/gp_corners.test` gp_corners-7.1 (each term by hand), 7.2 (the nulling bounds), 7.3 (the core's impedances by hand), 10.7 (just past the limit), 11.5, 11.6 (worse corner in both orders); `tests/sizing/core.test` core-5.1 (the core's loop transfer against the linear deck) | built; the loop bench (benches/bandgap.tcl loop: Tian probe, tests/tcl/loop_bench.test with a two-pole known case read within 0.03 deg and the probe turned round voiding) missed the pm row at 0 C with the first budget; the budget was mended twice (docs/bandgap.md section 11) and the pm row is met at every corner and 0, 27, 100 C (86.23 to 96.72 deg, run "signoff bandgap 2026-12-26 05:33 UTC"); the budget now predicts 14 to 31 deg less than the bench (a listed miss on the safe side), the unity-gain frequency within 16 % and C_gb within 1 %, run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12) |
 
 Corner reads: a fit row that the worst-corner program needs and the table
 lacks stops `sizing/gp.tcl` and `sizing/size.tcl` with its name
@@ -48,7 +48,7 @@ show it with unequal values in both orders.
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | W1 | a pending row under a stretch row fails the run | stretch rows psrr, startup_fast and area stand only as `todo:` rows in signoff/pending; the bandgap run prints each as a note | holds in CI (signoff run of signoff/bandgap.toml) |
-| W2 | the NMOS pair's tail is checked only where it has most room | sizing/gp.tcl holds the NMOS pair's VGS + Vsat of its tail under the tap at ss and fs, 100 C (hr_in_ss_100, hr_in_fs_100) and noise at sf, 0 and 100 C; `tests/sizing/gp_corners.test` gp_corners-2.4 (by hand); docs/sizing.md names the corner of each bound | sizing built; the crossing run's saturation table not made (`todo:sizing:crossing_run`) |
+| W2 | the NMOS pair's tail is checked only where it has most room | sizing/gp.tcl holds the NMOS pair's VGS + Vsat of its tail under the tap at ss and fs, 100 C (hr_in_ss_100, hr_in_fs_100) and noise at sf, 0 and 100 C; `tests/sizing/gp_corners.test` gp_corners-2.4 (by hand); docs/sizing.md names the corner of each bound | sizing built; the crossing run's saturation table (docs/bandgap.md section 13, run "crossing 2026-12-26 05:33 UTC"): the NMOS pair's tail A5 keeps 142.9 mV at fs, 100 C and 158.3 mV at ss, 100 C at VDD 1.3 V |
 | W3 | "start-up removed must void" does not make a dead reference for .op | the .op benches' dead case ties GATE_BUS of kc_bandgap_open to VDD (bandgap_bench-7.5 to 7.7); the copy without start-up (tests/faults/drop_startup.tcl) serves the upward VDD sweep (7.10) | built; passes in `make test-unit` |
 | W4 | the start-up hazard list was too mild | forced offset of 4.5 times the input-referred budget, both signs, every corner, 0 and 100 C | not built yet (`todo:runs:startup_mismatch`) |
 | W5 | mis_sized_mirror changed nothing that signoff simulates | the fault's build is `tclsh cells/kc_bandgap_spice.tcl`, which rewrites the committed netlists from the patched sizes file | built; the faults check of signoff/bandgap.toml |

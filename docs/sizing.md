@@ -172,7 +172,7 @@ A saturation margin is Vsat = 2 / (gm/I) + 4 kT/q.
 | temperature | tc (above) | tt, 50 C |
 | noise | sum of every source's power x gain^2 <= noise_max^2 | ss, 100 C; sf, 0 and 100 C |
 | mismatch | sigma(VREF)^2 <= sigma_max^2; the thesis's offset and resistor-area constraints | tt, 27 C |
-| stability | phase lost beyond the dominant pole <= pm_loss | ff and ss, 0 and 100 C |
+| stability | phase lost beyond the dominant pole <= pm_loss; null_lo <= R_z gm_A6 <= null_hi | ff and ss, 0 and 100 C |
 | startup | v_slew C_gb / I_SU <= t_slew, I_SU = su_ratio I_2 | tt, 27 C; ff and ss, 0 and 100 C |
 | area | transistors + resistors + PNP array + Cc <= a_max | |
 
@@ -225,18 +225,48 @@ round (below).
 **Phase-margin budget.** The loop's unity-gain frequency is bounded by
 w_u = gm_A1 gm_M beta R1' / Cc' (the core's transfer from the gate-driven
 current to the tap difference is beta ((R1 + re) || R_ab - re || R_ab),
-below beta R1). The phase lost beyond the dominant pole is
+below beta R1). The second stage has two nodes: A6's gate X (C_x, the cgg
+of A6 from the fits) and the gate bus (C_gb, cgg of M1 + M2 + M3: the
+simulator's gate capacitance at the operating point). With Cc between
+them through the nulling resistor R_z, the second pole, the zero and a
+third pole are
 
-    w_u (C_gb / gm_A6 + R_th C_in + C_m / (2 gm_A3))
+    p2 = gm_A6 Cc' / (C_x C_gb + Cc' (C_x + C_gb))
+    z  = 1 / (Cc' (R_z' - 1 / gm_A6))
+    p3 = 1 / (R_z' C_x)
 
-with C_gb the gate bus (cgg of M1 + M2 + M3 from the fits: the simulator's
-gate capacitance at the operating point), R_th = alpha Rb' the divider's
-Thevenin resistance at the tap, C_in the pair device's cgg and C_m = 2
-cgg_A3 the load mirror's gate node (design review S5). Cc' is Cc times the
-MiM capacitance per area at the corner over its tt value (kit::camimc:
-1.778, 2.00 and 2.231 fF/um^2 at ff, tt and ss). The budget of 0.52 rad
-leaves a phase margin of 60 deg. The nulling resistor takes the right-half
--plane zero past the crossover and is not in the budget.
+The program holds null_lo <= R_z' gm_A6 <= null_hi (1.1 and 1.7) at every
+stability corner: the zero stays in the left half plane and at or above
+1.4 gm_A6 / Cc', and the budget takes no credit for it. The band is that
+wide because R_z' falls some 23 % from 0 to 100 C while gm_A6, a copy of
+the core's PTAT current in weak inversion, stays nearly flat. Each input of the
+pair (cgg of A1, C_in) sees Ra in series with the impedance of N3 or N4,
+re || R_ab and (R1 + re) || R_ab; the two taps' lags enter the tap
+difference weighted by those impedances, which makes the core's delay
+C_in (Ra + re || R_ab + (R1 + re) || R_ab). Since re = R1 / D, the sum of
+the two impedances is kappa R1 (1 + 2/D), kappa (gp::core_share, just
+below 1) taken at the round's point as lambda is. The phase lost beyond
+the dominant pole is then
+
+    w_u (1/p2 + R_z' C_x + R_core C_in + C_m / (2 gm_A3))
+
+with R_core = Ra' + kappa R1' (1 + 2/D) and C_m = 2 cgg_A3 the load mirror's
+gate node (design review S5). Cc' is Cc times the MiM capacitance per area
+at the corner over its tt value (kit::camimc: 1.778, 2.00 and 2.231
+fF/um^2 at ff, tt and ss); R' is a resistor times the corner's sheet
+resistance over its value at tt, 27 C. The budget of 0.52 rad leaves a
+phase margin of 60 deg.
+
+Two earlier budgets missed the loop bench (docs/bandgap.md, the
+prediction table). The first took p2 = gm_A6 / C_gb, left C_x and R_z out
+and put C_in behind the divider's Thevenin resistance Ra || Rb alone: its
+design read 45.9 deg at ff, 0 C against 60 deg predicted. The loop
+bench's node transfers showed the tap node's lag some 20 deg at the
+crossover, the pair's input capacitance seen through N4's 34 kOhm. The
+second held the zero at or below p2 (R_z' >= (1 + C_x C_gb / Cc'^2 + (C_x
++ C_gb) / Cc') / gm_A6) and counted p3 alone: with the zero below p2 at
+most corners the loop gain flattened between them and crossed over up to
+twice as high as w_u (36.4 deg at ff, 0 C).
 
 **Start-up.** The start-up stage must slew the gate bus by v_slew within
 t_slew: v_slew C_gb / I_SU <= t_slew at each corner of the cgg fits. Its
@@ -281,19 +311,19 @@ changed by this: the factors are a diagnosis, not a sizing.
 
 ## The run
 
-Run "size 2026-12-25 16:34 UTC", made by `tclsh sizing/size.tcl -jobs 6 -local 1 -rounds 10` (`make size` runs it so).
-Fits: made by sizing/fit.tcl in this run, wall time 22.8 s.
+Run "size 2026-12-26 05:15 UTC", made by `tclsh sizing/size.tcl -jobs 6 -local 1 -rounds 10` (`make size` runs it so).
+Fits: made by sizing/fit.tcl in this run, wall time 25.72 s.
 
 Each program was solved in rounds (alpha and the condensed constraints taken from the round before), refitted where its solution left a fit's range, and solved again. The table gives the solves, the refit rounds and the wall time of each.
 
 | program | status | solves | solver time s | refit rounds | refits | wall s |
 |---|---|---|---|---|---|---|
-| 3x3_pmos | optimal | 22 | 20.99 | 5 | 21 | 150.1 |
-| 3x3_nmos | optimal | 33 | 30.32 | 4 | 19 | 170.5 |
-| 5x5_pmos | optimal | 19 | 16.74 | 4 | 18 | 116.9 |
-| 5x5_nmos | optimal | 26 | 22.65 | 3 | 19 | 129 |
-| 7x7_pmos | optimal | 19 | 16.98 | 4 | 18 | 117.8 |
-| 7x7_nmos | optimal | 41 | 38.11 | 5 | 21 | 205.6 |
+| 3x3_pmos | infeasible | 13 | 9.034 | 2 | 11 | 100.8 |
+| 3x3_nmos | optimal | 13 | 8.596 | 4 | 22 | 104 |
+| 5x5_pmos | optimal | 23 | 15.23 | 5 | 22 | 147 |
+| 5x5_nmos | optimal | 31 | 19.81 | 5 | 19 | 155.2 |
+| 7x7_pmos | optimal | 22 | 14.72 | 5 | 22 | 140.6 |
+| 7x7_nmos | optimal | 26 | 16.77 | 4 | 19 | 130.4 |
 
 ## Arrays and OTA types
 
@@ -301,14 +331,15 @@ Each common-centroid array that kouri::pnp_array draws, with its drawn area (gua
 
 | program | N | PNP array um^2 | total area um^2 (objective) | supply uA | noise uV/rtHz | sigma(VREF) mV | PM deg | C_gb pF (tt) | binding groups |
 |---|---|---|---|---|---|---|---|---|---|
-| 3x3_pmos | 8 | 531.00 | 3.706e+04 | 20 | 1.467 (ss:100) | 6.500 | 60.2 (ff:0) | 13.38 | headroom, line, mismatch, ota, stability, supply |
-| 3x3_nmos | 8 | 531.00 | 1.367e+04 | 20 | 0.814 (ss:100) | 6.500 | 60.2 (ff:0) | 5.629 | headroom, line, mismatch, ota, stability, supply |
-| 5x5_pmos | 24 | 1291.43 | 2.092e+04 | 20 | 1.115 (ss:100) | 6.500 | 60.2 (ff:0) | 10.04 | headroom, line, mismatch, ota, stability, supply |
-| 5x5_nmos | 24 | 1291.43 | 1.256e+04 | 20 | 0.724 (ss:100) | 6.500 | 60.2 (ff:0) | 4.968 | headroom, line, mismatch, ota, stability, supply |
-| 7x7_pmos | 48 | 2383.66 | 1.859e+04 | 20 | 1.035 (ss:100) | 6.500 | 60.2 (ff:0) | 9.091 | headroom, line, mismatch, ota, stability, supply |
-| 7x7_nmos | 48 | 2383.66 | 1.273e+04 | 20 | 0.683 (ss:100) | 6.500 | 60.2 (ff:0) | 4.397 | headroom, line, mismatch, ota, stability, supply |
+| 3x3_pmos | 8 | 531.00 | infeasible | | | | | | relaxing any one of: ota (x1.119), supply (x1.258), headroom (x1.008), line (x1.127), mismatch (x1.07), stability (x1.129), area (x1.053) |
+| 3x3_nmos | 8 | 531.00 | 2.421e+04 | 20 | 0.824 (ss:100) | 6.500 | 60.2 (ff:0) | 5.509 | headroom, line, mismatch, ota, stability, supply |
+| 5x5_pmos | 24 | 1291.43 | 2.837e+04 | 20 | 1.132 (ss:100) | 6.500 | 60.2 (ff:0) | 10.82 | headroom, line, mismatch, ota, stability, supply |
+| 5x5_nmos | 24 | 1291.43 | 1.987e+04 | 20 | 0.730 (ss:100) | 6.500 | 60.2 (ff:0) | 4.956 | headroom, line, mismatch, ota, stability, supply |
+| 7x7_pmos | 48 | 2383.66 | 2.454e+04 | 20 | 1.028 (ss:100) | 6.500 | 60.2 (ff:0) | 9.746 | headroom, line, mismatch, ota, stability, supply |
+| 7x7_nmos | 48 | 2383.66 | 2.011e+04 | 20 | 0.688 (ss:100) | 6.500 | 60.2 (ff:0) | 4.454 | headroom, line, mismatch, ota, stability, supply |
 
 An infeasible program names each group whose relaxation alone makes it feasible, with the least factor on that group's limits; the groups so named conflict with the rest. The core's equalities are never relaxed.
+- 3x3_pmos: relaxing noise, startup alone leaves it infeasible.
 
 ## Parameters
 
@@ -329,6 +360,8 @@ The parameters of every program, with the array and the OTA type set by each.
 | line_max | 0.001 | V: VREF(vdd_max) - VREF(vdd_min) |
 | noise_max | 1.5e-6 | V/rtHz: output noise at 1 kHz (row noise) |
 | pm_loss | 0.52 | rad: phase lost beyond the dominant pole (PM 60 deg) |
+| null_lo | 1.1 | R_z gm_A6 at least, at every stability corner |
+| null_hi | 1.7 | R_z gm_A6 at most, at every stability corner (R falls 23 % from 0 to 100 C while gm_A6 stays) |
 | t_slew | 100 | us: time in which start-up slews the gate bus |
 | v_slew | 1.2 | V: gate-bus swing that start-up must slew |
 | su_ratio | 0.5 | start-up current over the OTA's second-stage current I_2 |
@@ -342,44 +375,45 @@ The parameters of every program, with the array and the OTA type set by each.
 | i_ota_min | 1 | uA: floor of the OTA's tail and second-stage currents |
 | i_bias_min | 0.25 | uA: floor of the OTA's bias current |
 
-## Solution written (3x3_nmos, objective area = 1.367e+04 um^2)
+## Solution written (3x3_nmos, objective area = 2.421e+04 um^2)
 
 The sizes written to sizing/solution.tcl, from the feasible 3 x 3 program with the smaller objective.
 
 | variable | value | unit and meaning |
 |---|---|---|
-| Cc | 9.97 | pF: Miller capacitor (MiM) |
-| I_2 | 2.135 | uA: OTA second-stage current |
-| I_3 | 2.919 | uA: current of M3 into the output divider |
+| Cc | 30.12 | pF: Miller capacitor (MiM) |
+| I_2 | 1.736 | uA: OTA second-stage current |
+| I_3 | 2.41 | uA: current of M3 into the output divider |
 | I_B | 0.25 | uA: OTA bias current |
-| I_L | 4.069 | uA: current of each core leg, M1 and M2 |
-| I_Q | 1.744 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
+| I_L | 4.523 | uA: current of each core leg, M1 and M2 |
+| I_Q | 1.928 | uA: emitter current of Q1 (one unit) and of Q2 (N units) |
 | I_T | 1 | uA: OTA tail current |
-| L_A1 | 2.688 | um: OTA input pair, length |
-| L_A3 | 0.5 | um: OTA load mirror, length (thesis constraint 5) |
-| L_A5 | 3.603 | um: length of A5, A7, A8 (thesis constraint 5) |
-| L_A6 | 0.6322 | um: OTA second stage A6, length |
-| L_M | 3.784 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
+| L_A1 | 2.225 | um: OTA input pair, length |
+| L_A3 | 0.5382 | um: OTA load mirror, length (thesis constraint 5) |
+| L_A5 | 5.411 | um: length of A5, A7, A8 (thesis constraint 5) |
+| L_A6 | 0.5371 | um: OTA second stage A6, length |
+| L_M | 3.647 | um: length of M1, M2, M3 and P1 (thesis constraint 5) |
 | L_P2 | 0.5 | um: start-up, length of P2 and P3 (thesis constraint 5) |
-| R_1 | 0.03084 | MOhm: R1, in series with Q2 |
-| R_3 | 0.2378 | MOhm: R3 = R3a + R3b, the output divider |
-| R_3b | 0.2056 | MOhm: R3b, from VREF to VSS |
-| R_ab | 0.2986 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
-| R_b | 0.2969 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
-| W_A1 | 293.8 | um: OTA input pair A1, A2, width |
-| W_A3 | 654.1 | um: OTA load mirror A3, A4, width |
-| W_A5 | 69.02 | um: OTA tail A5, width |
-| W_A6 | 3532 | um: OTA second stage A6, width |
-| W_A7 | 147.4 | um: OTA second-stage current source A7, width |
-| W_A8 | 17.26 | um: OTA bias diode A8, width |
-| W_M | 137.5 | um: width of M1 and M2, the core mirror |
-| W_M3 | 98.66 | um: width of M3, the output mirror |
+| R_1 | 0.02789 | MOhm: R1, in series with Q2 |
+| R_3 | 0.289 | MOhm: R3 = R3a + R3b, the output divider |
+| R_3b | 0.2489 | MOhm: R3b, from VREF to VSS |
+| R_ab | 0.2686 | MOhm: Ra + Rb = Rc + Rd, each divider across the PNPs |
+| R_b | 0.267 | MOhm: Rb = Rd, the lower part of each divider (the OTA's taps) |
+| R_z | 0.02915 | MOhm: nulling resistor in series with Cc |
+| W_A1 | 292.3 | um: OTA input pair A1, A2, width |
+| W_A3 | 844 | um: OTA load mirror A3, A4, width |
+| W_A5 | 116.8 | um: OTA tail A5, width |
+| W_A6 | 2924 | um: OTA second stage A6, width |
+| W_A7 | 202.7 | um: OTA second-stage current source A7, width |
+| W_A8 | 29.2 | um: OTA bias diode A8, width |
+| W_M | 149.9 | um: width of M1 and M2, the core mirror |
+| W_M3 | 79.89 | um: width of M3, the output mirror |
 | W_P1 | 1 | um: start-up, width of P1 |
 | W_P2 | 1 | um: start-up, width of P2 |
 | W_P3 | 1 | um: start-up, width of P3 |
-| W_R | 1.887 | um: width of every resistor (thesis constraint 6) |
+| W_R | 1.949 | um: width of every resistor (thesis constraint 6) |
 
-Resistors: Ra = Rc = 1.677 kOhm, Rb = Rd = 296.9 kOhm, R1 = 30.84 kOhm, R3a = 32.23 kOhm, R3b = 205.6 kOhm; at W_R = 1.887 um and 2157 ohm/sq their lengths are Ra 1.467 um, Rb 259.7 um, R1 26.98 um, R3a 28.19 um, R3b 179.8 um. Ra / R_ab = 0.0100 was used in the last round and 0.0056 results.
+Resistors: Ra = Rc = 1.67 kOhm, Rb = Rd = 267 kOhm, R1 = 27.89 kOhm, R3a = 40.12 kOhm, R3b = 248.9 kOhm; at W_R = 1.949 um and 2152 ohm/sq their lengths are Ra 1.513 um, Rb 241.8 um, R1 25.26 um, R3a 36.34 um, R3b 225.5 um. Ra / R_ab = 0.0100 was used in the last round and 0.0062 results.
 
 ## Predictions at tt, 27 C
 
@@ -387,40 +421,40 @@ Figures of the solution at tt, 27 C, for the comparison with the first simulatio
 
 | figure | value |
 |---|---|
-| I_Q | 1.744 uA |
-| I_L | 4.069 uA |
-| I_3 | 2.919 uA |
-| taps (Rb/R_ab) VEB | 690.2 mV |
+| I_Q | 1.928 uA |
+| I_L | 4.523 uA |
+| I_3 | 2.41 uA |
+| taps (Rb/R_ab) VEB | 692.4 mV |
 | VREF | 600.00 mV |
 | supply current | 14.44 uA |
 | VREF at 0 C | 599.62 mV |
 | VREF at 50 C | 600.09 mV |
 | VREF at 100 C | 599.69 mV |
 | box TC over 0, 27, 50, 100 C | 7.8 ppm/C |
-| VREF(1.8 V) - VREF(1.3 V) | 0.935 mV |
-| noise at 1 kHz | 0.748 uV/rtHz |
+| VREF(1.8 V) - VREF(1.3 V) | 0.943 mV |
+| noise at 1 kHz | 0.760 uV/rtHz |
 | sigma(VREF) | 6.500 mV |
-| offset gain (exact in re) | 5.819 |
-| sigma of the OTA's input offset | 0.508 mV |
-| phase margin | 67.9 deg |
-| gate-bus capacitance C_gb | 5.629 pF |
-| start-up current I_SU = 0.5 I_2, its slew time of 1.2 V | 1.068 uA, 6.327 us |
+| offset gain (exact in re) | 5.798 |
+| sigma of the OTA's input offset | 0.470 mV |
+| phase margin | 67.7 deg |
+| gate-bus capacitance C_gb | 5.509 pF |
+| start-up current I_SU = 0.5 I_2, its slew time of 1.2 V | 0.8678 uA, 7.617 us |
 
 sigma(VREF) by term at tt, 27 C (mV; root-sum-square 6.500 mV):
 
 | term | mV |
 |---|---|
-| M2 | 3.827 |
-| ota | 2.955 |
-| M3 | 2.951 |
-| R1 | 1.756 |
-| R3b | 1.511 |
-| M1 | 1.365 |
-| Rd | 1.195 |
-| Ra | 0.800 |
-| Rc | 0.728 |
-| Rb | 0.480 |
-| Q1 | 0.308 |
+| M2 | 3.745 |
+| M3 | 3.321 |
+| ota | 2.727 |
+| R1 | 1.776 |
+| M1 | 1.337 |
+| R3b | 1.328 |
+| Rd | 1.222 |
+| Ra | 0.815 |
+| Rc | 0.741 |
+| Rb | 0.491 |
+| Q1 | 0.307 |
 | Q2 | 0.099 |
 
 ## Each constraint at its corners
@@ -430,52 +464,53 @@ The figure of each worst-corner constraint at every corner where the program hol
 | figure | limit | tt:27 | sf:0 | ss:0 | ff:0 | ff:100 | ss:100 | fs:100 |
 |---|---|---|---|---|---|---|---|---|
 | supply (uA) | <= 20 uA (ff, 100 C) | 14.44 | 13.52 | 11.75 | 15.96 | **20** | 15.22 | 17.26 |
-| noise (uV/rtHz) | <= 1.5 uV/rtHz | 0.7477 | 0.7351 |  |  |  | **0.8143** |  |
-| line (mV) | <= 1 mV | 0.9346 | **1** | 0.9774 |  | 0.8987 |  |  |
-| pm (deg) | >= 60.2 deg | 67.93 |  | 66.52 | **60.21** | 71.48 | 75.35 |  |
-| cgb (pF) | slewed by I_SU | 5.629 |  | 5.671 | **5.862** | 5.498 | 5.324 |  |
+| noise (uV/rtHz) | <= 1.5 uV/rtHz | 0.7601 | 0.7481 |  |  |  | **0.8244** |  |
+| line (mV) | <= 1 mV | 0.9432 | **1** | 0.9638 |  | 0.9363 |  |  |
+| pm (deg) | >= 60.2 deg | 67.74 |  | 66.61 | **60.21** | 71.53 | 75.44 |  |
+| cgb (pF) | slewed by I_SU | 5.509 |  | 5.549 | **5.736** | 5.382 | 5.213 |  |
 
 Noise at 1 kHz by source at ss:100, the worst noise corner (nV/rtHz, each source alone):
 
 | source | nV/rtHz |
 |---|---|
-| ota | 632.9 |
-| M2 | 364.0 |
-| M3 | 279.4 |
-| M1 | 129.8 |
-| R1 | 123.3 |
-| Q1 | 66.4 |
-| R3b | 63.4 |
-| Rd | 62.9 |
-| Q2 | 60.4 |
-| Ra | 42.1 |
-| Rc | 38.4 |
-| Rb | 25.3 |
+| ota | 639.6 |
+| M2 | 352.7 |
+| M3 | 312.3 |
+| M1 | 125.9 |
+| R1 | 116.6 |
+| R3b | 69.8 |
+| Q1 | 62.9 |
+| Rd | 59.7 |
+| Q2 | 57.2 |
+| Ra | 39.8 |
+| Rc | 36.2 |
+| Rb | 24.0 |
 
 Phase lost beyond the dominant pole at ff:0, the worst phase-margin corner (deg):
 
 | loss | deg |
 |---|---|
-| p2 | 17.92 |
-| tap | 1.38 |
-| mirror | 10.49 |
+| p2 | 12.70 |
+| nulling | 5.83 |
+| tap | 6.53 |
+| mirror | 4.73 |
 
 Headroom at VDD = 1.3 V: each constraint's sides at its corner (V).
 
 | constraint | left | right | margin mV |
 |---|---|---|---|
-| hr_in_sf_0 | 1.6919 | 1.6919 | 0.0 |
+| hr_in_sf_0 | 1.6893 | 1.6893 | 0.0 |
 | hr_out_sf_0 | 1.3000 | 1.3000 | 0.0 |
-| hr_mirror_sf_0 | 0.9472 | 1.3000 | 352.8 |
-| hr_m3_sf_0 | 0.8999 | 1.3000 | 400.1 |
-| hr_in_ss_0 | 1.6563 | 1.7285 | 72.1 |
-| hr_out_ss_0 | 1.2628 | 1.3000 | 37.2 |
-| hr_mirror_ss_0 | 0.9477 | 1.3000 | 352.3 |
-| hr_m3_ss_0 | 0.8996 | 1.3000 | 400.4 |
-| hr_in_ss_100 | 0.5433 | 0.5643 | 21.0 |
-| hr_swing_ss_100 | 0.2193 | 0.9306 | 711.4 |
-| hr_in_fs_100 | 0.5641 | 0.5641 | 0.0 |
-| hr_swing_fs_100 | 0.2201 | 0.8913 | 671.2 |
+| hr_mirror_sf_0 | 0.9493 | 1.3000 | 350.7 |
+| hr_m3_sf_0 | 0.9033 | 1.3000 | 396.7 |
+| hr_in_ss_0 | 1.6538 | 1.7262 | 72.4 |
+| hr_out_ss_0 | 1.2631 | 1.3000 | 36.9 |
+| hr_mirror_ss_0 | 0.9498 | 1.3000 | 350.2 |
+| hr_m3_ss_0 | 0.9032 | 1.3000 | 396.8 |
+| hr_in_ss_100 | 0.5471 | 0.5672 | 20.1 |
+| hr_swing_ss_100 | 0.2188 | 0.9289 | 710.1 |
+| hr_in_fs_100 | 0.5670 | 0.5670 | 0.0 |
+| hr_swing_fs_100 | 0.2196 | 0.8895 | 669.8 |
 
 ## Models and corner fits
 
@@ -493,60 +528,60 @@ R of one unit resistor (W 1.41 um, L 20 um) from the rsh fits of this run, with 
 | sf | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
 | fs | 33.01 | 30.91 | 25.80 | 0.7815 | 0.7804 |
 
-Slope of one PNP unit's VEB at the solution's I_Q = 1.744 uA: at a fixed current (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat), both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat.
+Slope of one PNP unit's VEB at the solution's I_Q = 1.928 uA: at a fixed current (dveb_dt) and with the current following the core's bias law I_Q (T/T0) R(T0)/R(T) (dveb_dt_ptat), both from this run's fits, and their difference beside k/q + Vt |tc1(T)|, tc1(T) = (dR/dT)/R of the corrected unit at T by the card (design review S1). The program uses dveb_dt_ptat.
 
 | corner | T C | dveb_dt mV/K | dveb_dt_ptat mV/K | difference uV/K | k/q + Vt abs(tc1) uV/K |
 |---|---|---|---|---|---|
-| tt | 0 | 1.8226 | 1.6770 | 145.6 | 143.8 |
-| tt | 27 | 1.8682 | 1.7161 | 152.1 | 150.1 |
-| tt | 50 | 1.9040 | 1.7464 | 157.6 | 155.4 |
-| tt | 100 | 1.9737 | 1.8047 | 169.0 | 166.2 |
-| ss | 0 | 1.8107 | 1.6619 | 148.8 | 146.9 |
-| ss | 27 | 1.8490 | 1.6909 | 158.1 | 154.0 |
-| ss | 50 | 1.8847 | 1.7202 | 164.6 | 160.1 |
-| ss | 100 | 1.9615 | 1.7854 | 176.1 | 173.2 |
-| ff | 0 | 1.8366 | 1.6942 | 142.4 | 140.7 |
-| ff | 27 | 1.8753 | 1.7254 | 149.9 | 146.2 |
-| ff | 50 | 1.9112 | 1.7564 | 154.7 | 150.6 |
-| ff | 100 | 1.9881 | 1.8260 | 162.1 | 159.4 |
-| sf | 0 | 1.8180 | 1.6725 | 145.5 | 143.8 |
-| sf | 27 | 1.8570 | 1.7032 | 153.8 | 150.1 |
-| sf | 50 | 1.8931 | 1.7336 | 159.4 | 155.4 |
-| sf | 100 | 1.9704 | 1.8015 | 168.9 | 166.2 |
-| fs | 0 | 1.8175 | 1.6699 | 147.5 | 143.8 |
-| fs | 27 | 1.8629 | 1.7087 | 154.1 | 150.1 |
-| fs | 50 | 1.8985 | 1.7388 | 159.7 | 155.4 |
-| fs | 100 | 1.9751 | 1.8060 | 169.1 | 166.2 |
+| tt | 0 | 1.8137 | 1.6680 | 145.7 | 143.8 |
+| tt | 27 | 1.8593 | 1.7071 | 152.2 | 150.1 |
+| tt | 50 | 1.8951 | 1.7374 | 157.7 | 155.4 |
+| tt | 100 | 1.9648 | 1.7957 | 169.1 | 166.2 |
+| ss | 0 | 1.8018 | 1.6530 | 148.9 | 146.9 |
+| ss | 27 | 1.8405 | 1.6823 | 158.2 | 154.0 |
+| ss | 50 | 1.8761 | 1.7115 | 164.6 | 160.1 |
+| ss | 100 | 1.9526 | 1.7764 | 176.2 | 173.2 |
+| ff | 0 | 1.8277 | 1.6853 | 142.4 | 140.7 |
+| ff | 27 | 1.8667 | 1.7167 | 150.0 | 146.2 |
+| ff | 50 | 1.9026 | 1.7478 | 154.8 | 150.6 |
+| ff | 100 | 1.9792 | 1.8170 | 162.2 | 159.4 |
+| sf | 0 | 1.8091 | 1.6636 | 145.5 | 143.8 |
+| sf | 27 | 1.8484 | 1.6945 | 153.9 | 150.1 |
+| sf | 50 | 1.8844 | 1.7250 | 159.5 | 155.4 |
+| sf | 100 | 1.9615 | 1.7925 | 169.0 | 166.2 |
+| fs | 0 | 1.8089 | 1.6613 | 147.6 | 143.8 |
+| fs | 27 | 1.8543 | 1.7001 | 154.2 | 150.1 |
+| fs | 50 | 1.8898 | 1.7301 | 159.8 | 155.4 |
+| fs | 100 | 1.9661 | 1.7970 | 169.2 | 166.2 |
 
 Output conductance at VDS = VGS (gds) and at the drain voltage that a 1.3 V supply leaves, 2/(gm/I) + 4 kT/q (gds_lo), at each corner of the line-regulation constraint, for M1 and the OTA's second stage A6 at the solution's sizes (design review S3).
 
 | transistor | corner | T C | gds nS | gds_lo nS | gds_lo / gds | fit rms % (gds, gds_lo) |
 |---|---|---|---|---|---|---|
-| M1 | sf | 0 | 82 | 369 | 4.50 | 56.065, 12.873 |
-| M1 | ss | 0 | 82.6 | 370 | 4.47 | 55.779, 12.894 |
-| M1 | ff | 100 | 79.8 | 233 | 2.92 | 47.221, 14.956 |
-| A6 | sf | 0 | 204 | 454 | 2.22 | 7.578, 4.048 |
-| A6 | ss | 0 | 200 | 446 | 2.23 | 7.075, 3.883 |
-| A6 | ff | 100 | 235 | 398 | 1.69 | 6.625, 4.889 |
+| M1 | sf | 0 | 94.2 | 414 | 4.40 | 51.779, 12.213 |
+| M1 | ss | 0 | 94.9 | 415 | 4.37 | 51.534, 12.228 |
+| M1 | ff | 100 | 91.4 | 263 | 2.87 | 43.803, 14.353 |
+| A6 | sf | 0 | 217 | 431 | 1.98 | 6.245, 3.084 |
+| A6 | ss | 0 | 205 | 418 | 2.04 | 4.816, 2.585 |
+| A6 | ff | 100 | 254 | 385 | 1.52 | 5.942, 4.089 |
 
 Gate capacitance of the gate bus, M1 + M2 + M3 at the solution's sizes, from the cgg fits (the simulator's total gate capacitance at the operating point; design review B5, S5).
 
 | corner | T C | C_gb pF |
 |---|---|---|
-| tt | 27 | 5.63 |
-| ff | 0 | 5.8 |
-| ff | 100 | 5.29 |
-| ss | 0 | 5.8 |
-| ss | 100 | 5.29 |
+| tt | 27 | 5.51 |
+| ff | 0 | 5.67 |
+| ff | 100 | 5.18 |
+| ss | 0 | 5.68 |
+| ss | 100 | 5.18 |
 
 Input-referred noise at 1 kHz, sqrt(sfl + sth), of the OTA's input device A1 and of the mirror device M1 at the solution's sizes, and the resistor's noise over 4kTR (sres / 4kT), at the noise corners (design review B2).
 
 | corner | T C | A1 nV/rtHz | M1 nV/rtHz | resistor sres / 4kT |
 |---|---|---|---|---|
-| tt | 27 | 54.3 | 25.8 | 1.0000 |
-| ss | 100 | 64.7 | 28.9 | 1.0000 |
-| sf | 0 | 50.4 | 24.4 | 1.0000 |
-| sf | 100 | 64.6 | 28.9 | 1.0000 |
+| tt | 27 | 56.4 | 24.9 | 1.0000 |
+| ss | 100 | 66.9 | 27.9 | 1.0000 |
+| sf | 0 | 52.5 | 23.6 | 1.0000 |
+| sf | 100 | 66.8 | 27.9 | 1.0000 |
 
 ## Constraints
 
@@ -554,92 +589,100 @@ Each constraint as lhs <= rhs (le) or lhs = rhs (eq), its group, its values at t
 
 | name | group | form | lhs | rhs | lhs/rhs | binds | what |
 |---|---|---|---|---|---|---|---|
-| w_min_W_M | core | le | 0.00727 | 1 | 0.0073 | no | thesis constraint 1: W_M >= 1 um |
-| l_min_L_M | core | le | 0.1321 | 1 | 0.1321 | no | thesis constraint 1: L_M >= 0.5 um |
-| w_min_W_M3 | core | le | 0.01014 | 1 | 0.0101 | no | thesis constraint 1: W_M3 >= 1 um |
+| w_min_W_M | core | le | 0.006671 | 1 | 0.0067 | no | thesis constraint 1: W_M >= 1 um |
+| l_min_L_M | core | le | 0.1371 | 1 | 0.1371 | no | thesis constraint 1: L_M >= 0.5 um |
+| w_min_W_M3 | core | le | 0.01252 | 1 | 0.0125 | no | thesis constraint 1: W_M3 >= 1 um |
 | w_min_W_P1 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P1 >= 1 um |
 | w_min_W_P2 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P2 >= 1 um |
 | l_min_L_P2 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_P2 >= 0.5 um |
 | w_min_W_P3 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: W_P3 >= 1 um |
-| w_min_W_A1 | core | le | 0.003404 | 1 | 0.0034 | no | thesis constraint 1: W_A1 >= 1 um |
-| l_min_L_A1 | core | le | 0.186 | 1 | 0.1860 | no | thesis constraint 1: L_A1 >= 0.5 um |
-| w_min_W_A3 | core | le | 0.001529 | 1 | 0.0015 | no | thesis constraint 1: W_A3 >= 1 um |
-| l_min_L_A3 | core | le | 1 | 1 | 1.0000 | yes | thesis constraint 1: L_A3 >= 0.5 um |
-| w_min_W_A5 | core | le | 0.01449 | 1 | 0.0145 | no | thesis constraint 1: W_A5 >= 1 um |
-| l_min_L_A5 | core | le | 0.1388 | 1 | 0.1388 | no | thesis constraint 1: L_A5 >= 0.5 um |
-| w_min_W_A6 | core | le | 0.0002831 | 1 | 0.0003 | no | thesis constraint 1: W_A6 >= 1 um |
-| l_min_L_A6 | core | le | 0.7909 | 1 | 0.7909 | no | thesis constraint 1: L_A6 >= 0.5 um |
-| w_min_W_A7 | core | le | 0.006786 | 1 | 0.0068 | no | thesis constraint 1: W_A7 >= 1 um |
-| w_min_W_A8 | core | le | 0.05795 | 1 | 0.0580 | no | thesis constraint 1: W_A8 >= 1 um |
-| w_max_W_A1 | core | le | 0.07344 | 1 | 0.0734 | no | W_A1 <= 4000 um |
-| w_max_W_A3 | core | le | 0.1635 | 1 | 0.1635 | no | W_A3 <= 4000 um |
-| w_max_W_A5 | core | le | 0.01726 | 1 | 0.0173 | no | W_A5 <= 4000 um |
-| w_max_W_A6 | core | le | 0.883 | 1 | 0.8830 | no | W_A6 <= 4000 um |
-| w_max_W_A7 | core | le | 0.03684 | 1 | 0.0368 | no | W_A7 <= 4000 um |
-| w_max_W_A8 | core | le | 0.004314 | 1 | 0.0043 | no | W_A8 <= 4000 um |
-| w_max_W_M | core | le | 0.03439 | 1 | 0.0344 | no | W_M <= 4000 um |
-| w_max_W_M3 | core | le | 0.02467 | 1 | 0.0247 | no | W_M3 <= 4000 um |
+| w_min_W_A1 | core | le | 0.003421 | 1 | 0.0034 | no | thesis constraint 1: W_A1 >= 1 um |
+| l_min_L_A1 | core | le | 0.2248 | 1 | 0.2248 | no | thesis constraint 1: L_A1 >= 0.5 um |
+| w_min_W_A3 | core | le | 0.001185 | 1 | 0.0012 | no | thesis constraint 1: W_A3 >= 1 um |
+| l_min_L_A3 | core | le | 0.929 | 1 | 0.9290 | no | thesis constraint 1: L_A3 >= 0.5 um |
+| w_min_W_A5 | core | le | 0.008562 | 1 | 0.0086 | no | thesis constraint 1: W_A5 >= 1 um |
+| l_min_L_A5 | core | le | 0.09241 | 1 | 0.0924 | no | thesis constraint 1: L_A5 >= 0.5 um |
+| w_min_W_A6 | core | le | 0.000342 | 1 | 0.0003 | no | thesis constraint 1: W_A6 >= 1 um |
+| l_min_L_A6 | core | le | 0.9309 | 1 | 0.9309 | no | thesis constraint 1: L_A6 >= 0.5 um |
+| w_min_W_A7 | core | le | 0.004933 | 1 | 0.0049 | no | thesis constraint 1: W_A7 >= 1 um |
+| w_min_W_A8 | core | le | 0.03425 | 1 | 0.0342 | no | thesis constraint 1: W_A8 >= 1 um |
+| w_max_W_A1 | core | le | 0.07308 | 1 | 0.0731 | no | W_A1 <= 4000 um |
+| w_max_W_A3 | core | le | 0.211 | 1 | 0.2110 | no | W_A3 <= 4000 um |
+| w_max_W_A5 | core | le | 0.0292 | 1 | 0.0292 | no | W_A5 <= 4000 um |
+| w_max_W_A6 | core | le | 0.7311 | 1 | 0.7311 | no | W_A6 <= 4000 um |
+| w_max_W_A7 | core | le | 0.05068 | 1 | 0.0507 | no | W_A7 <= 4000 um |
+| w_max_W_A8 | core | le | 0.007299 | 1 | 0.0073 | no | W_A8 <= 4000 um |
+| w_max_W_M | core | le | 0.03747 | 1 | 0.0375 | no | W_M <= 4000 um |
+| w_max_W_M3 | core | le | 0.01997 | 1 | 0.0200 | no | W_M3 <= 4000 um |
 | w_max_W_P1 | core | le | 0.00025 | 1 | 0.0003 | no | W_P1 <= 4000 um |
 | w_max_W_P2 | core | le | 0.00025 | 1 | 0.0003 | no | W_P2 <= 4000 um |
 | w_max_W_P3 | core | le | 0.00025 | 1 | 0.0003 | no | W_P3 <= 4000 um |
-| l_max_L_A1 | core | le | 0.1344 | 1 | 0.1344 | no | L_A1 <= 20 um |
-| l_max_L_A3 | core | le | 0.025 | 1 | 0.0250 | no | L_A3 <= 20 um |
-| l_max_L_A5 | core | le | 0.1801 | 1 | 0.1801 | no | L_A5 <= 20 um |
-| l_max_L_A6 | core | le | 0.03161 | 1 | 0.0316 | no | L_A6 <= 20 um |
-| l_max_L_M | core | le | 0.1892 | 1 | 0.1892 | no | L_M <= 20 um |
+| l_max_L_A1 | core | le | 0.1112 | 1 | 0.1112 | no | L_A1 <= 20 um |
+| l_max_L_A3 | core | le | 0.02691 | 1 | 0.0269 | no | L_A3 <= 20 um |
+| l_max_L_A5 | core | le | 0.2705 | 1 | 0.2705 | no | L_A5 <= 20 um |
+| l_max_L_A6 | core | le | 0.02686 | 1 | 0.0269 | no | L_A6 <= 20 um |
+| l_max_L_M | core | le | 0.1824 | 1 | 0.1824 | no | L_M <= 20 um |
 | l_max_L_P2 | core | le | 0.025 | 1 | 0.0250 | no | L_P2 <= 20 um |
-| wr_min | core | le | 0.1855 | 1 | 0.1855 | no | W_R >= 0.35 um (res_xhigh_po) |
-| wr_max | core | le | 0.3293 | 1 | 0.3293 | no | W_R <= 5.73 um (res_xhigh_po) |
+| wr_min | core | le | 0.1796 | 1 | 0.1796 | no | W_R >= 0.35 um (res_xhigh_po) |
+| wr_max | core | le | 0.3402 | 1 | 0.3402 | no | W_R <= 5.73 um (res_xhigh_po) |
 | ptat | core | eq | 0.05378 | 0.05378 | 1.0000 | yes | PTAT current: I_Q R_1 = (kT/q) D, D = ln 8 |
-| leg | core | eq | 4.069 | 4.069 | 1.0000 | yes | leg current: I_L = I_Q + VEB / R_ab, fitted as a monomial in I_Q and W_R |
+| leg | core | eq | 4.523 | 4.523 | 1.0000 | yes | leg current: I_L = I_Q + VEB / R_ab, fitted as a monomial in I_Q and W_R |
 | vref | core | eq | 0.6 | 0.6 | 1.0000 | yes | VREF = I_3 R_3b |
-| mirror_ratio | core | eq | 401.4 | 401.4 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
-| drain_match | core | eq | 0.6941 | 0.6941 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
-| r3_tap | core | le | 0.8645 | 1 | 0.8645 | no | R_3b <= R_3 |
-| rb_tap | core | le | 0.9944 | 1 | 0.9944 | no | R_b <= R_ab |
-| tc | temperature | eq | 5.351e-05 | 5.351e-05 | 1.0000 | yes | first-order TC at 50 C: R_ab (k/q) D = R_1 |dVEB/dT| along the bias law |
-| av_gain | ota | le | 0.0235 | 1 | 0.0235 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b (tt, 27 C) |
-| ota_balance | ota | eq | 1766 | 1766 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
-| bias_tail | ota | eq | 17.26 | 17.26 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
-| bias_stage2 | ota | eq | 36.84 | 36.84 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
+| mirror_ratio | core | eq | 361.3 | 361.3 | 1.0000 | yes | M3 : M1 = I_3 : I_L (equal lengths) |
+| drain_match | core | eq | 0.6967 | 0.6967 | 1.0000 | yes | M3's drain at VEB, as M1's and M2's |
+| r3_tap | core | le | 0.8612 | 1 | 0.8612 | no | R_3b <= R_3 |
+| rb_tap | core | le | 0.9938 | 1 | 0.9938 | no | R_b <= R_ab |
+| tc | temperature | eq | 4.814e-05 | 4.814e-05 | 1.0000 | yes | first-order TC at 50 C: R_ab (k/q) D = R_1 |dVEB/dT| along the bias law |
+| av_gain | ota | le | 0.03327 | 1 | 0.0333 | no | thesis constraint 7: A_V >= 316.23 R_3b / R_b (tt, 27 C) |
+| ota_balance | ota | eq | 1574 | 1574 | 1.0000 | yes | no systematic offset: (W/L)_A6 / (W/L)_A4 = 2 I_2 / I_T |
+| bias_tail | ota | eq | 29.2 | 29.2 | 1.0000 | yes | A5 mirrors A8: I_T / I_B = W_A5 / W_A8 |
+| bias_stage2 | ota | eq | 50.68 | 50.68 | 1.0000 | yes | A7 mirrors A8: I_2 / I_B = W_A7 / W_A8 |
 | floor_I_T | ota | le | 1 | 1 | 1.0000 | yes | I_T >= 1 uA |
-| floor_I_2 | ota | le | 0.4684 | 1 | 0.4684 | no | I_2 >= 1 uA |
+| floor_I_2 | ota | le | 0.5761 | 1 | 0.5761 | no | I_2 >= 1 uA |
 | floor_I_B | ota | le | 1 | 1 | 1.0000 | yes | I_B >= 0.25 uA |
 | supply_ff_100 | supply | le | 1 | 1 | 1.0000 | yes | supply current at ff, 100 C, low R <= 20 uA |
-| hr_in_sf_0 | headroom | le | 1.692 | 1.692 | 1.0000 | yes | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at sf, 0 C, VDD = vdd_min |
+| hr_in_sf_0 | headroom | le | 1.689 | 1.689 | 1.0000 | yes | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at sf, 0 C, VDD = vdd_min |
 | hr_out_sf_0 | headroom | le | 1.3 | 1.3 | 1.0000 | yes | VSG_M1 + Vsat_A7 <= VDD at sf, 0 C, VDD = vdd_min |
-| hr_mirror_sf_0 | headroom | le | 0.9472 | 1.3 | 0.7286 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at sf, 0 C, VDD = vdd_min |
-| hr_m3_sf_0 | headroom | le | 0.8999 | 1.3 | 0.6922 | no | I_3 R_3 + Vsat_M3 <= VDD at sf, 0 C, VDD = vdd_min |
-| hr_in_ss_0 | headroom | le | 1.656 | 1.728 | 0.9583 | no | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at ss, 0 C, VDD = vdd_min |
-| hr_out_ss_0 | headroom | le | 1.263 | 1.3 | 0.9714 | no | VSG_M1 + Vsat_A7 <= VDD at ss, 0 C, VDD = vdd_min |
-| hr_mirror_ss_0 | headroom | le | 0.9477 | 1.3 | 0.7290 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at ss, 0 C, VDD = vdd_min |
-| hr_m3_ss_0 | headroom | le | 0.8996 | 1.3 | 0.6920 | no | I_3 R_3 + Vsat_M3 <= VDD at ss, 0 C, VDD = vdd_min |
-| hr_in_ss_100 | headroom | le | 0.5433 | 0.5643 | 0.9629 | no | VGS_A1 + Vsat_A5 <= tap at ss, 100 C, VDD = vdd_min |
-| hr_swing_ss_100 | headroom | le | 0.2193 | 0.9306 | 0.2356 | no | Vsat_A6 <= VSG_M1 at ss, 100 C, VDD = vdd_min |
-| hr_in_fs_100 | headroom | le | 0.5641 | 0.5641 | 1.0000 | yes | VGS_A1 + Vsat_A5 <= tap at fs, 100 C, VDD = vdd_min |
-| hr_swing_fs_100 | headroom | le | 0.2201 | 0.8913 | 0.2469 | no | Vsat_A6 <= VSG_M1 at fs, 100 C, VDD = vdd_min |
+| hr_mirror_sf_0 | headroom | le | 0.9493 | 1.3 | 0.7302 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at sf, 0 C, VDD = vdd_min |
+| hr_m3_sf_0 | headroom | le | 0.9033 | 1.3 | 0.6949 | no | I_3 R_3 + Vsat_M3 <= VDD at sf, 0 C, VDD = vdd_min |
+| hr_in_ss_0 | headroom | le | 1.654 | 1.726 | 0.9580 | no | tap + VSG_A3 + Vsat_A1 <= VDD + VGS_A1 (right side condensed) at ss, 0 C, VDD = vdd_min |
+| hr_out_ss_0 | headroom | le | 1.263 | 1.3 | 0.9716 | no | VSG_M1 + Vsat_A7 <= VDD at ss, 0 C, VDD = vdd_min |
+| hr_mirror_ss_0 | headroom | le | 0.9498 | 1.3 | 0.7306 | no | VEB + Vsat_M1 <= VDD (M1's and M2's drains) at ss, 0 C, VDD = vdd_min |
+| hr_m3_ss_0 | headroom | le | 0.9032 | 1.3 | 0.6947 | no | I_3 R_3 + Vsat_M3 <= VDD at ss, 0 C, VDD = vdd_min |
+| hr_in_ss_100 | headroom | le | 0.5471 | 0.5672 | 0.9645 | no | VGS_A1 + Vsat_A5 <= tap at ss, 100 C, VDD = vdd_min |
+| hr_swing_ss_100 | headroom | le | 0.2188 | 0.9289 | 0.2355 | no | Vsat_A6 <= VSG_M1 at ss, 100 C, VDD = vdd_min |
+| hr_in_fs_100 | headroom | le | 0.567 | 0.567 | 1.0000 | yes | VGS_A1 + Vsat_A5 <= tap at fs, 100 C, VDD = vdd_min |
+| hr_swing_fs_100 | headroom | le | 0.2196 | 0.8895 | 0.2469 | no | Vsat_A6 <= VSG_M1 at fs, 100 C, VDD = vdd_min |
 | line_sf_0 | line | le | 1 | 1 | 1.0000 | yes | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at sf, 0 C <= 0.001 V |
-| line_ss_0 | line | le | 0.9774 | 1 | 0.9774 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ss, 0 C <= 0.001 V |
-| line_ff_100 | line | le | 0.8987 | 1 | 0.8987 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ff, 100 C <= 0.001 V |
-| noise_ss_100 | noise | le | 0.2947 | 1 | 0.2947 | no | output noise^2 at 1 kHz at ss, 100 C <= (1.5 uV/rtHz)^2 |
-| noise_sf_0 | noise | le | 0.2401 | 1 | 0.2401 | no | output noise^2 at 1 kHz at sf, 0 C <= (1.5 uV/rtHz)^2 |
-| noise_sf_100 | noise | le | 0.272 | 1 | 0.2720 | no | output noise^2 at 1 kHz at sf, 100 C <= (1.5 uV/rtHz)^2 |
+| line_ss_0 | line | le | 0.9638 | 1 | 0.9638 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ss, 0 C <= 0.001 V |
+| line_ff_100 | line | le | 0.9363 | 1 | 0.9363 | no | VREF(vdd_max) - VREF(vdd_min) = gain_os dV / A_V at ff, 100 C <= 0.001 V |
+| noise_ss_100 | noise | le | 0.302 | 1 | 0.3020 | no | output noise^2 at 1 kHz at ss, 100 C <= (1.5 uV/rtHz)^2 |
+| noise_sf_0 | noise | le | 0.2488 | 1 | 0.2488 | no | output noise^2 at 1 kHz at sf, 0 C <= (1.5 uV/rtHz)^2 |
+| noise_sf_100 | noise | le | 0.2794 | 1 | 0.2794 | no | output noise^2 at 1 kHz at sf, 100 C <= (1.5 uV/rtHz)^2 |
 | sigma_vref | mismatch | le | 1 | 1 | 1.0000 | yes | sigma(VREF)^2 from every mismatch term <= (6.5 mV)^2 |
-| offset | mismatch | le | 0.3493 | 1 | 0.3493 | no | sigma of VREF from the OTA's offset <= 0.005 V |
-| r_area_R_1 | mismatch | le | 0.846 | 1 | 0.8460 | no | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_b | mismatch | le | 0.08787 | 1 | 0.0879 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_3b | mismatch | le | 0.1269 | 1 | 0.1269 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
-| r_area_R_ab | mismatch | le | 0.08737 | 1 | 0.0874 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| offset | mismatch | le | 0.2975 | 1 | 0.2975 | no | sigma of VREF from the OTA's offset <= 0.005 V |
+| r_area_R_1 | mismatch | le | 0.8744 | 1 | 0.8744 | no | thesis constraint 3: area of R_1 >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_b | mismatch | le | 0.09135 | 1 | 0.0914 | no | thesis constraint 3: area of R_b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_3b | mismatch | le | 0.09797 | 1 | 0.0980 | no | thesis constraint 3: area of R_3b >= (A_R / sigma_r)^2 = 43.1 um^2 |
+| r_area_R_ab | mismatch | le | 0.09078 | 1 | 0.0908 | no | thesis constraint 3: area of R_ab >= (A_R / sigma_r)^2 = 43.1 um^2 |
 | pm_ff_0 | stability | le | 1 | 1 | 1.0000 | yes | phase lost at ff, 0 C <= 0.52 rad |
-| pm_ff_100 | stability | le | 0.6216 | 1 | 0.6216 | no | phase lost at ff, 100 C <= 0.52 rad |
-| pm_ss_0 | stability | le | 0.788 | 1 | 0.7880 | no | phase lost at ss, 0 C <= 0.52 rad |
-| pm_ss_100 | stability | le | 0.4918 | 1 | 0.4918 | no | phase lost at ss, 100 C <= 0.52 rad |
-| startup_tt_27 | startup | le | 0.06755 | 1.068 | 0.0633 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at tt, 27 C |
-| startup_ff_0 | startup | le | 0.07034 | 1.18 | 0.0596 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 0 C |
-| startup_ff_100 | startup | le | 0.06598 | 1.478 | 0.0446 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 100 C |
-| startup_ss_0 | startup | le | 0.06805 | 0.8683 | 0.0784 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 0 C |
-| startup_ss_100 | startup | le | 0.06389 | 1.125 | 0.0568 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 100 C |
-| area | area | le | 0.3418 | 1 | 0.3418 | no | area <= 40000 um^2 |
+| pm_ff_100 | stability | le | 0.6199 | 1 | 0.6199 | no | phase lost at ff, 100 C <= 0.52 rad |
+| pm_ss_0 | stability | le | 0.7851 | 1 | 0.7851 | no | phase lost at ss, 0 C <= 0.52 rad |
+| pm_ss_100 | stability | le | 0.4888 | 1 | 0.4888 | no | phase lost at ss, 100 C <= 0.52 rad |
+| null_lo_ff_0 | stability | le | 1.1 | 1.247 | 0.8825 | no | R_z gm_A6 >= 1.1 at ff, 0 C: the zero in the left half plane |
+| null_hi_ff_0 | stability | le | 1.247 | 1.7 | 0.7333 | no | R_z gm_A6 <= 1.7 at ff, 0 C: the zero above gm_A6 / (0.7 Cc) |
+| null_lo_ff_100 | stability | le | 1.1 | 1.1 | 1.0000 | yes | R_z gm_A6 >= 1.1 at ff, 100 C: the zero in the left half plane |
+| null_hi_ff_100 | stability | le | 1.1 | 1.7 | 0.6471 | no | R_z gm_A6 <= 1.7 at ff, 100 C: the zero above gm_A6 / (0.7 Cc) |
+| null_lo_ss_0 | stability | le | 1.1 | 1.284 | 0.8570 | no | R_z gm_A6 >= 1.1 at ss, 0 C: the zero in the left half plane |
+| null_hi_ss_0 | stability | le | 1.284 | 1.7 | 0.7550 | no | R_z gm_A6 <= 1.7 at ss, 0 C: the zero above gm_A6 / (0.7 Cc) |
+| null_lo_ss_100 | stability | le | 1.1 | 1.123 | 0.9797 | no | R_z gm_A6 >= 1.1 at ss, 100 C: the zero in the left half plane |
+| null_hi_ss_100 | stability | le | 1.123 | 1.7 | 0.6604 | no | R_z gm_A6 <= 1.7 at ss, 100 C: the zero above gm_A6 / (0.7 Cc) |
+| startup_tt_27 | startup | le | 0.0661 | 0.8678 | 0.0762 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at tt, 27 C |
+| startup_ff_0 | startup | le | 0.06884 | 0.9593 | 0.0718 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 0 C |
+| startup_ff_100 | startup | le | 0.06459 | 1.202 | 0.0537 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ff, 100 C |
+| startup_ss_0 | startup | le | 0.06659 | 0.7059 | 0.0943 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 0 C |
+| startup_ss_100 | startup | le | 0.06255 | 0.9145 | 0.0684 | no | start-up (0.5 I_2) slews the gate bus by 1.2 V in 100 us at ss, 100 C |
+| area | area | le | 0.6052 | 1 | 0.6052 | no | area <= 40000 um^2 |
 
 Thesis constraints 5 (equal lengths) and 6 (equal resistor widths) hold by construction: one length variable for each group (L_M for M1, M2, M3, P1; L_P2 for P2, P3; L_A5 for A5, A7, A8; L_A3 for A3, A4; L_A1 for A1, A2) and one width W_R.
 
@@ -649,17 +692,17 @@ I_L at a corner as the monomial c I_Q^eI W_R^eW that gp.tcl fits (I_Q and W_R th
 
 | corner | c | eI | eW | rms % | max % |
 |---|---|---|---|---|---|
-| ff:0 | 2.5070 | 1.0507 | 0.00020 | 0.014 | 0.024 |
-| ff:100 | 3.1412 | 1.0516 | -0.00062 | 0.026 | 0.044 |
-| fs:100 | 2.7109 | 1.0513 | -0.00051 | 0.026 | 0.043 |
-| sf:0 | 2.1228 | 1.0506 | 0.00041 | 0.014 | 0.024 |
-| sf:100 | 2.7058 | 1.0513 | -0.00051 | 0.026 | 0.044 |
-| ss:0 | 1.8445 | 1.0505 | 0.00057 | 0.014 | 0.024 |
-| ss:100 | 2.3905 | 1.0511 | -0.00045 | 0.025 | 0.043 |
-| tt:0 | 2.1264 | 1.0506 | 0.00041 | 0.014 | 0.024 |
-| tt:100 | 2.7095 | 1.0513 | -0.00051 | 0.026 | 0.044 |
-| tt:27 | 2.2684 | 1.0507 | -0.00001 | 0.016 | 0.028 |
-| tt:50 | 2.3979 | 1.0508 | -0.00027 | 0.019 | 0.032 |
+| ff:0 | 2.5066 | 1.0510 | 0.00020 | 0.014 | 0.024 |
+| ff:100 | 3.1404 | 1.0519 | -0.00062 | 0.026 | 0.044 |
+| fs:100 | 2.7103 | 1.0516 | -0.00051 | 0.026 | 0.044 |
+| sf:0 | 2.1225 | 1.0509 | 0.00041 | 0.014 | 0.024 |
+| sf:100 | 2.7052 | 1.0516 | -0.00051 | 0.026 | 0.044 |
+| ss:0 | 1.8443 | 1.0508 | 0.00057 | 0.014 | 0.024 |
+| ss:100 | 2.3900 | 1.0514 | -0.00045 | 0.025 | 0.043 |
+| tt:0 | 2.1261 | 1.0509 | 0.00041 | 0.014 | 0.024 |
+| tt:100 | 2.7089 | 1.0516 | -0.00051 | 0.026 | 0.044 |
+| tt:27 | 2.2680 | 1.0510 | -0.00001 | 0.016 | 0.028 |
+| tt:50 | 2.3975 | 1.0511 | -0.00027 | 0.019 | 0.032 |
 
 ## Fits used
 
@@ -667,143 +710,148 @@ Every fit row that the written program reads, with its error and range.
 
 | scope | device | corner | quantity | c | eW | eL | eI | rms % | max % | W range | L range | I range |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| all | pnp_05v5 | tt:27 | veb | 0.6796 | 0.00000 | 0.00000 | 0.03781 | 0.011 | 0.018 | -..- | -..- | 0.8666..3.466 |
-| all | pnp_05v5 | tt:50 | veb | 0.6351 | 0.00000 | 0.00000 | 0.04345 | 0.015 | 0.024 | -..- | -..- | 0.8666..3.466 |
-| all | pnp_05v5 | tt:50 | dveb_dt_ptat | 0.001797 | 0.00000 | 0.00000 | -0.05093 | 0.031 | 0.049 | -..- | -..- | 0.8666..3.466 |
-| A1 | nfet_01v8 | tt:27 | gm | 22.46 | 0.02145 | -0.01540 | 0.97857 | 0.831 | 2.581 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A6 | pfet_01v8 | tt:27 | gm | 11.24 | 0.09807 | -0.09536 | 0.90106 | 1.151 | 5.011 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A1 | nfet_01v8 | tt:27 | gds | 0.1673 | 0.04791 | -0.35855 | 0.95068 | 5.801 | 8.630 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | gds | 0.03486 | 0.05288 | -1.42032 | 0.94697 | 10.614 | 14.569 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A6 | pfet_01v8 | tt:27 | gds | 0.0318 | 0.05657 | -1.56141 | 0.94337 | 7.239 | 9.605 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A7 | nfet_01v8 | tt:27 | gds | 0.09181 | 0.21811 | -0.48758 | 0.78832 | 23.633 | 71.162 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| all | pnp_05v5 | ff:100 | veb | 0.5298 | 0.00000 | 0.00000 | 0.05967 | 0.029 | 0.045 | -..- | -..- | 0.8666..3.466 |
-| all | pnp_05v5 | sf:0 | veb | 0.7287 | 0.00000 | 0.00000 | 0.03214 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
-| A3 | pfet_01v8 | sf:0 | vgs | 1.241 | -0.05308 | 0.09335 | 0.05310 | 0.407 | 0.967 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | sf:0 | gm_id | 24.27 | 0.02344 | -0.01630 | -0.02346 | 0.885 | 2.762 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | sf:0 | vgs | 0.6895 | -0.09161 | 0.02575 | 0.09188 | 1.017 | 2.181 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| M1 | pfet_01v8 | sf:0 | vgs | 1.257 | -0.05171 | 0.05602 | 0.05184 | 0.361 | 1.916 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| A7 | nfet_01v8 | sf:0 | gm_id | 15.34 | 0.15880 | -0.15630 | -0.16803 | 28.765 | 141.332 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| M1 | pfet_01v8 | sf:0 | gm_id | 13.22 | 0.12498 | -0.13094 | -0.12492 | 8.639 | 37.855 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | sf:0 | gm_id | 14.09 | 0.10389 | -0.11057 | -0.10389 | 5.724 | 24.820 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| all | pnp_05v5 | ss:0 | veb | 0.7346 | 0.00000 | 0.00000 | 0.03193 | 0.008 | 0.012 | -..- | -..- | 0.8666..3.466 |
-| A3 | pfet_01v8 | ss:0 | vgs | 1.214 | -0.05504 | 0.10074 | 0.05508 | 0.432 | 0.986 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | ss:0 | gm_id | 24.27 | 0.02351 | -0.01664 | -0.02354 | 0.878 | 2.749 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | ss:0 | vgs | 0.7243 | -0.08269 | 0.01956 | 0.08279 | 1.022 | 1.987 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| M1 | pfet_01v8 | ss:0 | vgs | 1.228 | -0.05289 | 0.05823 | 0.05306 | 0.365 | 1.912 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| A7 | nfet_01v8 | ss:0 | gm_id | 15.25 | 0.16038 | -0.15741 | -0.16928 | 29.028 | 142.771 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| M1 | pfet_01v8 | ss:0 | gm_id | 13.23 | 0.12475 | -0.13027 | -0.12467 | 8.618 | 37.760 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ss:0 | gm_id | 14.09 | 0.10373 | -0.10998 | -0.10370 | 5.709 | 24.760 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| all | pnp_05v5 | ss:100 | veb | 0.5407 | 0.00000 | 0.00000 | 0.05854 | 0.028 | 0.044 | -..- | -..- | 0.8666..3.466 |
-| A1 | nfet_01v8 | ss:100 | vgs | 0.8222 | -0.16044 | 0.05333 | 0.16132 | 2.478 | 5.999 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A5 | nfet_01v8 | ss:100 | gm_id | 12.12 | 0.17639 | -0.18907 | -0.18903 | 27.412 | 118.246 | 1.387..177.8 | 1.479..20 | 0.5..2 |
-| A6 | pfet_01v8 | ss:100 | gm_id | 12.08 | 0.07728 | -0.07462 | -0.07754 | 1.203 | 4.498 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| M1 | pfet_01v8 | ss:100 | vgs | 1.087 | -0.07881 | 0.08857 | 0.07901 | 0.331 | 1.883 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| all | pnp_05v5 | fs:100 | veb | 0.5363 | 0.00000 | 0.00000 | 0.05901 | 0.029 | 0.044 | -..- | -..- | 0.8666..3.466 |
-| A1 | nfet_01v8 | fs:100 | vgs | 0.8231 | -0.15419 | 0.04971 | 0.15494 | 2.373 | 5.736 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A5 | nfet_01v8 | fs:100 | gm_id | 12.25 | 0.17354 | -0.18827 | -0.18791 | 27.040 | 117.310 | 1.387..177.8 | 1.479..20 | 0.5..2 |
-| A6 | pfet_01v8 | fs:100 | gm_id | 12.11 | 0.07700 | -0.07406 | -0.07726 | 1.208 | 4.502 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| M1 | pfet_01v8 | fs:100 | vgs | 1.034 | -0.08274 | 0.09578 | 0.08307 | 0.321 | 1.776 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| A1 | nfet_01v8 | sf:0 | gds_lo | 0.3252 | 0.02265 | -0.36892 | 0.97700 | 4.922 | 9.182 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | sf:0 | gds_lo | 0.08876 | 0.06919 | -0.80581 | 0.93280 | 5.198 | 10.682 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A6 | pfet_01v8 | sf:0 | gds_lo | 0.08981 | 0.06242 | -0.87035 | 0.93694 | 4.048 | 10.107 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A7 | nfet_01v8 | sf:0 | gds_lo | 0.2447 | 0.11668 | -0.41117 | 0.87607 | 25.673 | 148.427 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| A1 | nfet_01v8 | sf:0 | gm | 24.27 | 0.02344 | -0.01630 | 0.97654 | 0.885 | 2.762 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A6 | pfet_01v8 | sf:0 | gm | 11.87 | 0.09123 | -0.08716 | 0.90793 | 2.084 | 8.417 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A1 | nfet_01v8 | ss:0 | gds_lo | 0.3201 | 0.02230 | -0.36036 | 0.97737 | 4.515 | 8.270 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ss:0 | gds_lo | 0.08799 | 0.06923 | -0.78894 | 0.93279 | 4.940 | 10.502 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A6 | pfet_01v8 | ss:0 | gds_lo | 0.08929 | 0.06233 | -0.84887 | 0.93704 | 3.883 | 9.981 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A7 | nfet_01v8 | ss:0 | gds_lo | 0.2382 | 0.11870 | -0.40595 | 0.87506 | 26.411 | 153.914 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| A1 | nfet_01v8 | ss:0 | gm | 24.27 | 0.02351 | -0.01664 | 0.97646 | 0.878 | 2.749 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A6 | pfet_01v8 | ss:0 | gm | 11.89 | 0.09086 | -0.08593 | 0.90830 | 2.105 | 8.432 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A1 | nfet_01v8 | ff:100 | gds_lo | 0.2337 | 0.02345 | -0.42109 | 0.97602 | 6.153 | 10.770 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ff:100 | gds_lo | 0.08603 | 0.04781 | -0.91912 | 0.95270 | 6.476 | 11.261 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A6 | pfet_01v8 | ff:100 | gds_lo | 0.08335 | 0.04627 | -1.00612 | 0.95354 | 4.889 | 7.613 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A7 | nfet_01v8 | ff:100 | gds_lo | 0.1851 | 0.10590 | -0.45489 | 0.88391 | 25.406 | 149.215 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| A1 | nfet_01v8 | ff:100 | gm | 18.46 | 0.01883 | -0.01409 | 0.98127 | 0.793 | 2.355 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A6 | pfet_01v8 | ff:100 | gm | 12.14 | 0.07676 | -0.07506 | 0.92298 | 1.217 | 4.538 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A3 | pfet_01v8 | ss:100 | gm | 12.21 | 0.07528 | -0.07598 | 0.92537 | 1.421 | 5.058 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | ss:100 | gm | 18.45 | 0.01895 | -0.01451 | 0.98115 | 0.749 | 2.287 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | ss:100 | sfl | 1.398e-12 | -1.05189 | -0.85114 | 0.05754 | 5.460 | 29.019 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | ss:100 | sth | 1.413e-15 | -0.00411 | -0.01361 | -0.99482 | 2.327 | 8.462 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ss:100 | sfl | 6.324e-13 | -1.18804 | -0.43268 | 0.19788 | 6.203 | 39.533 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | ss:100 | sth | 6.977e-16 | -0.00912 | -0.04852 | -0.98983 | 1.385 | 5.327 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | ss:100 | gm | 10.63 | 0.12329 | -0.13544 | 0.87681 | 6.199 | 30.198 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | ss:100 | sfl | 2.05e-13 | -0.88478 | -1.00624 | -0.11569 | 4.371 | 14.413 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | ss:100 | sth | 1.946e-15 | -0.28306 | 0.25853 | -0.71670 | 5.709 | 19.630 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ss:100 | gm | 11.22 | 0.10452 | -0.11873 | 0.89550 | 3.847 | 18.677 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | ss:100 | sfl | 1.941e-13 | -0.86696 | -1.00965 | -0.13345 | 3.049 | 11.687 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | ss:100 | sth | 1.886e-15 | -0.27326 | 0.24533 | -0.72656 | 4.126 | 14.376 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A3 | pfet_01v8 | sf:0 | gm | 11.44 | 0.09612 | -0.10330 | 0.90644 | 1.967 | 8.370 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | sf:0 | sfl | 9.99e-13 | -1.04240 | -0.86226 | 0.04417 | 3.060 | 10.615 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | sf:0 | sth | 7.577e-16 | -0.00768 | -0.00569 | -0.99176 | 2.346 | 8.160 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | sf:0 | sfl | 7.785e-13 | -1.19252 | -0.40117 | 0.19139 | 7.586 | 34.739 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | sf:0 | sth | 3.968e-16 | -0.01849 | -0.03693 | -0.98048 | 1.393 | 5.449 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | sf:0 | gm | 13.22 | 0.12499 | -0.13089 | 0.87507 | 8.639 | 37.856 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | sf:0 | sfl | 1.49e-13 | -0.84835 | -1.06182 | -0.15192 | 6.248 | 24.913 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | sf:0 | sth | 1.176e-15 | -0.30643 | 0.28703 | -0.69323 | 5.509 | 19.650 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | sf:0 | gm | 14.09 | 0.10389 | -0.11051 | 0.89610 | 5.724 | 24.822 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | sf:0 | sfl | 1.379e-13 | -0.82419 | -1.07408 | -0.17596 | 4.119 | 16.610 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | sf:0 | sth | 1.142e-15 | -0.29781 | 0.27590 | -0.70192 | 3.993 | 14.354 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| all | pnp_05v5 | sf:100 | veb | 0.534 | 0.00000 | 0.00000 | 0.05920 | 0.029 | 0.045 | -..- | -..- | 0.8666..3.466 |
-| A3 | pfet_01v8 | sf:100 | gm | 12.24 | 0.07501 | -0.07676 | 0.92561 | 1.430 | 5.083 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | sf:100 | gm | 18.45 | 0.01888 | -0.01423 | 0.98123 | 0.768 | 2.309 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | sf:100 | sfl | 1.378e-12 | -1.04720 | -0.86151 | 0.05149 | 4.573 | 21.681 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | sf:100 | sth | 1.431e-15 | -0.00765 | -0.01122 | -0.99126 | 2.174 | 8.071 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | sf:100 | sfl | 6.402e-13 | -1.18930 | -0.43249 | 0.19978 | 6.504 | 41.700 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | sf:100 | sth | 6.974e-16 | -0.00875 | -0.05018 | -0.99021 | 1.388 | 5.382 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | sf:100 | gm | 10.62 | 0.12363 | -0.13624 | 0.87644 | 6.219 | 30.285 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | sf:100 | sfl | 2.063e-13 | -0.88515 | -1.00828 | -0.11516 | 4.363 | 14.519 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | sf:100 | sth | 1.948e-15 | -0.28326 | 0.25921 | -0.71644 | 5.721 | 19.670 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | sf:100 | gm | 11.22 | 0.10481 | -0.11947 | 0.89519 | 3.860 | 18.733 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | sf:100 | sfl | 1.953e-13 | -0.86718 | -1.01204 | -0.13299 | 3.034 | 11.641 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | sf:100 | sth | 1.888e-15 | -0.27339 | 0.24601 | -0.72634 | 4.135 | 14.406 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A1 | nfet_01v8 | tt:27 | gm_id | 22.46 | 0.02145 | -0.01540 | -0.02143 | 0.831 | 2.581 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | gm | 11.03 | 0.10018 | -0.10804 | 0.90228 | 1.171 | 4.322 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | tt:27 | gm_id | 12.41 | 0.11930 | -0.12562 | -0.11924 | 8.033 | 36.216 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | tt:27 | gm_id | 13.2 | 0.09846 | -0.10562 | -0.09846 | 5.258 | 23.448 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| all | pnp_05v5 | ff:0 | veb | 0.7263 | 0.00000 | 0.00000 | 0.03226 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
-| A1 | nfet_01v8 | ff:0 | gm | 24.28 | 0.02338 | -0.01619 | 0.97659 | 0.905 | 2.808 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| M1 | pfet_01v8 | ff:0 | gm | 13.28 | 0.12361 | -0.12948 | 0.87641 | 8.605 | 37.746 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | ff:0 | cgg | 5.316 | 0.89199 | 1.09016 | 0.10803 | 1.183 | 3.871 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ff:0 | cgg | 5.362 | 0.89007 | 1.09035 | 0.10997 | 0.846 | 2.651 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A6 | pfet_01v8 | ff:0 | gm | 11.86 | 0.09157 | -0.08667 | 0.90758 | 2.061 | 8.346 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A1 | nfet_01v8 | ff:0 | cgg | 6.131 | 0.91928 | 1.01758 | 0.08025 | 1.373 | 4.176 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ff:0 | cgg | 4.834 | 0.90517 | 0.99880 | 0.09462 | 2.204 | 5.813 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | ff:0 | gm | 11.43 | 0.09642 | -0.10306 | 0.90614 | 1.952 | 8.287 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | ff:100 | gm | 10.67 | 0.12242 | -0.13513 | 0.87762 | 6.165 | 30.089 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | ff:100 | cgg | 4.969 | 0.88223 | 1.09815 | 0.11780 | 0.702 | 1.911 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ff:100 | cgg | 5.003 | 0.88071 | 1.09739 | 0.11933 | 0.559 | 1.340 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A1 | nfet_01v8 | ff:100 | cgg | 5.787 | 0.92319 | 1.00619 | 0.07629 | 1.934 | 5.610 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ff:100 | cgg | 4.045 | 0.93329 | 0.96714 | 0.06686 | 1.803 | 3.963 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | ff:100 | gm | 12.28 | 0.07465 | -0.07630 | 0.92594 | 1.436 | 5.082 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | ss:0 | gm | 13.23 | 0.12476 | -0.13024 | 0.87533 | 8.618 | 37.760 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | ss:0 | cgg | 5.318 | 0.89193 | 1.09017 | 0.10805 | 1.184 | 3.905 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ss:0 | cgg | 5.365 | 0.89000 | 1.09038 | 0.10998 | 0.846 | 2.677 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A1 | nfet_01v8 | ss:0 | cgg | 6.109 | 0.91858 | 1.02138 | 0.08094 | 1.324 | 4.037 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ss:0 | cgg | 4.866 | 0.90386 | 0.99769 | 0.09588 | 2.180 | 5.827 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | ss:0 | gm | 11.44 | 0.09587 | -0.10217 | 0.90670 | 1.980 | 8.396 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | ss:100 | cgg | 4.972 | 0.88204 | 1.09840 | 0.11794 | 0.697 | 1.943 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | ss:100 | cgg | 5.006 | 0.88050 | 1.09772 | 0.11947 | 0.552 | 1.327 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A6 | pfet_01v8 | ss:100 | gm | 12.08 | 0.07728 | -0.07462 | 0.92246 | 1.203 | 4.499 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A1 | nfet_01v8 | ss:100 | cgg | 5.766 | 0.92230 | 1.01034 | 0.07718 | 1.866 | 5.473 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | ss:100 | cgg | 4.059 | 0.93233 | 0.96570 | 0.06781 | 1.762 | 4.038 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | tt:27 | cgg | 5.219 | 0.88704 | 1.09485 | 0.11297 | 1.073 | 3.413 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | tt:27 | cgg | 5.264 | 0.88511 | 1.09495 | 0.11490 | 0.776 | 2.169 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A1 | nfet_01v8 | tt:27 | sfl | 1.095e-12 | -1.04368 | -0.86092 | 0.04668 | 3.676 | 15.953 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A1 | nfet_01v8 | tt:27 | sth | 9.112e-16 | -0.00570 | -0.00816 | -0.99360 | 2.379 | 8.305 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | sfl | 7.98e-13 | -1.20735 | -0.38860 | 0.20763 | 5.098 | 23.929 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | sth | 4.724e-16 | -0.01661 | -0.03934 | -0.98234 | 1.410 | 5.431 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| M1 | pfet_01v8 | tt:27 | gm | 12.41 | 0.11930 | -0.12560 | 0.88076 | 8.033 | 36.216 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | tt:27 | sfl | 1.634e-13 | -0.84892 | -1.05760 | -0.15137 | 5.513 | 22.683 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M1 | pfet_01v8 | tt:27 | sth | 1.364e-15 | -0.29849 | 0.27798 | -0.70118 | 5.578 | 19.667 | 51.14..268.5 | 1.97..10.47 | 1.528..8.122 |
-| M3 | pfet_01v8 | tt:27 | gm | 13.2 | 0.09846 | -0.10559 | 0.90153 | 5.258 | 23.448 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | tt:27 | sfl | 1.52e-13 | -0.82577 | -1.06855 | -0.17438 | 3.572 | 14.479 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| M3 | pfet_01v8 | tt:27 | sth | 1.323e-15 | -0.28950 | 0.26622 | -0.71022 | 4.042 | 14.391 | 44.41..177.6 | 1.97..7.88 | 1.344..5.374 |
-| A1 | nfet_01v8 | tt:27 | cgg | 6.013 | 0.91977 | 1.01606 | 0.07974 | 1.523 | 4.574 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | cgg | 4.496 | 0.91535 | 0.98549 | 0.08469 | 2.092 | 5.612 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A1 | nfet_01v8 | tt:27 | gds_lo | 0.2926 | 0.02193 | -0.38184 | 0.97770 | 5.111 | 9.333 | 95.14..1090 | 0.5..5.736 | 0.25..1 |
-| A3 | pfet_01v8 | tt:27 | gds_lo | 0.08352 | 0.07006 | -0.84360 | 0.93185 | 5.435 | 8.640 | 120.9..1076 | 0.5..1.693 | 0.25..1 |
-| A6 | pfet_01v8 | tt:27 | gds_lo | 0.0835 | 0.06476 | -0.91539 | 0.93461 | 4.120 | 7.521 | 656.4..4000 | 0.5..1.267 | 1.187..9.188 |
-| A7 | nfet_01v8 | tt:27 | gds_lo | 0.2218 | 0.11464 | -0.42310 | 0.87754 | 26.273 | 153.011 | 4.702..525.1 | 0.5..20 | 1.187..9.188 |
-| all | pnp_05v5 | tt:0 | veb | 0.7308 | 0.00000 | 0.00000 | 0.03208 | 0.008 | 0.013 | -..- | -..- | 0.8666..3.466 |
-| all | pnp_05v5 | tt:100 | veb | 0.5357 | 0.00000 | 0.00000 | 0.05906 | 0.029 | 0.044 | -..- | -..- | 0.8666..3.466 |
+| all | pnp_05v5 | tt:27 | veb | 0.6797 | 0.00000 | 0.00000 | 0.03768 | 0.011 | 0.017 | -..- | -..- | 0.96..3.84 |
+| all | pnp_05v5 | tt:50 | veb | 0.6352 | 0.00000 | 0.00000 | 0.04328 | 0.015 | 0.023 | -..- | -..- | 0.96..3.84 |
+| all | pnp_05v5 | tt:50 | dveb_dt_ptat | 0.001797 | 0.00000 | 0.00000 | -0.05128 | 0.032 | 0.051 | -..- | -..- | 0.96..3.84 |
+| A1 | nfet_01v8 | tt:27 | gm | 22.26 | 0.02285 | -0.01638 | 0.97718 | 0.883 | 2.824 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gm | 11.13 | 0.10003 | -0.08708 | 0.89979 | 0.789 | 2.660 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | tt:27 | gds | 0.1645 | 0.05010 | -0.35893 | 0.94736 | 8.428 | 12.929 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gds | 0.03596 | 0.04986 | -1.40114 | 0.94995 | 11.462 | 15.732 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gds | 0.03008 | 0.05628 | -1.67511 | 0.94370 | 5.931 | 8.322 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A7 | nfet_01v8 | tt:27 | gds | 0.09624 | 0.19049 | -0.45217 | 0.81229 | 22.645 | 73.709 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| all | pnp_05v5 | ff:100 | veb | 0.5299 | 0.00000 | 0.00000 | 0.05935 | 0.029 | 0.045 | -..- | -..- | 0.96..3.84 |
+| all | pnp_05v5 | sf:0 | veb | 0.7288 | 0.00000 | 0.00000 | 0.03205 | 0.008 | 0.013 | -..- | -..- | 0.96..3.84 |
+| A3 | pfet_01v8 | sf:0 | vgs | 1.234 | -0.05236 | 0.09211 | 0.05232 | 0.448 | 1.071 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | gm_id | 24.02 | 0.02508 | -0.01705 | -0.02511 | 0.928 | 3.016 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | vgs | 0.681 | -0.08981 | 0.02391 | 0.09020 | 0.950 | 2.113 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| M1 | pfet_01v8 | sf:0 | vgs | 1.256 | -0.05172 | 0.05653 | 0.05185 | 0.351 | 1.840 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A7 | nfet_01v8 | sf:0 | gm_id | 16.57 | 0.12293 | -0.12198 | -0.13440 | 24.124 | 128.841 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| M1 | pfet_01v8 | sf:0 | gm_id | 13.26 | 0.12425 | -0.12999 | -0.12476 | 8.485 | 37.128 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | sf:0 | gm_id | 14.24 | 0.09553 | -0.10184 | -0.09661 | 6.560 | 29.349 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| all | pnp_05v5 | ss:0 | veb | 0.7346 | 0.00000 | 0.00000 | 0.03184 | 0.008 | 0.012 | -..- | -..- | 0.96..3.84 |
+| A3 | pfet_01v8 | ss:0 | vgs | 1.207 | -0.05432 | 0.09981 | 0.05429 | 0.487 | 1.112 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | ss:0 | gm_id | 24 | 0.02518 | -0.01711 | -0.02522 | 0.937 | 3.030 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | ss:0 | vgs | 0.7176 | -0.08131 | 0.01747 | 0.08144 | 0.961 | 1.928 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| M1 | pfet_01v8 | ss:0 | vgs | 1.227 | -0.05290 | 0.05879 | 0.05307 | 0.356 | 1.834 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A7 | nfet_01v8 | ss:0 | gm_id | 16.48 | 0.12408 | -0.12265 | -0.13538 | 24.338 | 130.086 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ss:0 | gm_id | 13.26 | 0.12402 | -0.12933 | -0.12451 | 8.463 | 37.031 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ss:0 | gm_id | 14.24 | 0.09538 | -0.10129 | -0.09643 | 6.545 | 29.279 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| all | pnp_05v5 | ss:100 | veb | 0.5408 | 0.00000 | 0.00000 | 0.05823 | 0.027 | 0.043 | -..- | -..- | 0.96..3.84 |
+| A1 | nfet_01v8 | ss:100 | vgs | 0.7911 | -0.15464 | 0.04627 | 0.15592 | 2.504 | 7.134 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A5 | nfet_01v8 | ss:100 | gm_id | 12.63 | 0.12239 | -0.12398 | -0.13548 | 26.297 | 133.329 | 2.038..249.4 | 0.5..20 | 0.5..2 |
+| A6 | pfet_01v8 | ss:100 | gm_id | 12.56 | 0.07152 | -0.06628 | -0.07154 | 1.277 | 4.239 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ss:100 | vgs | 1.086 | -0.07883 | 0.08916 | 0.07902 | 0.316 | 1.819 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| all | pnp_05v5 | fs:100 | veb | 0.5364 | 0.00000 | 0.00000 | 0.05869 | 0.028 | 0.043 | -..- | -..- | 0.96..3.84 |
+| A1 | nfet_01v8 | fs:100 | vgs | 0.7939 | -0.14888 | 0.04361 | 0.14996 | 2.359 | 6.769 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A5 | nfet_01v8 | fs:100 | gm_id | 12.71 | 0.12094 | -0.12357 | -0.13469 | 26.042 | 132.375 | 2.038..249.4 | 0.5..20 | 0.5..2 |
+| A6 | pfet_01v8 | fs:100 | gm_id | 12.6 | 0.07121 | -0.06437 | -0.07124 | 1.279 | 4.251 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | fs:100 | vgs | 1.033 | -0.08279 | 0.09655 | 0.08309 | 0.308 | 1.708 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A1 | nfet_01v8 | sf:0 | gds_lo | 0.3216 | 0.02398 | -0.36868 | 0.97547 | 6.408 | 11.411 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | gds_lo | 0.0863 | 0.07414 | -0.79403 | 0.92838 | 5.370 | 9.735 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | sf:0 | gds_lo | 0.0841 | 0.06805 | -0.92797 | 0.93179 | 3.084 | 7.248 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A7 | nfet_01v8 | sf:0 | gds_lo | 0.2599 | 0.08877 | -0.38059 | 0.90274 | 18.563 | 106.493 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| A1 | nfet_01v8 | sf:0 | gm | 24.02 | 0.02508 | -0.01705 | 0.97489 | 0.928 | 3.016 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A6 | pfet_01v8 | sf:0 | gm | 11.27 | 0.09965 | -0.08461 | 0.90013 | 1.424 | 6.202 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ss:0 | gds_lo | 0.3173 | 0.02364 | -0.36192 | 0.97583 | 6.106 | 10.742 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | gds_lo | 0.08484 | 0.07484 | -0.76653 | 0.92773 | 4.662 | 9.350 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | ss:0 | gds_lo | 0.08358 | 0.06858 | -0.88304 | 0.93127 | 2.585 | 6.965 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A7 | nfet_01v8 | ss:0 | gds_lo | 0.255 | 0.08956 | -0.37662 | 0.90205 | 18.971 | 110.094 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ss:0 | gm | 24 | 0.02518 | -0.01711 | 0.97478 | 0.937 | 3.030 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A6 | pfet_01v8 | ss:0 | gm | 11.27 | 0.09934 | -0.08472 | 0.90044 | 1.447 | 6.266 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ff:100 | gds_lo | 0.2308 | 0.02460 | -0.41560 | 0.97456 | 7.793 | 13.239 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | gds_lo | 0.08825 | 0.04531 | -0.90861 | 0.95509 | 7.228 | 12.900 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | ff:100 | gds_lo | 0.082 | 0.04260 | -1.09362 | 0.95738 | 4.089 | 6.199 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A7 | nfet_01v8 | ff:100 | gds_lo | 0.1919 | 0.08276 | -0.42220 | 0.90919 | 18.196 | 105.039 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ff:100 | gm | 18.35 | 0.01984 | -0.01564 | 0.98035 | 0.846 | 2.541 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A6 | pfet_01v8 | ff:100 | gm | 12.64 | 0.07093 | -0.06399 | 0.92905 | 1.288 | 4.295 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A3 | pfet_01v8 | ss:100 | gm | 12.66 | 0.06967 | -0.07005 | 0.93075 | 1.652 | 5.485 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | gm | 18.32 | 0.01999 | -0.01542 | 0.98020 | 0.828 | 2.515 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | sfl | 1.321e-12 | -1.04296 | -0.84889 | 0.04874 | 5.340 | 26.222 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | ss:100 | sth | 1.455e-15 | -0.00867 | -0.00520 | -0.98975 | 2.889 | 11.320 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | sfl | 9.788e-13 | -1.25334 | -0.36790 | 0.28955 | 39.301 | 305.174 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | sth | 6.733e-16 | -0.00394 | -0.05532 | -0.99478 | 1.324 | 4.942 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | ss:100 | gm | 10.66 | 0.12265 | -0.13495 | 0.87668 | 6.064 | 29.520 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | ss:100 | sfl | 2.019e-13 | -0.88349 | -1.00092 | -0.11533 | 4.327 | 14.080 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | ss:100 | sth | 1.95e-15 | -0.28311 | 0.25704 | -0.71676 | 5.616 | 19.348 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ss:100 | gm | 11.28 | 0.10073 | -0.11553 | 0.89795 | 4.283 | 21.559 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | ss:100 | sfl | 1.947e-13 | -0.87326 | -1.00039 | -0.12456 | 3.914 | 17.208 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | ss:100 | sth | 1.861e-15 | -0.26342 | 0.23555 | -0.73657 | 4.962 | 16.843 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A3 | pfet_01v8 | sf:0 | gm | 11.12 | 0.10018 | -0.10997 | 0.90299 | 1.714 | 7.509 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | sfl | 9.773e-13 | -1.03886 | -0.86005 | 0.03989 | 3.131 | 11.571 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | sf:0 | sth | 7.807e-16 | -0.01208 | 0.00174 | -0.98652 | 2.900 | 11.205 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | sfl | 1.012e-12 | -1.23188 | -0.36756 | 0.23738 | 10.437 | 55.632 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | sf:0 | sth | 3.816e-16 | -0.01271 | -0.04451 | -0.98608 | 1.331 | 5.085 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | sf:0 | gm | 13.26 | 0.12426 | -0.12991 | 0.87523 | 8.485 | 37.129 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | sf:0 | sfl | 1.469e-13 | -0.84700 | -1.05760 | -0.15194 | 6.163 | 24.452 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | sf:0 | sth | 1.178e-15 | -0.30649 | 0.28585 | -0.69339 | 5.422 | 19.386 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | sf:0 | gm | 14.23 | 0.09554 | -0.10176 | 0.90338 | 6.560 | 29.350 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | sf:0 | sfl | 1.371e-13 | -0.82193 | -1.07529 | -0.17594 | 4.473 | 18.514 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | sf:0 | sth | 1.128e-15 | -0.28788 | 0.26548 | -0.71218 | 4.858 | 17.100 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| all | pnp_05v5 | sf:100 | veb | 0.5341 | 0.00000 | 0.00000 | 0.05887 | 0.028 | 0.044 | -..- | -..- | 0.96..3.84 |
+| A3 | pfet_01v8 | sf:100 | gm | 12.69 | 0.06944 | -0.07003 | 0.93097 | 1.665 | 5.530 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | gm | 18.34 | 0.01989 | -0.01543 | 0.98031 | 0.834 | 2.513 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | sfl | 1.31e-12 | -1.03927 | -0.85861 | 0.04338 | 4.603 | 19.789 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | sf:100 | sth | 1.469e-15 | -0.01161 | -0.00400 | -0.98666 | 2.721 | 11.020 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | sf:100 | sfl | 1.011e-12 | -1.25761 | -0.36428 | 0.29577 | 43.074 | 335.398 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | sf:100 | sth | 6.732e-16 | -0.00357 | -0.05809 | -0.99515 | 1.320 | 5.032 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | sf:100 | gm | 10.65 | 0.12300 | -0.13576 | 0.87631 | 6.083 | 29.606 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | sf:100 | sfl | 2.033e-13 | -0.88395 | -1.00305 | -0.11478 | 4.318 | 14.028 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | sf:100 | sth | 1.952e-15 | -0.28332 | 0.25774 | -0.71652 | 5.629 | 19.390 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | sf:100 | gm | 11.27 | 0.10100 | -0.11625 | 0.89765 | 4.297 | 21.623 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | sf:100 | sfl | 1.959e-13 | -0.87350 | -1.00273 | -0.12411 | 3.900 | 17.181 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | sf:100 | sth | 1.863e-15 | -0.26355 | 0.23617 | -0.73638 | 4.973 | 16.879 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A1 | nfet_01v8 | tt:27 | gm_id | 22.26 | 0.02285 | -0.01638 | -0.02282 | 0.883 | 2.824 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gm | 11.09 | 0.09909 | -0.10813 | 0.90351 | 1.243 | 4.440 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | gm_id | 12.45 | 0.11858 | -0.12478 | -0.11916 | 7.881 | 35.486 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | tt:27 | gm_id | 13.32 | 0.09145 | -0.09855 | -0.09264 | 5.966 | 27.530 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| all | pnp_05v5 | ff:0 | veb | 0.7264 | 0.00000 | 0.00000 | 0.03217 | 0.008 | 0.013 | -..- | -..- | 0.96..3.84 |
+| A1 | nfet_01v8 | ff:0 | gm | 24.04 | 0.02501 | -0.01730 | 0.97494 | 0.936 | 3.044 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| M1 | pfet_01v8 | ff:0 | gm | 13.32 | 0.12288 | -0.12853 | 0.87659 | 8.451 | 37.022 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A6 | pfet_01v8 | ff:0 | cgg | 4.692 | 0.91202 | 1.02195 | 0.08798 | 1.745 | 5.460 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ff:0 | cgg | 5.328 | 0.89218 | 1.08861 | 0.10786 | 1.150 | 3.660 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ff:0 | cgg | 5.388 | 0.88811 | 1.09142 | 0.11198 | 1.014 | 3.050 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A6 | pfet_01v8 | ff:0 | gm | 11.27 | 0.09991 | -0.08228 | 0.89987 | 1.400 | 6.088 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ff:0 | cgg | 6.114 | 0.92001 | 1.01323 | 0.07921 | 1.369 | 4.131 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ff:0 | cgg | 4.59 | 0.91310 | 0.97892 | 0.08692 | 2.387 | 7.046 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | ff:0 | gm | 11.11 | 0.10037 | -0.10906 | 0.90279 | 1.713 | 7.394 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | ff:100 | gm | 10.7 | 0.12179 | -0.13466 | 0.87749 | 6.029 | 29.413 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A6 | pfet_01v8 | ff:100 | cgg | 4.011 | 0.93750 | 1.00033 | 0.06249 | 1.173 | 3.817 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ff:100 | cgg | 4.985 | 0.88246 | 1.09599 | 0.11752 | 0.723 | 1.941 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ff:100 | cgg | 5.022 | 0.88024 | 1.09628 | 0.11972 | 0.657 | 1.572 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A1 | nfet_01v8 | ff:100 | cgg | 5.792 | 0.92330 | 1.00213 | 0.07582 | 1.890 | 5.643 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | cgg | 3.905 | 0.93862 | 0.95019 | 0.06161 | 1.775 | 4.562 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | ff:100 | gm | 12.73 | 0.06910 | -0.06884 | 0.93129 | 1.673 | 5.544 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | ss:0 | gm | 13.26 | 0.12404 | -0.12927 | 0.87548 | 8.463 | 37.031 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| A6 | pfet_01v8 | ss:0 | cgg | 4.745 | 0.91012 | 1.03750 | 0.08988 | 1.733 | 4.697 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ss:0 | cgg | 5.329 | 0.89215 | 1.08862 | 0.10788 | 1.150 | 3.693 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ss:0 | cgg | 5.391 | 0.88804 | 1.09144 | 0.11199 | 1.014 | 3.087 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A1 | nfet_01v8 | ss:0 | cgg | 6.072 | 0.91891 | 1.02246 | 0.08028 | 1.009 | 3.396 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | cgg | 4.619 | 0.91133 | 0.99005 | 0.08865 | 2.473 | 6.660 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | ss:0 | gm | 11.12 | 0.10005 | -0.10950 | 0.90313 | 1.718 | 7.564 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | ss:100 | cgg | 4.039 | 0.93616 | 1.01627 | 0.06383 | 1.204 | 3.361 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| M1 | pfet_01v8 | ss:100 | cgg | 4.987 | 0.88229 | 1.09627 | 0.11767 | 0.715 | 1.920 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | ss:100 | cgg | 5.025 | 0.88002 | 1.09663 | 0.11988 | 0.646 | 1.553 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A6 | pfet_01v8 | ss:100 | gm | 12.56 | 0.07152 | -0.06628 | 0.92846 | 1.278 | 4.239 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | ss:100 | cgg | 5.753 | 0.92203 | 1.01147 | 0.07706 | 1.528 | 4.952 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | ss:100 | cgg | 3.912 | 0.93739 | 0.96134 | 0.06283 | 1.980 | 4.400 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | cgg | 5.232 | 0.88725 | 1.09314 | 0.11276 | 1.045 | 3.233 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | tt:27 | cgg | 5.288 | 0.88349 | 1.09549 | 0.11653 | 0.914 | 2.643 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A1 | nfet_01v8 | tt:27 | sfl | 1.059e-12 | -1.03844 | -0.85848 | 0.04104 | 3.697 | 14.414 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A1 | nfet_01v8 | tt:27 | sth | 9.399e-16 | -0.01032 | -0.00066 | -0.98858 | 2.921 | 11.310 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | sfl | 1.002e-12 | -1.24148 | -0.36288 | 0.25086 | 9.391 | 59.933 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | sth | 4.542e-16 | -0.01084 | -0.04698 | -0.98796 | 1.348 | 5.133 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| M1 | pfet_01v8 | tt:27 | gm | 12.45 | 0.11859 | -0.12475 | 0.88084 | 7.881 | 35.486 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | tt:27 | sfl | 1.61e-13 | -0.84755 | -1.05314 | -0.15130 | 5.433 | 22.205 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M1 | pfet_01v8 | tt:27 | sth | 1.366e-15 | -0.29856 | 0.27670 | -0.70131 | 5.490 | 19.405 | 55.18..302.4 | 1.867..9.897 | 1.86..9.042 |
+| M3 | pfet_01v8 | tt:27 | gm | 13.32 | 0.09145 | -0.09852 | 0.90735 | 5.966 | 27.530 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | tt:27 | sfl | 1.515e-13 | -0.82611 | -1.06669 | -0.17163 | 3.921 | 15.906 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| M3 | pfet_01v8 | tt:27 | sth | 1.306e-15 | -0.27959 | 0.25597 | -0.72043 | 4.899 | 17.041 | 39.42..201.9 | 1.867..8.572 | 1.179..4.809 |
+| A6 | pfet_01v8 | tt:27 | cgg | 4.404 | 0.92115 | 1.02160 | 0.07883 | 1.555 | 4.725 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A1 | nfet_01v8 | tt:27 | cgg | 5.992 | 0.92014 | 1.01451 | 0.07904 | 1.344 | 4.257 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | cgg | 4.287 | 0.92231 | 0.97263 | 0.07793 | 2.248 | 6.359 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A1 | nfet_01v8 | tt:27 | gds_lo | 0.2894 | 0.02323 | -0.38096 | 0.97617 | 6.689 | 11.714 | 52.38..1014 | 0.5..4.743 | 0.25..1 |
+| A3 | pfet_01v8 | tt:27 | gds_lo | 0.08333 | 0.07115 | -0.82696 | 0.93095 | 5.766 | 10.349 | 159.9..1671 | 0.5..1.799 | 0.25..1 |
+| A6 | pfet_01v8 | tt:27 | gds_lo | 0.08043 | 0.06561 | -0.97518 | 0.93426 | 3.188 | 4.855 | 578.5..4000 | 0.5..1.071 | 0.8909..6.509 |
+| A7 | nfet_01v8 | tt:27 | gds_lo | 0.235 | 0.08709 | -0.39204 | 0.90425 | 18.928 | 109.757 | 6.185..682 | 0.5..20 | 0.8909..6.509 |
+| all | pnp_05v5 | tt:0 | veb | 0.7308 | 0.00000 | 0.00000 | 0.03199 | 0.008 | 0.012 | -..- | -..- | 0.96..3.84 |
+| all | pnp_05v5 | tt:100 | veb | 0.5358 | 0.00000 | 0.00000 | 0.05874 | 0.028 | 0.044 | -..- | -..- | 0.96..3.84 |

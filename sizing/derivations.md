@@ -171,7 +171,7 @@ A saturation margin is Vsat = 2 / (gm/I) + 4 kT/q.
 | temperature | tc (above) | tt, 50 C |
 | noise | sum of every source's power x gain^2 <= noise_max^2 | ss, 100 C; sf, 0 and 100 C |
 | mismatch | sigma(VREF)^2 <= sigma_max^2; the thesis's offset and resistor-area constraints | tt, 27 C |
-| stability | phase lost beyond the dominant pole <= pm_loss | ff and ss, 0 and 100 C |
+| stability | phase lost beyond the dominant pole <= pm_loss; null_lo <= R_z gm_A6 <= null_hi | ff and ss, 0 and 100 C |
 | startup | v_slew C_gb / I_SU <= t_slew, I_SU = su_ratio I_2 | tt, 27 C; ff and ss, 0 and 100 C |
 | area | transistors + resistors + PNP array + Cc <= a_max | |
 
@@ -224,18 +224,48 @@ round (below).
 **Phase-margin budget.** The loop's unity-gain frequency is bounded by
 w_u = gm_A1 gm_M beta R1' / Cc' (the core's transfer from the gate-driven
 current to the tap difference is beta ((R1 + re) || R_ab - re || R_ab),
-below beta R1). The phase lost beyond the dominant pole is
+below beta R1). The second stage has two nodes: A6's gate X (C_x, the cgg
+of A6 from the fits) and the gate bus (C_gb, cgg of M1 + M2 + M3: the
+simulator's gate capacitance at the operating point). With Cc between
+them through the nulling resistor R_z, the second pole, the zero and a
+third pole are
 
-    w_u (C_gb / gm_A6 + R_th C_in + C_m / (2 gm_A3))
+    p2 = gm_A6 Cc' / (C_x C_gb + Cc' (C_x + C_gb))
+    z  = 1 / (Cc' (R_z' - 1 / gm_A6))
+    p3 = 1 / (R_z' C_x)
 
-with C_gb the gate bus (cgg of M1 + M2 + M3 from the fits: the simulator's
-gate capacitance at the operating point), R_th = alpha Rb' the divider's
-Thevenin resistance at the tap, C_in the pair device's cgg and C_m = 2
-cgg_A3 the load mirror's gate node (design review S5). Cc' is Cc times the
-MiM capacitance per area at the corner over its tt value (kit::camimc:
-1.778, 2.00 and 2.231 fF/um^2 at ff, tt and ss). The budget of 0.52 rad
-leaves a phase margin of 60 deg. The nulling resistor takes the right-half
--plane zero past the crossover and is not in the budget.
+The program holds null_lo <= R_z' gm_A6 <= null_hi (1.1 and 1.7) at every
+stability corner: the zero stays in the left half plane and at or above
+1.4 gm_A6 / Cc', and the budget takes no credit for it. The band is that
+wide because R_z' falls some 23 % from 0 to 100 C while gm_A6, a copy of
+the core's PTAT current in weak inversion, stays nearly flat. Each input of the
+pair (cgg of A1, C_in) sees Ra in series with the impedance of N3 or N4,
+re || R_ab and (R1 + re) || R_ab; the two taps' lags enter the tap
+difference weighted by those impedances, which makes the core's delay
+C_in (Ra + re || R_ab + (R1 + re) || R_ab). Since re = R1 / D, the sum of
+the two impedances is kappa R1 (1 + 2/D), kappa (gp::core_share, just
+below 1) taken at the round's point as lambda is. The phase lost beyond
+the dominant pole is then
+
+    w_u (1/p2 + R_z' C_x + R_core C_in + C_m / (2 gm_A3))
+
+with R_core = Ra' + kappa R1' (1 + 2/D) and C_m = 2 cgg_A3 the load mirror's
+gate node (design review S5). Cc' is Cc times the MiM capacitance per area
+at the corner over its tt value (kit::camimc: 1.778, 2.00 and 2.231
+fF/um^2 at ff, tt and ss); R' is a resistor times the corner's sheet
+resistance over its value at tt, 27 C. The budget of 0.52 rad leaves a
+phase margin of 60 deg.
+
+Two earlier budgets missed the loop bench (docs/bandgap.md, the
+prediction table). The first took p2 = gm_A6 / C_gb, left C_x and R_z out
+and put C_in behind the divider's Thevenin resistance Ra || Rb alone: its
+design read 45.9 deg at ff, 0 C against 60 deg predicted. The loop
+bench's node transfers showed the tap node's lag some 20 deg at the
+crossover, the pair's input capacitance seen through N4's 34 kOhm. The
+second held the zero at or below p2 (R_z' >= (1 + C_x C_gb / Cc'^2 + (C_x
++ C_gb) / Cc') / gm_A6) and counted p3 alone: with the zero below p2 at
+most corners the loop gain flattened between them and crossed over up to
+twice as high as w_u (36.4 deg at ff, 0 C).
 
 **Start-up.** The start-up stage must slew the gate bus by v_slew within
 t_slew: v_slew C_gb / I_SU <= t_slew at each corner of the cgg fits. Its
