@@ -19,7 +19,7 @@ VENV    := $(B)/venv
 JOBS    ?= 2
 
 .PHONY: all venv models size quantise netlists pnp-areas body-compare layout checks check-centroid signoff pending test test-unit test-tcl \
-        test-magic test-sizing test-sizing-suite predictions crossing clean
+        test-magic test-sizing test-sizing-suite predictions crossing startup-hazard clean
 
 all: models size quantise netlists layout signoff
 
@@ -85,6 +85,13 @@ predictions:
 # (benches/crossing.tcl); writes $(B)/crossing/crossing.md. Not run in CI.
 crossing:
 	@tclsh benches/crossing.tcl $(B)/crossing
+
+# The startup bench on kc_bandgap's schematic over the 30 fixed-seed
+# mismatch samples at the five corners, 0 and 100 C, 1 us and 1 ms ramps:
+# 600 runs, JOBS at once (benches/hazard.tcl); writes $(B)/hazard/hazard.md
+# and hazard.tsv, and fails when a run does not start. Not run in CI.
+startup-hazard:
+	@tclsh benches/hazard.tcl -jobs $(JOBS) $(B)/hazard
 
 # ---- layouts: cells/NAME.tcl drawn by the kouri library in Magic ---------
 layout: $(CELLS:%=$(B)/gds/%.gds)

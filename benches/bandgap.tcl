@@ -2,7 +2,8 @@
 #  bandgap.tcl -- benches of kc_bandgap, run by signoff
 # ============================================================================
 #
-#   tclsh benches/bandgap.tcl BENCH        BENCH: vref, idd, tc, vdd or loop
+#   tclsh benches/bandgap.tcl BENCH        BENCH: vref, idd, tc, vdd, loop,
+#                                          noise or psrr
 #
 # signoff runs it as a command bench, once for each corner, temperature
 # and mismatch sample, from the project's root, with SIGNOFF_HEADER (the
@@ -21,6 +22,11 @@
 #                      through a Tian probe from OTA_OUT to GATE_BUS, the
 #                      least where |T| falls through 0 dB, deg
 #          ugf_khz     where |T| falls through 0 dB at that margin, kHz
+#   noise  vn_1k_uv    output spot noise of VREF at 1 kHz by .noise,
+#                      uV/rtHz; each schematic device's share of it in
+#                      noise_devices.txt of the run folder
+#   psrr   psrr_1k_db  -20 log10 |v(vref)| at 1 kHz, .ac with AC 1 on
+#                      VDD, dB; a gain below 1e-10 reads 200 dB
 #
 # A reference stuck at zero current passes most rows, so every figure
 # rests on two guards: VREF inside 0.4 to 0.8 V, and the PTAT voltage
@@ -28,6 +34,8 @@
 # 20 mV (about 40 % of its value at 0 C). They hold at the operating
 # point, at every temperature of tc, at {vdd} and the sweep's last
 # point of vdd, and at the operating point under the .ac sweeps of loop.
+# noise and psrr hold them at the .op and again at the operating point
+# that their own .noise or .ac solved (ngspice keeps it with keepopinfo).
 # A guard that fails prints which, with its values, and no figure. An
 # ngspice error, a failed measure, a missing or unparsed value voids the
 # run the same way. Every void exits 1.
@@ -37,7 +45,7 @@ source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval bandgap {
     # Benches: bench_NAME runs the decks, figure_NAME gives the figure
-    variable benches {vref idd tc vdd loop}
+    variable benches {vref idd tc vdd loop noise psrr}
 
     # Cell of each bench, its ports on XDUT and the guard probe
     variable cells {
@@ -50,6 +58,8 @@ namespace eval bandgap {
         tc    kc_bandgap
         vdd   kc_bandgap
         loop  kc_bandgap_open
+        noise kc_bandgap
+        psrr  kc_bandgap
     }
     variable cell     kc_bandgap    ;# cell of the bench that runs
 
@@ -90,6 +100,11 @@ namespace eval bandgap {
     variable ac_stop    1e9         ;# Hz
     variable ac_points  20          ;# a decade
     variable dc_phase   45          ;# deg, largest |phase| at ac_start
+
+    # Noise and supply rejection: one point at spot
+    variable spot       1e3         ;# Hz
+    variable whole      0.01        ;# largest |sum of generators / total - 1|, power
+    variable psrr_cap   200         ;# dB, read for a gain at or below 10^(-cap/20)
 
     # Forced offset of A1 in V (bandgap::offset_netlist), 0 for none
     variable offset   0
@@ -427,6 +442,77 @@ proc bandgap::read_ac {path} {
     return $rows
 }
 
+# An ASCII raw file of one real point, as ngspice's write leaves it under
+# 'set filetype=ascii': header lines 'Key: value' up to 'Variables:', a
+# line 'INDEX NAME TYPE' for each of No. Variables, then 'Values:' and the
+# values one a line, the point's index 0 before the first. Returns a dict
+# name -> value. A count that does not match, a complex plot, a repeated
+# name, a value that is not a number or text after the values fails.
+proc bandgap::read_raw {path} {
+    if {![file readable $path]} { error "no table [file tail $path]: the deck did not write it" }
+    set f [open $path r]
+    set lines [split [read $f] \n]
+    close $f
+    set what [file tail $path]
+
+    # header
+    set head [dict create]
+    set i 0
+    while {$i < [llength $lines] && [string trim [lindex $lines $i]] ne "Variables:"} {
+        if {[regexp {^([^:]+):(.*)$} [lindex $lines $i] -> key value]} {
+            dict set head $key [string trim $value]
+        }
+        incr i
+    }
+    if {$i == [llength $lines]} { error "$what: no 'Variables:' line" }
+    foreach {key want} {Flags real {No. Points} 1} {
+        if {![dict exists $head $key]} { error "$what: no '$key:' line" }
+        if {[dict get $head $key] ne $want} { error "$what: $key '[dict get $head $key]', need '$want'" }
+    }
+    set count ""
+    if {[dict exists $head "No. Variables"]} { set count [dict get $head "No. Variables"] }
+    if {![string is integer -strict $count] || $count < 1} { error "$what: No. Variables '$count' is not a count" }
+
+    # names
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        incr i
+        set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {[llength $fields] != 3 || [lindex $fields 0] ne $k} {
+            error "$what line [expr {$i + 1}]: not variable $k as 'INDEX NAME TYPE' (cut short or garbled)"
+        }
+        lappend names [lindex $fields 1]
+    }
+    incr i
+    if {[string trim [lindex $lines $i]] ne "Values:"} {
+        error "$what line [expr {$i + 1}]: no 'Values:' line after the $count variables"
+    }
+
+    # values
+    set out [dict create]
+    foreach name $names {
+        incr i
+        set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {[dict size $out] == 0} {
+            if {[llength $fields] != 2 || [lindex $fields 0] ne "0"} {
+                error "$what line [expr {$i + 1}]: not 'INDEX VALUE' of point 0 (cut short or garbled)"
+            }
+            set fields [lrange $fields 1 end]
+        }
+        if {[llength $fields] != 1} {
+            error "$what line [expr {$i + 1}]: [llength $fields] values, need 1 (cut short or garbled)"
+        }
+        set v [lindex $fields 0]
+        if {![is_number $v]} { error "$what line [expr {$i + 1}]: '$v' is not a number" }
+        if {[dict exists $out $name]} { error "$what: vector '$name' is given twice" }
+        dict set out $name [expr {double($v)}]
+    }
+    foreach l [lrange $lines [expr {$i + 1}] end] {
+        if {[string trim $l] ne ""} { error "$what: text after the values of its one point: '[string trim $l]'" }
+    }
+    return $out
+}
+
 # ----------------------------------------------------------------------------
 #  Guards
 # ----------------------------------------------------------------------------
@@ -563,6 +649,170 @@ proc bandgap::loop_margin {rows} {
         if {[lindex $c 1] < $margin} { lassign $c frequency margin }
     }
     return [list $margin $frequency $crossings]
+}
+
+# Generators of a noise plot (read_raw's dict) by ngspice device. Beside
+# onoise_spectrum, the output spot noise, the plot holds for each device
+# its total, onoise_DEVICE (onoise.DEVICE under BSIM4), and each of its
+# generators, named as the total with _GENERATOR (.GENERATOR) added. A
+# generator belongs to the longest total its name extends. Returns
+# {total devices}: onoise_spectrum, and a dict device -> generator ->
+# value, in V/rtHz. A vector of neither form, a total without generators
+# or one that its generators' powers do not give within whole fails.
+proc bandgap::noise_generators {values} {
+    foreach k {frequency onoise_spectrum inoise_spectrum} {
+        if {![dict exists $values $k]} { error "the noise plot has no vector $k" }
+    }
+    set rest [dict create]
+    dict for {name v} $values {
+        if {$name in {frequency onoise_spectrum inoise_spectrum}} continue
+        if {![regexp {^onoise[._](.+)$} $name -> r]} { error "noise vector '$name' is not an output noise" }
+        dict set rest $r $v
+    }
+
+    # prefixes of each name that are names too, shortest first
+    set totals [dict create]
+    set prefixes [dict create]
+    dict for {r v} $rest {
+        set found {}
+        foreach at [regexp -all -indices -inline {[._]} $r] {
+            set p [string range $r 0 [expr {[lindex $at 0] - 1}]]
+            if {[dict exists $rest $p]} { lappend found $p }
+        }
+        dict set prefixes $r $found
+        if {[llength $found]} { dict set totals [lindex $found end] 1 }
+    }
+
+    # each generator under the longest total it extends
+    set devices [dict create]
+    dict for {r v} $rest {
+        if {[dict exists $totals $r]} continue
+        set device ""
+        foreach p [dict get $prefixes $r] {
+            if {[dict exists $totals $p]} { set device $p }
+        }
+        if {$device eq ""} { error "noise vector of '$r' is neither a device's total nor one of its generators" }
+        dict set devices $device [string range $r [expr {[string length $device] + 1}] end] $v
+    }
+    dict for {device -} $totals {
+        if {![dict exists $devices $device]} { error "noise vector of '$device' has no generators" }
+        set sum 0.0
+        dict for {g v} [dict get $devices $device] { set sum [expr {$sum + $v * $v}] }
+        set t [dict get $rest $device]
+        if {![adds_up $sum [expr {$t * $t}]]} {
+            error [format "the generators of %s give %.6g V^2/Hz, its total %.6g V^2/Hz" $device $sum [expr {$t * $t}]]
+        }
+    }
+    return [list [dict get $values onoise_spectrum] $devices]
+}
+
+# Whether powers sum and total agree within whole; a total of 0 needs 0
+proc bandgap::adds_up {sum total} {
+    variable whole
+    if {$total == 0} { return [expr {$sum == 0}] }
+    return [expr {abs($sum / $total - 1) <= $whole}]
+}
+
+# Schematic device of an ngspice device (a name of noise_generators, in
+# lower case) and the instance it sits in: below inner, the cell's own
+# level (xdut.x1 in kc_bandgap), the first instance. Units X<NAME>_<k>
+# (or _<k>_<j>) of one device are all NAME; an element is itself.
+# spelling maps lower-case names to the netlist's. Returns {name instance}.
+proc bandgap::schematic_device {device inner spelling} {
+    set path $device
+    regexp {^[a-z]\.(.+)$} $device -> path
+    set parts [split $path .]
+    if {[string first $inner. $path] == 0} {
+        set parts [lrange $parts [llength [split $inner .]] end]
+    } elseif {[lindex $parts 0] eq "xdut" && [llength $parts] > 1} {
+        set parts [lrange $parts 1 end]
+    }
+    set instance [lindex $parts 0]
+    set name $instance
+    if {[dict exists $spelling $instance]} { set name [dict get $spelling $instance] }
+    if {[llength $parts] > 1 && [regexp -nocase {^x([a-z0-9]*[a-z][a-z0-9]*)((_[0-9]+)*)$} $name -> base]} {
+        set name $base
+    }
+    return [list $name $instance]
+}
+
+# First word of each line of the netlist, by its lower case
+proc bandgap::spelling {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^\s*([A-Za-z][^\s]*)} $l -> word]} { dict set out [string tolower $word] $word }
+    }
+    return $out
+}
+
+# Noise table of a noise plot: the output spot noise and, for each
+# schematic device, {name units power flicker}, power the sum of its
+# generators' squares in V^2/Hz, flicker that of its 1overf generators,
+# units the instances summed; the largest power first, equal powers by
+# name. The rows must give the total's square within whole, or it fails.
+# Returns {total rows}.
+proc bandgap::noise_table {values inner spelling} {
+    lassign [noise_generators $values] total devices
+    set power [dict create]
+    set flicker [dict create]
+    set units [dict create]
+    dict for {device generators} $devices {
+        lassign [schematic_device $device $inner $spelling] name instance
+        foreach d {power flicker} {
+            if {![dict exists [set $d] $name]} { dict set $d $name 0.0 }
+        }
+        dict for {g v} $generators {
+            dict set power $name [expr {[dict get $power $name] + $v * $v}]
+            if {$g eq "1overf"} { dict set flicker $name [expr {[dict get $flicker $name] + $v * $v}] }
+        }
+        dict set units $name $instance 1
+    }
+    set rows {}
+    set sum 0.0
+    foreach name [lsort -dictionary [dict keys $power]] {
+        set p [dict get $power $name]
+        set sum [expr {$sum + $p}]
+        lappend rows [list $name [dict size [dict get $units $name]] $p [dict get $flicker $name]]
+    }
+    set rows [lsort -real -decreasing -index 2 $rows]
+    set t2 [expr {$total * $total}]
+    if {![adds_up $sum $t2]} {
+        error [format "the generators give %.6g V^2/Hz, the output noise %.6g V^2/Hz: the table is not whole" $sum $t2]
+    }
+    return [list $total $rows]
+}
+
+# Lines of noise_devices.txt
+proc bandgap::noise_lines {total rows} {
+    variable spot
+    set t2 [expr {$total * $total}]
+    set out [list "* Output spot noise of VREF at [format %g $spot] Hz by schematic device, largest first:" \
+        [format "* total %.6f uV/rtHz (%.6g V^2/Hz). share: of the total's power; flicker: of the device's" \
+            [expr {$total * 1e6}] $t2]]
+    lappend out [format "%-12s %6s %14s %14s %10s %11s" device units noise_uv power_v2_hz share_pct flicker_pct]
+    foreach r $rows {
+        lassign $r name units p fl
+        set share -
+        set part -
+        if {$t2 > 0} { set share [format %.3f [expr {$p / $t2 * 100}]] }
+        if {$p > 0} { set part [format %.3f [expr {$fl / $p * 100}]] }
+        lappend out [format "%-12s %6d %14.6f %14.6g %10s %11s" $name $units [expr {sqrt($p) * 1e6}] $p $share $part]
+    }
+    return $out
+}
+
+# Supply rejection of a gain |v(vref)| from VDD: {dB capped}, the gain at
+# or below 10^(-psrr_cap/20) read as psrr_cap with capped 1
+proc bandgap::psrr_db {gain} {
+    variable psrr_cap
+    if {![string is double -strict $gain] || !($gain >= 0)} { error "VREF's gain from VDD '$gain' is not a magnitude" }
+    if {$gain <= 10 ** (-$psrr_cap / 20.0)} { return [list $psrr_cap 1] }
+    set db [expr {-20 * log10($gain)}]
+    if {$db == 0} { set db 0.0 }
+    return [list $db 0]
 }
 
 # ----------------------------------------------------------------------------
@@ -725,6 +975,114 @@ proc bandgap::figure_loop {rows} {
     set out [list pm_deg [format %.3f $margin] ugf_khz [format %.3f [expr {$frequency / 1e3}]]]
     set at [lmap c $crossings { format "%.3f kHz (margin %.3f deg)" [expr {[lindex $c 0] / 1e3}] [lindex $c 1] }]
     lappend out note "|T| falls through 0 dB at [join $at {, }]"
+    return $out
+}
+
+# Control lines of an analysis driven from VDD (AC 1) after the .op, the
+# lines that read its plot, then the operating point ngspice solved for
+# it, written to NAME.txt as op_lines writes the .op's. keepopinfo keeps
+# that point as plot op2 (the .op is op1); under_op checks its name.
+proc bandgap::under_lines {analysis reading name} {
+    return [list "set keepopinfo" "alter @vdd\[acmag\]=1" $analysis {*}$reading \
+        "setplot op2" "echo \"bandgap guard plot: \$curplotname\"" {*}[vectors] \
+        "wrdata $name.txt [join [op_columns]]"]
+}
+
+# The operating point under the analysis of bench, of the plot the log
+# names, which must be kind's (NOISE or AC) own
+proc bandgap::under_op {bench kind name} {
+    variable dir
+    set f [open [file join $dir $bench.log] r]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^bandgap guard plot: (.*?)\s*$} $text -> plot]} {
+        error "$bench.log names no guard plot"
+    }
+    if {$plot ne "$kind Operating Point"} {
+        error "$bench: the plot read as the $kind operating point is '$plot'"
+    }
+    return [read_op $name]
+}
+
+# The frequency of a one-point analysis, which must be spot
+proc bandgap::at_spot {what f} {
+    variable spot
+    if {abs($f / $spot - 1) > 1e-9} { error "$what: [format %g $f] Hz, need [format %g $spot] Hz" }
+}
+
+# Guard points of the .op and of the operating point under an analysis
+proc bandgap::two_points {op under analysis} {
+    return [list [list op [dict get $op bg_vref] [dict get $op bg_ptat]] \
+        [list "op under $analysis" [dict get $under bg_vref] [dict get $under bg_ptat]]]
+}
+
+# Output noise of VREF: after the .op, one .noise point at spot from VDD
+# (a spectral density needs no second point; ngspice then makes no
+# integrated plot), its plot written whole as an ASCII raw file. The last
+# 1 of the .noise line asks for every generator at every point.
+proc bandgap::bench_noise {} {
+    variable dir
+    variable spot
+    variable netlist
+    variable cell
+    variable cells
+    ngspice noise [deck noise {} [list {*}[op_lines noise_op] \
+        {*}[under_lines "noise v(vref) vdd lin 1 $spot $spot 1" \
+            {"set filetype=ascii" "write noise_spot.raw"} noise_under]]]
+    set op [read_op noise_op]
+    set under [under_op noise NOISE noise_under]
+    set values [read_raw [file join $dir noise_spot.raw]]
+    if {![dict exists $values frequency]} { error "noise_spot.raw has no frequency" }
+    at_spot noise_spot.raw [dict get $values frequency]
+
+    # the cell's own level: the guard probe's hierarchy
+    set inner [join [lrange [split [lindex [dict get $cells $cell probe] 0] .] 0 end-1] .]
+    lassign [noise_table $values $inner [spelling $netlist]] total rows
+    return [list points [two_points $op $under .noise] figure [list $total $rows]]
+}
+proc bandgap::figure_noise {total rows} {
+    variable dir
+    variable spot
+    set f [open [file join $dir noise_devices.txt] w]
+    puts $f [join [noise_lines $total $rows] \n]
+    close $f
+    set out [list vn_1k_uv [format %.6f [expr {$total * 1e6}]]]
+    set t2 [expr {$total * $total}]
+    if {$t2 > 0} {
+        set top {}
+        foreach r [lrange $rows 0 4] {
+            lassign $r name units p
+            if {$p > 0} { lappend top [format "%s %.4g uV/rtHz (%.1f %%)" $name [expr {sqrt($p) * 1e6}] [expr {$p / $t2 * 100}]] }
+        }
+        lappend out note "largest at [format %g $spot] Hz, share of the output noise power: [join $top {, }];\
+            every device in noise_devices.txt"
+    } else {
+        lappend out note "no generator reaches VREF at [format %g $spot] Hz"
+    }
+    return $out
+}
+
+# Supply rejection: after the .op, one .ac point at spot with AC 1 on VDD
+proc bandgap::bench_psrr {} {
+    variable dir
+    variable spot
+    ngspice psrr [deck psrr {} [list {*}[op_lines psrr_op] \
+        {*}[under_lines "ac lin 1 $spot $spot" {"let bg_gain = mag(v(vref))" "wrdata psrr_ac.txt bg_gain"} \
+            psrr_under]]]
+    set op [read_op psrr_op]
+    set under [under_op psrr AC psrr_under]
+    set row [lindex [read_table [file join $dir psrr_ac.txt] {bg_gain} frequency 1] 0]
+    at_spot psrr_ac.txt [lindex $row 0]
+    return [list points [two_points $op $under .ac] figure [list [lindex $row 1]]]
+}
+proc bandgap::figure_psrr {gain} {
+    variable psrr_cap
+    lassign [psrr_db $gain] db capped
+    set out [list psrr_1k_db [format %.3f $db]]
+    if {$capped} {
+        lappend out note [format "VREF's gain from VDD, %.3g, is at or below %.3g: the rejection reads %g dB" \
+            $gain [expr {10 ** (-$psrr_cap / 20.0)}] $psrr_cap]
+    }
     return $out
 }
 

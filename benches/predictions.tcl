@@ -20,24 +20,25 @@ namespace eval predictions {
     # Tolerances. A ratio is simulated over predicted, met within 1 +-
     # amount; every amount is below 1, so a ratio below 0 (a swapped sign)
     # is a miss. A difference is simulated less predicted, in the unit.
-    #        figure          unit   kind        amount  corners
+    #        figure          unit     kind        amount  corners
     variable figures {
-        i_q_ua          uA     ratio       0.10    {tt:27}
-        i_l_ua          uA     ratio       0.10    {tt:27}
-        i_3_ua          uA     ratio       0.10    {tt:27}
-        i_t_ua          uA     ratio       0.10    {tt:27}
-        i_2_ua          uA     ratio       0.10    {tt:27}
-        tap_mv          mV     ratio       0.03    {tt:27}
-        vref_mv         mV     ratio       0.03    {tt:27}
-        supply_ua       uA     ratio       0.10    {tt:27}
-        dvref_mv        mV     ratio       0.40    {tt:0 tt:100}
-        line_mv         mV     ratio       0.40    {tt:27}
-        gain_os         V/V    ratio       0.10    {tt:27}
-        gain_thesis     V/V    ratio       0.10    {tt:27}
-        sigma_vref_mv   mV     ratio       0.30    {tt:27}
-        pm_deg          deg    difference  5       {tt:27 ff:0 ff:100 ss:0 ss:100}
-        ugf_khz         kHz    ratio       0.25    {tt:27 ff:0 ff:100 ss:0 ss:100}
-        cgb_pf          pF     ratio       0.10    {tt:27 ff:0 ff:100 ss:0 ss:100}
+        i_q_ua          uA       ratio       0.10    {tt:27}
+        i_l_ua          uA       ratio       0.10    {tt:27}
+        i_3_ua          uA       ratio       0.10    {tt:27}
+        i_t_ua          uA       ratio       0.10    {tt:27}
+        i_2_ua          uA       ratio       0.10    {tt:27}
+        tap_mv          mV       ratio       0.03    {tt:27}
+        vref_mv         mV       ratio       0.03    {tt:27}
+        supply_ua       uA       ratio       0.10    {tt:27}
+        dvref_mv        mV       ratio       0.40    {tt:0 tt:100}
+        line_mv         mV       ratio       0.40    {tt:27}
+        gain_os         V/V      ratio       0.10    {tt:27}
+        gain_thesis     V/V      ratio       0.10    {tt:27}
+        sigma_vref_mv   mV       ratio       0.30    {tt:27}
+        pm_deg          deg      difference  5       {tt:27 ff:0 ff:100 ss:0 ss:100}
+        ugf_khz         kHz      ratio       0.25    {tt:27 ff:0 ff:100 ss:0 ss:100}
+        cgb_pf          pF       ratio       0.10    {tt:27 ff:0 ff:100 ss:0 ss:100}
+        noise_uv        uV/rtHz  ratio       0.30    {tt:27 ss:100}
     }
 
     # Simulated figures held against a prediction of another name
@@ -45,12 +46,11 @@ namespace eval predictions {
         tap_mv       {tap3_mv tap4_mv}
         gain_os      {offset_gain}
         gain_thesis  {offset_gain}
+        noise_uv     {vn_1k_uv}
     }
 
-    # Predictions read but not compared
-    variable left_out {
-        noise_uv  "no noise bench exists yet"
-    }
+    # Predictions read but not compared: figure "reason"
+    variable left_out {}
 
     variable header   {figure corner value unit about}
     variable offset   0.001         ;# V, forced offset of A1, each sign
@@ -449,6 +449,15 @@ proc predictions::simulate {dir} {
     } else {
         dict set sim tt:27 sigma_vref_mv $value
         lappend notes $note
+    }
+
+    # output noise at 1 kHz
+    foreach ct [lindex [figure_row noise_uv] 3] {
+        lassign [split $ct :] corner temp
+        set name noise_${corner}_$temp
+        lassign [bench $dir $netlist $name noise $corner $temp] result lines
+        if {$result eq "void"} { lappend voids "$name: [lindex $lines end]"; continue }
+        dict set sim $ct vn_1k_uv [dict get $result vn_1k_uv]
     }
 
     # loop gain

@@ -12,7 +12,7 @@
 #   MS2: start-up release: holds SU low once Q1 conducts (N3 near VEB1)
 #   MS3: start-up injection: pulls the gate bus down from SU, 1.6 to 3 uA at 1.8 V; one device, since the inner nodes of an off stack float and stall every DC solution
 #   MS4: start-up: pulls the load mirror's gate down from SU, so that A4 holds X at VDD and A6 cannot hold the gate bus high against MS3 while nothing is biased
-#   MS5: a sliver of M1 beside it (gate on the gate bus, drain at N3), imbalance times M1's width: with the PNPs all but off the dividers set N3 and N4 alike, and mismatch alone held two of 30 samples near VREF 0.26 V; the extra current raises TAP3 over TAP4 there. A copy of the leg current, it follows VDD as M1 does (a fixed current from a long device moved VREF 4.4 mV from 1.3 to 1.8 V)
+#   MS5: a sliver of M1 beside it (gate on the gate bus, drain at N3), imbalance times M1's width: with the PNPs all but off the dividers set N3 and N4 alike, and mismatch alone held two of 30 samples near VREF 0.26 V; the extra current raises TAP3 over TAP4 there. At 1 % the .op of three of 30 mismatch samples at ss and fs still lands near VREF 0.3 V, an unstable point that transients leave; 2 % removed those three but put the loop bench's .op at tt, 0 C there, and 4 % the one at ss, 0 C, so which runs land there follows the solver's path, and 1 % is kept. A copy of the leg current, it follows VDD as M1 does (a fixed current from a long device moved VREF 4.4 mV from 1.3 to 1.8 V)
 set kc_bandgap_sizes {
     array   3x3
     N       8

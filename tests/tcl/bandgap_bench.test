@@ -177,7 +177,7 @@ bb_start nostart_vdd vdd $bb_nostart kit
 # ----------------------------------------------------------------------------
 
 test bandgap_bench-1.1 {an unknown bench fails and names the known ones} -body {
-    lassign [bb_run unknown_bench noise [file join $bb_cases vref_divider.spice]] status out
+    lassign [bb_run unknown_bench nosuch [file join $bb_cases vref_divider.spice]] status out
     list $status [dict size [bb_figures $out]] [string match "*known: vref, idd, tc, vdd*" $out]
 } -result {1 0 1}
 test bandgap_bench-1.2 {no SIGNOFF_NETLIST fails with no figure} -body {

@@ -92,7 +92,7 @@ test predictions-1.3 {phase margin: 4.99 deg either way met, 5.01 deg a miss} -b
 } -result {met met miss miss}
 test predictions-1.4 {the tolerances are those of the plan, the phase margin the one difference} -body {
     list [pr_kind difference] [pr_kind ratio]
-} -result {{pm_deg 5} {i_q_ua 0.10 i_l_ua 0.10 i_3_ua 0.10 i_t_ua 0.10 i_2_ua 0.10 tap_mv 0.03 vref_mv 0.03 supply_ua 0.10 dvref_mv 0.40 line_mv 0.40 gain_os 0.10 gain_thesis 0.10 sigma_vref_mv 0.30 ugf_khz 0.25 cgb_pf 0.10}}
+} -result {{pm_deg 5} {i_q_ua 0.10 i_l_ua 0.10 i_3_ua 0.10 i_t_ua 0.10 i_2_ua 0.10 tap_mv 0.03 vref_mv 0.03 supply_ua 0.10 dvref_mv 0.40 line_mv 0.40 gain_os 0.10 gain_thesis 0.10 sigma_vref_mv 0.30 ugf_khz 0.25 cgb_pf 0.10 noise_uv 0.30}}
 test predictions-1.5 {a factor of 2 either way is a miss for every figure} -body {
     set out {}
     foreach {figure unit kind amount corners} $predictions::figures {
@@ -121,11 +121,11 @@ test predictions-1.8 {a ratio to a zero prediction, a value not a number or an u
 #  Comparison
 # ----------------------------------------------------------------------------
 
-test predictions-2.1 {simulation equal to every prediction: 30 rows met, status 0} -body {
+test predictions-2.1 {simulation equal to every prediction: 32 rows met, status 0} -body {
     set p [predictions::read_predictions [pr_case good.tsv]]
     lassign [predictions::compare $p [pr_simulated $p]] status rows
     list $status [llength $rows] [lsort -unique [lmap r $rows { lindex $r end }]]
-} -result {0 30 met}
+} -result {0 32 met}
 test predictions-2.2 {misses are findings, not faults: simulation at twice every prediction} -body {
     set p [predictions::read_predictions [pr_case good.tsv]]
     set sim [dict map {corner names} [pr_simulated $p] { dict map {k v} $names { expr {2 * $v} } }]
@@ -139,7 +139,7 @@ test predictions-2.3 {a simulated figure that is missing voids its row and fails
     lassign [predictions::compare $p $sim] status rows
     set void [lsearch -all -inline -index end $rows void]
     list $status $void [llength [lsearch -all -index end $rows met]]
-} -result {1 {{pm_deg ss:100 pm_deg 69.2 - {no simulated figure} - void}} 29}
+} -result {1 {{pm_deg ss:100 pm_deg 69.2 - {no simulated figure} - void}} 31}
 test predictions-2.4 {a garbled simulated figure voids its row and fails} -body {
     set p [predictions::read_predictions [pr_case good.tsv]]
     set sim [pr_simulated $p]
@@ -165,19 +165,27 @@ test predictions-2.6 {both taps against tap_mv; the one offset gain against each
         list [lindex $r 2] [lindex $r end]
     }
 } -result {{tap3_mv met} {tap4_mv miss} {offset_gain met} {offset_gain miss}}
+test predictions-2.7 {noise against the noise bench's vn_1k_uv: 1.29 times the prediction met, 0.69 times a miss} -body {
+    set p [predictions::read_predictions [pr_case good.tsv]]
+    set sim [pr_simulated $p]
+    dict set sim tt:27 vn_1k_uv [expr {0.78 * 1.29}]
+    dict set sim ss:100 vn_1k_uv [expr {0.84 * 0.69}]
+    lassign [predictions::compare $p $sim] status rows
+    lmap r [lsearch -all -inline -index 0 $rows noise_uv] { list [lindex $r 1] [lindex $r 2] [lindex $r end] }
+} -result {{tt:27 vn_1k_uv met} {ss:100 vn_1k_uv miss}}
 
 # ----------------------------------------------------------------------------
 #  Predictions file
 # ----------------------------------------------------------------------------
 
-test predictions-3.1 {a whole file reads, noise left out} -body {
+test predictions-3.1 {a whole file reads, both noise rows with it} -body {
     set p [predictions::read_predictions [pr_case good.tsv]]
     list [dict size $p] [dict get $p {gain_os tt:27}] [dict get $p {dvref_mv tt:0}] \
-        [llength [lsearch -all -index 0 [dict keys $p] noise_uv]]
-} -result {29 5.956 -0.36 0}
-test predictions-3.2 {a file without the noise rows reads too} -body {
-    dict size [predictions::read_predictions [pr_case no_noise.tsv]]
-} -result 29
+        [dict get $p {noise_uv tt:27}] [dict get $p {noise_uv ss:100}]
+} -result {31 5.956 -0.36 0.78 0.84}
+test predictions-3.2 {a file without the noise rows fails, naming both} -body {
+    pr_error { predictions::read_predictions [pr_case no_noise.tsv] }
+} -result {no_noise.tsv: no prediction of noise_uv at tt:27, noise_uv at ss:100}
 test predictions-3.3 {a missing figure fails, named} -body {
     pr_error { predictions::read_predictions [pr_case missing_figure.tsv] }
 } -result {missing_figure.tsv: no prediction of i_t_ua at tt:27}

@@ -253,7 +253,9 @@ copy of mis_sized_mirror (tc at five corners), took 33 s on two cores and
 62 CPU-s; the last CI run before these changes spent 866 s on the same
 items on eight cores. With the loop bench at the five corners and 0, 27
 and 100 C, run "signoff bandgap 2026-12-26 05:33 UTC" took 44 s on two
-cores and 80 CPU-s.
+cores and 80 CPU-s. With the noise, psrr and startup benches and the 20
+runs of the start-up hazard list too, the spec check of run "signoff
+bandgap 2026-12-26 06:41 UTC" took 64 s on four cores.
 
 The known cases of the benches run in `make test-unit`
 (tests/tcl/bandgap_bench.test: ideal decks and the cells at tt, 27 C,
@@ -321,7 +323,7 @@ two cores.
   current of a leg: at a low leg current the taps sit near the divider's
   share of the node voltage with the PNPs off, both taps are equal and the
   OTA's offset alone sets the loop's direction.
-- The start-up bench runs, besides the corner rows, the transient over the
+- The start-up bench (section 15) runs, besides the corner rows, the transient over the
   mismatch samples and with a forced OTA offset of each sign of 4.5 times
   the input-referred sigma budget, at 0 and 100 C; a run that settles with
   VREF out of its window voids, as a dead reference does (design review L3).
@@ -409,10 +411,13 @@ schematic and compares. The tolerances are each set to catch a factor of
 2 or a swapped sign: currents and supply 10 %, taps and VREF 3 %, the
 offset gains 10 %, the changes of VREF with temperature and supply 40 %
 of the prediction with the same sign, sigma 30 %, phase margin 5 deg,
-unity-gain frequency 25 %, gate-bus capacitance 10 %.
+unity-gain frequency 25 %, gate-bus capacitance 10 %, output noise 30 %.
 
 Run "predictions 2026-12-26 05:32 UTC" (predictions of run "predict
-2026-12-26 05:32 UTC", the sizes of section 3; 21 s on four cores) read:
+2026-12-26 05:32 UTC", the sizes of section 3; 21 s on four cores) read
+the table below. The two noise rows come from run "predictions 2026-12-26
+06:43 UTC", made once the noise bench existed (section 14), whose other
+rows equal those below digit for digit.
 
 | figure | corner | predicted | simulated | comparison | tolerance | status |
 |---|---|---|---|---|---|---|
@@ -446,6 +451,8 @@ Run "predictions 2026-12-26 05:32 UTC" (predictions of run "predict
 | C_gb (pF) | ff, 100 C | 4.627 | 4.582 | ratio 0.990 | 10 % | met |
 | C_gb (pF) | ss, 0 C | 4.770 | 4.755 | ratio 0.997 | 10 % | met |
 | C_gb (pF) | ss, 100 C | 4.481 | 4.439 | ratio 0.991 | 10 % | met |
+| noise (uV/rtHz) | tt, 27 C | 0.784 | 1.005 | ratio 1.282 | 30 % | met |
+| noise (uV/rtHz) | ss, 100 C | 0.848 | 0.982 | ratio 1.158 | 30 % | met |
 
 The offset gain is (VREF(+1 mV) - VREF(-1 mV)) / 2 mV with a bench-only
 source in series with A1's gate (`bandgap::offset`); a positive offset
@@ -525,3 +532,159 @@ run); a weakly inverted device reaches 95 % of its saturated current at
 about 3 kT/q (71 mV at 0 C, 96 mV at 100 C). Every margin above is well
 beyond that. The NMOS pair's tail A5 has the least room at fs, 100 C
 (142.9 mV), where design review W2 placed it, and A7 at sf, 0 C.
+
+## 14. Noise and supply rejection
+
+The noise bench (`noise` in benches/bandgap.tcl) runs the .op (guards),
+then `.noise v(vref) vdd` at 1 kHz with VREF loaded by 1 pF, and prints
+vn_1k_uv. Each run folder keeps noise_devices.txt: every noise generator
+of ngspice's noise1 plot at 1 kHz, summed by schematic device (the units
+of one device together), largest first, with its share of the output
+power and the flicker part of it. The run voids when the devices do not
+sum to the total within 1 % of its power. The psrr bench runs .ac at
+1 kHz with AC 1 on VDD and prints psrr_1k_db = -20 log10 |v(VREF)| (a
+stretch row; a gain at or below 1e-10 reads 200 dB with a note). Both
+hold the guards at the .op and again at the operating point of their own
+analysis.
+
+Known cases (tests/tcl/noise_bench.test, in CI): one kit res_xhigh_po
+unit through the corrected body reads 13.192 nV/rtHz at 27 C against
+sqrt(4kTR) = 13.19 nV/rtHz with R = 10.50 kOhm from its .op (and 13.44
+at 100 C, R = 8.76 kOhm, within 5 %); a divider of 1.2 MOhm over 600 kOhm
+reads 81.427 nV/rtHz by hand, its table 66.667 % and 33.333 %; a cell of
+ideal sources reads 0 without voiding. An ideal 1:3 divider reads
+9.542 dB of rejection, the same divider with its supply and ground ends
+swapped 3.522 dB, a divider with a pole at 997 Hz 12.565 dB by hand.
+
+Sign-off run "signoff bandgap 2026-12-26 06:41 UTC" (schematic items,
+the sizes of section 3) read the figures below (noise in uV/rtHz, limit 1.5; rejection in dB,
+stretch limit 50).
+
+| corner | noise 0 / 27 / 100 C | psrr 0 / 27 / 100 C |
+|---|---|---|
+| tt | 1.020 / 1.005 / 0.980 | 51.83 / 51.67 / 50.87 |
+| ss | 1.013 / 1.001 / 0.982 | 49.17 / 48.97 / 48.25 |
+| ff | 1.020 / 1.002 / 0.972 | 54.45 / 54.31 / 53.38 |
+| sf | 1.307 / 1.274 / 1.198 | 52.44 / 52.26 / 51.46 |
+| fs | 0.903 / 0.899 / 0.900 | 51.12 / 50.98 / 50.20 |
+
+The noise row is met with 13 % to spare at its worst point, sf, 0 C,
+whose five largest contributors are:
+
+| device | noise (uV/rtHz) | share of the power | flicker part |
+|---|---|---|---|
+| Q1 | 0.874 | 44.7 % | 99.6 % |
+| Q2 (eight units) | 0.604 | 21.4 % | 99.2 % |
+| M2 | 0.435 | 11.1 % | 78.6 % |
+| M3 | 0.334 | 6.5 % | 78.6 % |
+| A2 | 0.300 | 5.3 % | 44.0 % |
+
+The PNPs' flicker noise is two thirds of the output power there and a
+quarter to a half elsewhere (Q1 27 % and Q2 14 % at tt, 27 C). The
+sizing counts only the PNPs' shot noise (sizing/gp.tcl, x_noise), so its
+Q1 term at ss, 100 C is 66 nV/rtHz against 412 nV/rtHz on the bench. Its
+totals still met their comparison (section 12: 0.784 against 1.005 at tt,
+27 C, ratio 1.28; 0.848 against 0.982 at ss, 100 C, ratio 1.16; tolerance
+30 %) because the other terms agree: at ss, 100 C the continuous
+solution's terms (docs/sizing.md) give the OTA 640, M2 353 and M3
+312 nV/rtHz, the bench A1 to A4 together 631, M2 402 and M3 304 nV/rtHz.
+The PNP's missing flicker term is a finding to mend in the sizing (review
+row P4); the design is not changed by it.
+
+The supply rejection misses its stretch limit at ss at every temperature
+(48.25 dB at 100 C) and is 50.2 dB at fs, 100 C. It is printed and gates
+nothing; signoff/pending keeps it as a todo: row.
+
+## 15. Start-up
+
+The start-up bench (benches/startup.tcl, the bench `startup` of
+signoff/bandgap.toml) ramps VDD from 0 V to 1.8 V in ramp_us (1 us and
+1 ms, the rows' `at`) and runs a .tran from the zero state to 500 us after
+the ramp, with a time step of at most a tenth of the ramp and 1 us. The
+transient starts from 0 V on every node: only that shows a reference
+that stays dead, since an .op at 1.8 V can reach the live state with or
+without a start-up stage. The final VREF comes from a separate .op at
+1.8 V (the guard point), seeded by .nodeset with the transient's last
+values of VREF, the gate bus and the two ends of R1; a transient that
+ends dead gives a dead .op, which the guards void. t_settle_us is the
+time from VDD crossing 1.62 V until VREF enters, and stays to the end of
+the run, the band of 1 % about its final value. A run voids ("did not
+start") when VREF is outside the band at the end, when it entered less
+than 100 us before the end, or when the line through VREF 100 us before
+the end and at the end leaves the band within 100 us more.
+
+Known cases (tests/tcl/startup_bench.test, in CI): an RC of tau = 20 us
+from VDD to VREF reads 91.7054 us on the 1 us ramp and 113.8663 us on the
+1 ms ramp against tau ln(100 (tau/T)(e^(T/tau) - 1)) - 0.9 T = 91.7055 and
+113.8629 us by hand (tau ln 100 = 92.10 us for a step); a follower of VDD
+reads 0.09 T; cases just inside and just past the band, a bump, a late
+entry, a creep and a latched-low case. The copy without the start-up stage
+(tests/faults/drop_startup.tcl) voids at tt, 27 C on both ramps, at ss,
+0 C and at ff, 100 C: its transient ends with VREF below 10 mV. At ff,
+100 C the .op of that copy reaches the live state by itself, which is why
+the dead-state case of the start-up row is the transient (design review
+L3, W3).
+
+Sign-off run "signoff bandgap 2026-12-26 06:41 UTC" read the start-up
+times below (us, 0 C / 100 C; limit 200 us, the stretch row 20 us).
+
+| corner | 1 us ramp | 1 ms ramp |
+|---|---|---|
+| tt | 38.44 / 29.91 | 108.65 / 110.54 |
+| ss | 45.61 / 34.04 | 111.79 / 114.16 |
+| ff | 29.94 / 32.26 | 105.76 / 107.11 |
+| sf | 44.27 / 45.07 | 108.28 / 110.20 |
+| fs | 22.76 / 37.45 | 109.17 / 110.99 |
+
+The startup row is met everywhere. The stretch row startup_fast is not
+met anywhere. On the 1 ms ramp VDD takes 100 us from 1.62 V to 1.8 V, and
+during the ramp VREF sits some 10 mV (1.7 %) from its final value: CF, the
+PMOS capacitor that filters A7's gate BIAS2, is tied to VDD, so the
+supply's slope moves BIAS2 (about 7 mV high during the ramp at tt, 0 C)
+and with it A7's current. VREF enters its band 5 to 15 us after the ramp
+ends. On the 1 us ramp VREF spends some 20 us near 0.25 V after its first
+rise before the loop takes it up (tt, 27 C). The same coupling of BIAS2
+to VDD is the likely cause of the supply rejection's miss at ss
+(section 14); it is a finding, not yet mended.
+
+The sizing's start-up constraint asks the injected current to slew the
+gate bus by 1.2 V within 100 us (7.6 us at tt, 27 C for the continuous solution, docs/sizing.md). The drawn
+start-up stage does not work that way: the gate bus rises with VDD to
+1.49 to 1.80 V and falls to its final 0.67 to 0.91 V, nine tenths of the
+way within 0.05 to 2.4 us on the 1 us ramp and within some 15 to 21 us of
+the end of the 1 ms ramp, and never falls 1.2 V. The prediction does not
+describe the circuit, a listed miss (design review B5).
+
+The start-up hazard list (design review W4, second review case 1) is the
+project's row startup_hazard in signoff/bandgap.toml: the startup bench
+on the 1 ms ramp with a bench-only source in series with A1's gate of
+each sign of 4.5 x 6.5 mV / 5.803 = 5.0405 mV (the sigma(VREF) budget over
+the offset gain that the schematic read, section 12; the sizing's gain of
+5.956 would give 4.911 mV, so the larger is used), at every corner, 0 and
+100 C: 20 runs in CI, each to start and settle within the start-up row's
+200 us. The run above read 104.86 to 115.35 us; all 20 started.
+
+`make startup-hazard` (benches/hazard.tcl, outside CI) runs the startup
+bench over the 30 fixed-seed mismatch samples (seeds 1 to 30, the kit's
+mismatch section of each corner, the seed set as signoff sets it) at every
+corner, 0 and 100 C and both ramps: 600 runs.
+Its run "startup-hazard 2026-12-26 06:41 UTC" (`make startup-hazard
+JOBS=4`, 426 s on four cores) started all 600 runs:
+
+| corner | runs started | 1 us ramp (us) | 1 ms ramp (us) |
+|---|---|---|---|
+| tt | 120 of 120 | 26.9 to 48.8 | 108.2 to 111.0 |
+| ss | 120 of 120 | 33.5 to 56.0 | 111.2 to 114.6 |
+| ff | 120 of 120 | 18.6 to 42.4 | 105.3 to 107.5 |
+| sf | 120 of 120 | 34.9 to 56.8 | 107.8 to 110.6 |
+| fs | 120 of 120 | 22.5 to 38.7 | 108.7 to 111.4 |
+
+An earlier run of the same list, whose final .op was not seeded from the
+transient, voided 6 of the 600 (ss, 0 C, seed 8; ss, 100 C, seed 21;
+fs, 0 C, seed 3; both ramps each): each transient had started and ended
+at VREF 0.6085 to 0.6198 V, but the .op landed near VREF 0.3 V with the
+PTAT voltage at 1.5 to 10 mV. From that point a transient at 1.8 V left
+for the live state within 50 us (ss, 0 C, seed 8 and fs, 0 C, seed 3), so
+it is an unstable DC point (review row P5). MS5 at 2 % of M1's width
+removed those three but put the loop bench's .op at tt, 0 C there, and
+4 % the one at ss, 0 C; MS5 stays at 1 %.

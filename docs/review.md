@@ -18,12 +18,12 @@ repository; its row is in `signoff/pending` under `todo:`.
 | O5 | a model-against-itself case passes a wrong error measure | vamodel cases: 0.4 mV passes, 0.6 mV fails, unequal errors in both orders | not built yet |
 | L1 | sizing at tt, 27 C cannot see VDDmin at sf/ss, 0 C | sizing/gp.tcl holds every headroom constraint at VDD = 1.3 V with the sf and ss, 0 C fits (one constraint a corner, so the worse binds) and the lower bound at ss and fs, 100 C, each saturation margin 2/(gm/I) + 4 kT/q; `tests/sizing/gp_corners.test` gp_corners-2.1 to 2.4 (each side by hand, both OTA types), 10.8 (vdd_min 0.1 % below the least is infeasible), 11.1 and 11.2 (the worse of sf and ss in both orders binds); docs/sizing.md prints each side and margin | sizing built; crossing run "crossing 2026-12-26 05:33 UTC" (`make crossing`, docs/bandgap.md section 13): at sf and ss, 0 C and ss, fs and ff, 100 C with VDD 1.3 V, VREF within 0.52 mV of its 1.8 V value, every unit of the OTA and M1..M3 in saturation (least margin 134.4 mV, A7 at sf, 0 C), pm 85.0 to 93.3 deg at 1.3 V; tests/tcl/crossing.test |
 | L2 | the kit's res_xhigh_po is flat over temperature and noiseless in ngspice | `benches/kit.tcl` writes a corrected body from the installed kit's own card (tc1, tc2 rewritten about 27 C, noisy=1) and `kit::head` loads it ahead of the kit in every deck of the fits. `tests/sizing/kit.test`: kit-5.2 to kit-5.4 (R(0 C), R(100 C) within 0.5 % of the card's polynomial at two widths and at ss), kit-5.5 (R(27 C) within 0.1 % of the kit's body), kit-6.2 (noise within 5 % of sqrt(4kTR)), kit-5.6 and kit-6.3 (the kit's own body: flat within 0.1 %, noise below a tenth), kit-2.1 to kit-2.7 (a missing card, no tc1, a garbled card, missing files: each error names the file and the line); `tests/sizing/fit.test` fit-6.7 (the fitted sres is 4kT within 1 %) | built; passes in `make test-sizing`. The bandgap's benches load the linear form of the body (`kit::xhigh_po -voltage 0`: tc1, tc2, noise and mismatch kept, the expression's voltage terms left out); `tests/tcl/bodies.test` holds it to the whole expression by .op at tt, 0, 27 and 100 C (VREF within 0.2 mV), and `make body-compare` at the five corners (docs/bandgap.md, section 5) |
-| L3 | a reference stuck at zero current passes most rows | benches/bandgap.tcl: every figure rests on VREF inside 0.4 to 0.8 V and the PTAT voltage across R1 at or above 20 mV (at every temperature of tc, at 1.8 V and the sweep's last point of vdd); `tests/tcl/bandgap_bench.test` bandgap_bench-5.1 to 5.6 (just inside and just past each guard limit), 3.7, 3.8, 7.5 to 7.7 (GATE_BUS of kc_bandgap_open tied to VDD voids vref, idd and tc on both guards), 7.10 (the copy without start-up voids the upward sweep) | built; passes in `make test-unit` |
+| L3 | a reference stuck at zero current passes most rows | benches/bandgap.tcl: every figure rests on VREF inside 0.4 to 0.8 V and the PTAT voltage across R1 at or above 20 mV (at every temperature of tc, at 1.8 V and the sweep's last point of vdd); `tests/tcl/bandgap_bench.test` bandgap_bench-5.1 to 5.6 (just inside and just past each guard limit), 3.7, 3.8, 7.5 to 7.7 (GATE_BUS of kc_bandgap_open tied to VDD voids vref, idd and tc on both guards), 7.10 (the copy without start-up voids the upward sweep); `tests/tcl/startup_bench.test` (the copy without start-up voids the startup bench at tt, 27 C, ss, 0 C and ff, 100 C: the transient from 0 V ends dead); noise, psrr and loop hold the guards at their .op too | built; passes in `make test-unit` |
 | L5 | a plain deck cannot pick the corner's model parameters | vamodel command bench: unknown corner fails; model_err at all corners | not built yet |
-| B2 | noise is not in the sizing, and the area objective shrinks the noisy devices | sizing/gp.tcl holds the output noise at 1 kHz <= 1.5 uV/rtHz at ss, 100 C and at sf, 0 and 100 C, every source (OTA input pair and load, M1, M2, M3, Q1, Q2, each resistor) times its gain from sizing/core.tcl; `tests/sizing/core.test` (each gain against a linear ngspice deck within 1e-6), `tests/sizing/gp_corners.test` gp_corners-5.1, 5.2 (each term by hand from core::gains), 10.2, 10.10 (just past the limit), 11.3, 11.4 (worse corner in both orders); noise models: `tests/sizing/fit_models.test` fit_models-2.1, 2.2, 3.1 (listed miss), 3.2 | sizing built; predicted noise against the noise bench not made (next issues) |
+| B2 | noise is not in the sizing, and the area objective shrinks the noisy devices | sizing/gp.tcl holds the output noise at 1 kHz <= 1.5 uV/rtHz at ss, 100 C and at sf, 0 and 100 C, every source (OTA input pair and load, M1, M2, M3, Q1, Q2, each resistor) times its gain from sizing/core.tcl; `tests/sizing/core.test` (each gain against a linear ngspice deck within 1e-6), `tests/sizing/gp_corners.test` gp_corners-5.1, 5.2 (each term by hand from core::gains), 10.2, 10.10 (just past the limit), 11.3, 11.4 (worse corner in both orders); noise models: `tests/sizing/fit_models.test` fit_models-2.1, 2.2, 3.1 (listed miss), 3.2 | sizing built; the noise bench (benches/bandgap.tcl noise, tests/tcl/noise_bench.test: one res_xhigh_po unit reads sqrt(4kTR) within 5 %) holds the noise row at every corner and 0, 27, 100 C; the sizing's noise predicted against it at tt, 27 C and ss, 100 C within 30 % (docs/bandgap.md sections 12 and 14); the PNPs' flicker noise, two thirds of the output power at sf, 0 C, is missing from the sizing (row P4) |
 | B3 | `m` on kit devices inflates Monte Carlo sigma | `tests/tcl/units.test` (units-1.1: no m= or mult= in any cells/*.spice; units-1.3, 1.4: on a continuation line; units-2.x: garbled files fail); `tests/tcl/bandgap_netlist.test` holds both bandgap schematics to checks/units.tcl and checks/devices.tcl (no V, I, E, F, G, H, B or bare element, only the five allowed kit devices), `tests/tcl/devices.test` (a case of each offence fails) | built; passes in `make test-unit` |
 | B4 | the 8 mV sigma(VREF) row is neither allocated nor margined | sizing/gp.tcl holds the root-sum-square of every mismatch term (OTA offset, M1, M2, M3, each divider resistor, R1, R3b, Q1 and Q2) <= 6.5 mV at tt, 27 C (sigma_vref); `tests/sizing/gp_corners.test` gp_corners-6.1 (each term by hand from core::gains and its sigma), 10.4 (binds just past its limit); docs/sizing.md prints sigma(VREF) by term | sizing built; sigma(VREF) predicted 6.50 mV against 7.14 mV over the 30 samples (ratio 1.098, within 30 %), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the 300-sample run is not made (`todo:runs:mc300`) |
-| B5 | the thesis's mirror rule takes the area and loads the gate bus | the fixed mirror sigma is gone: the mirror's terms are in the sigma(VREF) sum; the gate bus (cgg fits of M1..M3) enters the phase-margin budget and the start-up slew (v_slew C_gb / (0.5 I_2) <= 100 us at tt, ff and ss, 0 and 100 C); `tests/sizing/gp_corners.test` gp_corners-7.1, 8.1 (by hand), 10.5 (binds just past its limit); gp-1.4 (the thesis's numbers give 40,000 um^2, not 3,600) | sizing built; C_gb predicted within 1 % of the simulator's operating point at tt, 27 C and ff and ss, 0 and 100 C (run "predictions 2026-12-26 05:32 UTC", docs/bandgap.md section 12); the pm row is met on the schematic; the start-up slew against the startup bench is not made (no startup bench yet) |
+| B5 | the thesis's mirror rule takes the area and loads the gate bus | the fixed mirror sigma is gone: the mirror's terms are in the sigma(VREF) sum; the gate bus (cgg fits of M1..M3) enters the phase-margin budget and the start-up slew (v_slew C_gb / (0.5 I_2) <= 100 us at tt, ff and ss, 0 and 100 C); `tests/sizing/gp_corners.test` gp_corners-7.1, 8.1 (by hand), 10.5 (binds just past its limit); gp-1.4 (the thesis's numbers give 40,000 um^2, not 3,600) | sizing built; C_gb predicted within 1 % of the simulator's operating point at tt, 27 C and ff and ss, 0 and 100 C (docs/bandgap.md section 12); the pm and startup rows are met on the schematic; the start-up slew: the gate bus never falls the sizing's 1.2 V (it peaks at 1.49 to 1.80 V and settles at 0.67 to 0.91 V), so the prediction of a 1.2 V slew does not describe the drawn start-up (docs/bandgap.md section 15), a listed miss |
 
 ## Review of the sizing stage
 
@@ -49,8 +49,8 @@ show it with unequal values in both orders.
 |---|---|---|---|
 | W1 | a pending row under a stretch row fails the run | stretch rows psrr, startup_fast and area stand only as `todo:` rows in signoff/pending; the bandgap run prints each as a note | holds in CI (signoff run of signoff/bandgap.toml) |
 | W2 | the NMOS pair's tail is checked only where it has most room | sizing/gp.tcl holds the NMOS pair's VGS + Vsat of its tail under the tap at ss and fs, 100 C (hr_in_ss_100, hr_in_fs_100) and noise at sf, 0 and 100 C; `tests/sizing/gp_corners.test` gp_corners-2.4 (by hand); docs/sizing.md names the corner of each bound | sizing built; the crossing run's saturation table (docs/bandgap.md section 13, run "crossing 2026-12-26 05:33 UTC"): the NMOS pair's tail A5 keeps 142.9 mV at fs, 100 C and 158.3 mV at ss, 100 C at VDD 1.3 V |
-| W3 | "start-up removed must void" does not make a dead reference for .op | the .op benches' dead case ties GATE_BUS of kc_bandgap_open to VDD (bandgap_bench-7.5 to 7.7); the copy without start-up (tests/faults/drop_startup.tcl) serves the upward VDD sweep (7.10) | built; passes in `make test-unit` |
-| W4 | the start-up hazard list was too mild | forced offset of 4.5 times the input-referred budget, both signs, every corner, 0 and 100 C | not built yet (`todo:runs:startup_mismatch`) |
+| W3 | "start-up removed must void" does not make a dead reference for .op | the .op benches' dead case ties GATE_BUS of kc_bandgap_open to VDD (bandgap_bench-7.5 to 7.7); the copy without start-up (tests/faults/drop_startup.tcl) serves the upward VDD sweep (7.10) and the transient from 0 V (startup_bench tests) | built; passes in `make test-unit` |
+| W4 | the start-up hazard list was too mild | forced offset of 4.5 times the input-referred budget, both signs, every corner, 0 and 100 C | built: the project row startup_hazard of signoff/bandgap.toml runs the startup bench with A1's offset forced to each sign of 4.5 x 6.5 mV / 5.803 = 5.0405 mV at every corner, 0 and 100 C, 1 ms ramp, in CI; `make startup-hazard` runs the 30 mismatch samples at every corner, 0 and 100 C, both ramps (docs/bandgap.md section 15) |
 | W5 | mis_sized_mirror changed nothing that signoff simulates | the fault's build is `tclsh cells/kc_bandgap_spice.tcl`, which rewrites the committed netlists from the patched sizes file | built; the faults check of signoff/bandgap.toml |
 
 ## Review of the work orders for the layout stage
@@ -70,6 +70,8 @@ show it with unequal values in both orders.
 | P1 | tests that sat at a solver's or simulator's tolerance passed on one host and failed on another (size-2.1, solve-5.3) | each limit in tests/sizing now sits ten times the solver's stated tolerance or more away, with the reason in the case: size-2.1 and gp_corners-10.6 to 10.10 at 1 % past the least figure, gp_corners-10.2 to 10.5 at 10 % inside the loose figure, solve-5.1 and 5.2 at 1e-3 (ten times the 1e-4 that solve.py checks points to), the fit_models gds_lo case at reltol 1e-6. The retry of solve.py runs in solve-5.3 because the case's input caps the first attempt at 5 iterations (`first_iteration_limit`, refused when garbled: solve-6.22 to 6.28; 5.5 and 5.6 at 1 and 200). solve.py retries any first attempt that ends neither optimal, infeasible nor unbounded, at most twice, at 1e-6 with steps of 0.9 and then 0.99 of the way to the cone's edge (over 704 shuffled solves one or the other ended), numpy on one thread. Host differences were stood in for by shuffling each program's constraints and terms (up to 48 orders) | built; `make test-sizing` |
 | P2 | most DC points of kc_bandgap needed gmin stepping, and a VDD sweep cost 150 s | the cause: ngspice's hsa behaviour, which the kit's initialisation sets, solves each .dc point as a fresh operating point; kit::spiceinit sets wnflag=1 in its place (docs/bandgap.md, section 4). The linear resistor body (section 5) and reltol 1e-5 for operating points and the temperature sweep; sizing/fit.tcl's PNP temperature sweep at reltol 1e-6, whose slopes then equal those under hsa to six digits (0.9 % off at the default). bandgap_bench-7.4 (the real cell's upward sweep at tt, 27 C, never stopped), 7.10 (the copy without start-up still voids when each point starts from the one below), bodies-3.1, `make body-compare`; sign-off run "signoff bandgap 2026-12-26 01:57 UTC": every DC row met at the five corners in 33 s on two cores | built |
 | P3 | MS1 sat in a model bin that BSIM4's parameter check calls fatal at ss | MS1 drawn 18 um long; `checks/modelcheck.tcl` and `tests/tcl/modelcheck.test` (both bandgap schematics at five corners with the check on; the kit's W 0.42 um, L 20 um pfet and nfet at ss must fail) | built |
+| P4 | the sizing counts only the PNPs' shot noise, while the kit's card gives them flicker noise that is two thirds of VREF's noise power at sf, 0 C | the noise bench's device table (docs/bandgap.md section 14): Q1 0.874 and Q2 0.604 uV/rtHz at sf, 0 C, flicker 99 %; the sizing's Q1 term 63 nV/rtHz at ss, 100 C against 412 on the bench | found; the sizing is not mended (no PNP flicker fit yet); the noise row is met with 13 % to spare |
+| P5 | kc_bandgap has an unstable DC point near VREF 0.3 V that a plain .op can land on | with mismatch at ss and fs the .op of 3 of 30 samples landed there (1 % MS5); transients from it left for the live state within 50 us (two samples run); with MS5 at 2 % or 4 % other runs landed there instead (docs/bandgap.md section 15). The startup bench seeds its final .op from the transient's end; the other benches keep a plain .op, and their guards void a run that lands there | found; the vref bench over mismatch at ss and fs is not in CI, where the samples are at tt |
 
 ## Second review of the plan
 
@@ -78,6 +80,6 @@ built parts allow.
 
 | id | case, in our words | what was run | state |
 |---|---|---|---|
-| R2-1 | A start-up stage that releases on leg current can let go while only the dividers conduct (PNPs off, both taps equal), so the OTA's offset alone steers the loop. | The start-up as built releases on Q1's conduction (MS2 gated by N3). In the first sign-off run, two of 30 mismatch samples at tt still held VREF near 0.26 V with the PTAT voltage at 0.7 mV: at N3 near 0.52 V the PNPs all but stop, the dividers set N3 and N4 alike and mismatch chose the state. MS5 now feeds N3 some 60 nA, which raises TAP3 over TAP4 there; the next run's 30 samples all held. The transient over mismatch and forced offset is not run yet. | release rule built; `todo:runs:startup_mismatch` |
+| R2-1 | A start-up stage that releases on leg current can let go while only the dividers conduct (PNPs off, both taps equal), so the OTA's offset alone steers the loop. | The start-up as built releases on Q1's conduction (MS2 gated by N3). In the first sign-off run, two of 30 mismatch samples at tt still held VREF near 0.26 V with the PTAT voltage at 0.7 mV: at N3 near 0.52 V the PNPs all but stop, the dividers set N3 and N4 alike and mismatch chose the state. MS5 now feeds N3 some 60 nA, which raises TAP3 over TAP4 there; the next run's 30 samples all held. The startup bench runs the transient from 0 V over the hazard list (A1's offset forced to each sign of 5.0405 mV, every corner, 0 and 100 C) in CI and over 600 mismatch runs through `make startup-hazard`. | release rule built; the start-up transient over the hazard list (20 runs, in CI) and over 600 mismatch runs (`make startup-hazard`) started every time (docs/bandgap.md section 15) |
 | R2-2 | LVS merges parallel units and the kit's mismatch ignores position, so an array whose centre unit is swapped with a corner unit keeps its 1:8 count and passes every check while losing its gradient cancellation; the planned fault (2:7) is caught by count alone and says nothing of placement. | Run "second-review case 2 probe" (2026-12-25, signoff 1.6c, `signoff run signoff/primitives.toml --only lvs,drc,spec` on a copy whose `kouri::pnp_net` puts E1 on unit (0, 0) and E2 on the centre): lvs passed (9 devices, 3 ports), drc passed, pnp_dveb read 54.387 mV at sf, the same as the clean design; the case held. Fix: the own centroid check `checks/centroid.py` (`make check-centroid`, run by `make test`) traces each unit's emitter to its port label in the GDS and requires coincident centroids; tests in `tests/tcl/centroid.test`. The swap is now the fault pnp_swapped_centroid of `signoff/primitives.toml`, which the check catches ('centroid FAIL'), beside pnp_out_of_centroid (2:7), which lvs catches. | fixed for PNP arrays; resistor strings and MOS arrays (interdigitation patterns) get their rule when `kouri::res_string` and `kouri::mos_array` are built |
 | R2-3 | VREF is a divider tap fed by M3, so its output resistance is some 35 to 150 kOhm; a model of VREF(T, VDD) alone shows an ideal source, and the unloaded model_err grid cannot see a 1 uA load dropping VREF by tens of mV. | Nothing: the model and kc_bandgap are not built. The rule is in `docs/bandgap.md` (fitted output resistance per corner and temperature; model vs extracted netlist under a small DC load; resistance and permitted load in the datasheet). | not built yet; `todo:views:verilog_a`, `todo:views:datasheet` |
