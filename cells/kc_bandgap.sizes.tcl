@@ -7,7 +7,7 @@
 # width res_w and length res_l. mim: NAME {w l units}, units in parallel.
 # Devices the program does not size:
 #   MF: low-pass resistor (four long devices on at VDD) from BIAS to A7's gate: a bias mirrored from the gate bus closes a positive loop through A7 whose gain is near one above the main loop's dominant pole
-#   CF: PMOS capacitor on A7's gate (about 7 pF with A7's own gate), which puts the filter's pole near 30 kHz, far below the loop's crossover
+#   CF: NMOS capacitor on A7's gate, its source, drain and body at VSS as A7's are: about 9 pF with A7's own gate and MF some 530 kOhm at tt, 27 C, a pole near 33 kHz, below the loop's crossover of 60 to 180 kHz. A PMOS capacitor to VDD in its place coupled the supply into A7's gate: 48.3 dB of supply rejection at ss, 100 C against 64.3 dB, and VREF some 10 mV off during a 1 ms VDD ramp
 #   MS1: start-up pull-up of SU, always on: four long devices in series keep its standing current near 0.1 uA. L 18 um, since at ss the kit's pfet_01v8 bin for W 0.42 to 0.55 um has Pclm below zero from about L 20 um, which BSIM4's parameter check calls fatal
 #   MS2: start-up release: holds SU low once Q1 conducts (N3 near VEB1)
 #   MS3: start-up injection: pulls the gate bus down from SU, 1.6 to 3 uA at 1.8 V; one device, since the inner nodes of an off stack float and stall every DC solution
@@ -43,7 +43,7 @@ set kc_bandgap_sizes {
         A7   {nfet 92.13  6.13  2  1}
         A8   {nfet 31.44  6.13  1  1}
         MF   {nfet 1      20    1  4}
-        CF   {pfet 20     20    2  1}
+        CF   {nfet 20     20    2  1}
         MS1  {pfet 0.42   18    1  4}
         MS2  {nfet 2      1     1  1}
         MS3  {nfet 0.5    20    1  1}

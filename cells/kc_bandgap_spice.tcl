@@ -29,7 +29,7 @@ namespace eval bgspice {
         M1 pfet  M2 pfet  M3 pfet  MB pfet
         A1 nfet  A2 nfet  A3 pfet  A4 pfet  A5 nfet
         A6 pfet  A7 nfet  A8 nfet
-        MF nfet  CF pfet
+        MF nfet  CF nfet
         MS1 pfet  MS2 nfet  MS3 nfet  MS4 nfet  MS5 pfet
     }
     variable mim_names {Cc}
@@ -285,7 +285,7 @@ proc bgspice::groups {s} {
         [mos $s MB BIAS GATE_BUS VDD] \
         [mos $s A8 BIAS BIAS VSS] \
         [mos $s MF BIAS VDD BIAS2] \
-        [mos $s CF VDD BIAS2 VDD]]
+        [mos $s CF VSS BIAS2 VSS]]
     lappend g "start-up" [concat \
         [mos $s MS1 SU VSS VDD] \
         [mos $s MS2 SU N3 VSS] \

@@ -152,7 +152,7 @@ set bg_mos_nets {
     A5  {TAIL BIAS VSS VSS}
     A6  {OTA_OUT X VDD VDD}         A7  {OTA_OUT BIAS2 VSS VSS}
     MB  {BIAS GATE_BUS VDD VDD}     A8  {BIAS BIAS VSS VSS}
-    MF  {BIAS VDD BIAS2 VSS}        CF  {VDD BIAS2 VDD VDD}
+    MF  {BIAS VDD BIAS2 VSS}        CF  {VSS BIAS2 VSS VSS}
     MS1 {SU VSS VDD VDD}            MS2 {SU N3 VSS VSS}
     MS3 {GATE_BUS SU VSS VSS}
 }

@@ -35,7 +35,8 @@ it. The OTA's bias is a copy of the core's leg current: MB, on the gate bus,
 feeds the diode A8, which A5 and A7 mirror. Such a bias closes a second,
 positive loop (gate bus, MB, A8, A7, OTA output) whose gain is near one
 above the main loop's dominant pole, so A7's gate is fed through a low-pass
-filter: four long NMOS devices on at VDD (MF) and a PMOS capacitor (CF).
+filter: four long NMOS devices on at VDD (MF) and an NMOS capacitor to VSS
+(CF; sections 14 and 15 say why not a PMOS one to VDD).
 
 The start-up stage is self-biased and releases on the PNP branch's
 conduction, not on a leg current. MS1, a weak always-on pull-up, holds the
@@ -183,10 +184,11 @@ within 0.2 mV.
 
 ## 6. Figures of the schematic
 
-Sign-off run "signoff bandgap 2026-12-26 05:33 UTC" (signoff 1.6c,
+Sign-off run "signoff bandgap 2026-12-26 07:08 UTC" (signoff 1.6c,
 `signoff run signoff/bandgap.toml`, schematic items, linear body, the
-sizes of section 3) read the figures below; the limits are the
-specification's.
+sizes of section 3 with CF to VSS) read the figures below; the limits are
+the specification's. Its DC figures equal those of run "signoff bandgap
+2026-12-26 05:33 UTC", made before CF moved (section 14).
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -194,7 +196,7 @@ specification's.
 | tc (ppm/C) | 40 | 20.15 | 19.68 | 20.00 | 13.03 | 26.14 |
 | idd (uA, 0 / 27 / 100 C) | 20 | 13.41 / 14.29 / 17.01 | 11.62 / 12.42 / 14.98 | 15.83 / 16.80 / 19.75 | 13.30 / 14.17 / 16.90 | 13.52 / 14.39 / 17.11 |
 | vdd_min (V, 0 / 27 / 100 C) | 1.3 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.12 / 1.08 / 1.01 | 1.17 / 1.12 / 1.03 | 1.08 / 1.04 / 1.00 |
-| pm (deg, 0 / 27 / 100 C) | 55 | 93.31 / 92.31 / 87.95 | 96.72 / 94.72 / 89.03 | 88.80 / 88.96 / 86.23 | 92.23 / 91.32 / 87.22 | 94.24 / 93.21 / 88.61 |
+| pm (deg, 0 / 27 / 100 C) | 55 | 93.46 / 92.32 / 87.70 | 96.70 / 94.52 / 88.49 | 89.04 / 89.14 / 86.22 | 92.29 / 91.25 / 86.87 | 94.45 / 93.29 / 88.46 |
 
 The 30 mismatch samples at tt read a mean VREF of 607.67 mV and a sigma of
 7.14 mV (limit 8 mV; the sizing allotted 6.5 mV), from 592.69 to
@@ -378,6 +380,10 @@ corners, 0, 27 and 100 C).
 | 1 | the zero at or below p2 (R_z' gm_A6 at least 1 + C_x C_gb / Cc'^2 + (C_x + C_gb) / Cc'), the pole of R_z and A6's gate counted in p2's place | 13.3 pF (8 units), 8 units, 1358 um | 36.44 deg (ff, 0 C) | six of 15: 0 C at every corner, ff at 27 C; run "signoff bandgap 2026-12-26 05:07 UTC" |
 | 2 | p2 = gm_A6 Cc' / (C_x C_gb + Cc' (C_x + C_gb)) counted whole, R_z' gm_A6 held within 1.1 to 1.7 with no credit for the zero, C_in behind Ra and N3's and N4's impedances | 32.1 pF (18 units), 4 units, 2301 um | 86.23 deg (ff, 100 C) | none; run "signoff bandgap 2026-12-26 05:33 UTC" |
 
+CF's move to VSS (section 14) changed the phase margins by at most
+0.54 deg (run "signoff bandgap 2026-12-26 07:08 UTC": least 86.22 deg at
+ff, 100 C).
+
 The cause was found in the loop bench's own node transfers (voltage
 injection at ff, 0 C, sizes of attempt 1). The core's transfer from the
 gate bus to the tap difference lagged 25.6 deg at 500 kHz; N4 lagged
@@ -413,11 +419,12 @@ offset gains 10 %, the changes of VREF with temperature and supply 40 %
 of the prediction with the same sign, sigma 30 %, phase margin 5 deg,
 unity-gain frequency 25 %, gate-bus capacitance 10 %, output noise 30 %.
 
-Run "predictions 2026-12-26 05:32 UTC" (predictions of run "predict
-2026-12-26 05:32 UTC", the sizes of section 3; 21 s on four cores) read
-the table below. The two noise rows come from run "predictions 2026-12-26
-06:43 UTC", made once the noise bench existed (section 14), whose other
-rows equal those below digit for digit.
+Run "predictions 2026-12-26 07:10 UTC" (predictions of run "predict
+2026-12-26 05:32 UTC", the sizes of section 3 with CF to VSS; 31 s on two
+cores) read the table below. Run "predictions 2026-12-26 05:32 UTC",
+before CF moved and before the noise bench, read the same figures but for
+the loop's (phase margin within 0.54 deg, unity-gain frequency within
+2.6 %).
 
 | figure | corner | predicted | simulated | comparison | tolerance | status |
 |---|---|---|---|---|---|---|
@@ -436,16 +443,16 @@ rows equal those below digit for digit.
 | offset gain, the derivation's | tt, 27 C | 5.956 | 5.803 | ratio 0.974 | 10 % | met |
 | offset gain, the thesis's | tt, 27 C | 5.696 | 5.803 | ratio 1.019 | 10 % | met |
 | sigma(VREF) (mV) | tt, 27 C | 6.502 | 7.138 | ratio 1.098 | 30 % | met |
-| pm (deg) | tt, 27 C | 66.84 | 92.31 | +25.47 | 5 deg | miss |
-| pm (deg) | ff, 0 C | 59.09 | 88.80 | +29.71 | 5 deg | miss |
-| pm (deg) | ff, 100 C | 71.05 | 86.23 | +15.18 | 5 deg | miss |
-| pm (deg) | ss, 0 C | 65.65 | 96.72 | +31.07 | 5 deg | miss |
-| pm (deg) | ss, 100 C | 75.01 | 89.03 | +14.02 | 5 deg | miss |
-| f_u (kHz) | tt, 27 C | 102.5 | 107.7 | ratio 1.051 | 25 % | met |
-| f_u (kHz) | ff, 0 C | 147.9 | 170.9 | ratio 1.155 | 25 % | met |
-| f_u (kHz) | ff, 100 C | 105.2 | 105.6 | ratio 1.004 | 25 % | met |
-| f_u (kHz) | ss, 0 C | 90.75 | 96.97 | ratio 1.069 | 25 % | met |
-| f_u (kHz) | ss, 100 C | 66.27 | 61.37 | ratio 0.926 | 25 % | met |
+| pm (deg) | tt, 27 C | 66.84 | 92.32 | +25.48 | 5 deg | miss |
+| pm (deg) | ff, 0 C | 59.09 | 89.04 | +29.95 | 5 deg | miss |
+| pm (deg) | ff, 100 C | 71.05 | 86.22 | +15.17 | 5 deg | miss |
+| pm (deg) | ss, 0 C | 65.65 | 96.70 | +31.05 | 5 deg | miss |
+| pm (deg) | ss, 100 C | 75.01 | 88.49 | +13.48 | 5 deg | miss |
+| f_u (kHz) | tt, 27 C | 102.5 | 105.5 | ratio 1.029 | 25 % | met |
+| f_u (kHz) | ff, 0 C | 147.9 | 168.4 | ratio 1.139 | 25 % | met |
+| f_u (kHz) | ff, 100 C | 105.2 | 103.5 | ratio 0.985 | 25 % | met |
+| f_u (kHz) | ss, 0 C | 90.75 | 94.85 | ratio 1.045 | 25 % | met |
+| f_u (kHz) | ss, 100 C | 66.27 | 59.76 | ratio 0.902 | 25 % | met |
 | C_gb (pF) | tt, 27 C | 4.737 | 4.715 | ratio 0.995 | 10 % | met |
 | C_gb (pF) | ff, 0 C | 4.932 | 4.916 | ratio 0.997 | 10 % | met |
 | C_gb (pF) | ff, 100 C | 4.627 | 4.582 | ratio 0.990 | 10 % | met |
@@ -473,7 +480,7 @@ Nine comparisons miss and stay as listed misses:
 - The line figure is 4.9 times the simulated one: the program's gds at
   low drain voltages (gds_lo) overstates the loss of OTA gain at 1.3 V.
   It errs on the safe side; the vdd_min row is met with 0.13 V to spare.
-- The phase margin is 14 to 31 deg above the budget's at every corner
+- The phase margin is 13 to 31 deg above the budget's at every corner
   (section 11): no credit is taken for the zero, and each lag is counted
   linearly.
 
@@ -556,17 +563,19 @@ ideal sources reads 0 without voiding. An ideal 1:3 divider reads
 9.542 dB of rejection, the same divider with its supply and ground ends
 swapped 3.522 dB, a divider with a pole at 997 Hz 12.565 dB by hand.
 
-Sign-off run "signoff bandgap 2026-12-26 06:41 UTC" (schematic items,
-the sizes of section 3) read the figures below (noise in uV/rtHz, limit 1.5; rejection in dB,
-stretch limit 50).
+Sign-off run "signoff bandgap 2026-12-26 07:08 UTC" (schematic items,
+the sizes of section 3, CF to VSS) read the figures below (noise in
+uV/rtHz, limit 1.5; rejection in dB, stretch limit 50), and run "signoff
+bandgap 2026-12-26 06:41 UTC" the rejection with CF, then a PMOS
+capacitor, tied to VDD.
 
-| corner | noise 0 / 27 / 100 C | psrr 0 / 27 / 100 C |
-|---|---|---|
-| tt | 1.020 / 1.005 / 0.980 | 51.83 / 51.67 / 50.87 |
-| ss | 1.013 / 1.001 / 0.982 | 49.17 / 48.97 / 48.25 |
-| ff | 1.020 / 1.002 / 0.972 | 54.45 / 54.31 / 53.38 |
-| sf | 1.307 / 1.274 / 1.198 | 52.44 / 52.26 / 51.46 |
-| fs | 0.903 / 0.899 / 0.900 | 51.12 / 50.98 / 50.20 |
+| corner | noise 0 / 27 / 100 C | psrr 0 / 27 / 100 C | psrr, CF to VDD |
+|---|---|---|---|
+| tt | 1.020 / 1.005 / 0.980 | 68.74 / 68.22 / 64.58 | 51.83 / 51.67 / 50.87 |
+| ss | 1.013 / 1.001 / 0.982 | 66.49 / 66.54 / 64.32 | 49.17 / 48.97 / 48.25 |
+| ff | 1.020 / 1.002 / 0.972 | 70.81 / 69.42 / 64.54 | 54.45 / 54.31 / 53.38 |
+| sf | 1.307 / 1.274 / 1.197 | 68.68 / 68.15 / 64.58 | 52.44 / 52.26 / 51.46 |
+| fs | 0.903 / 0.899 / 0.900 | 68.73 / 68.24 / 64.57 | 51.12 / 50.98 / 50.20 |
 
 The noise row is met with 13 % to spare at its worst point, sf, 0 C,
 whose five largest contributors are:
@@ -591,9 +600,16 @@ solution's terms (docs/sizing.md) give the OTA 640, M2 353 and M3
 The PNP's missing flicker term is a finding to mend in the sizing (review
 row P4); the design is not changed by it.
 
-The supply rejection misses its stretch limit at ss at every temperature
-(48.25 dB at 100 C) and is 50.2 dB at fs, 100 C. It is printed and gates
-nothing; signoff/pending keeps it as a todo: row.
+With CF tied to VDD the supply rejection missed its stretch limit at ss
+at every temperature (48.25 dB at 100 C). CF filters A7's gate BIAS2, a
+node referred to VSS; a capacitor from it to VDD carries the supply's
+ripple straight into A7's current. As an NMOS capacitor with its source,
+drain and body at VSS (about 4.3 pF, 9 pF with A7's gate, at tt, 27 C; MF
+some 530 kOhm, so the filter's pole stays near 33 kHz) the rejection is
+64.3 to 70.8 dB, the stretch row met with 14 dB to spare, while every
+other figure moved by less than 0.6 deg of phase margin and 0.001 uV/rtHz
+of noise (run "signoff bandgap 2026-12-26 07:08 UTC"; the comparison of
+the two decks at ten points, a study run of 2026-12-26).
 
 ## 15. Start-up
 
@@ -625,27 +641,30 @@ entry, a creep and a latched-low case. The copy without the start-up stage
 the dead-state case of the start-up row is the transient (design review
 L3, W3).
 
-Sign-off run "signoff bandgap 2026-12-26 06:41 UTC" read the start-up
-times below (us, 0 C / 100 C; limit 200 us, the stretch row 20 us).
+Sign-off run "signoff bandgap 2026-12-26 07:08 UTC" read the start-up
+times below (us, 0 C / 100 C; limit 200 us, the stretch row 20 us), and
+run "signoff bandgap 2026-12-26 06:41 UTC" those with CF, then a PMOS
+capacitor, tied to VDD.
 
-| corner | 1 us ramp | 1 ms ramp |
-|---|---|---|
-| tt | 38.44 / 29.91 | 108.65 / 110.54 |
-| ss | 45.61 / 34.04 | 111.79 / 114.16 |
-| ff | 29.94 / 32.26 | 105.76 / 107.11 |
-| sf | 44.27 / 45.07 | 108.28 / 110.20 |
-| fs | 22.76 / 37.45 | 109.17 / 110.99 |
+| corner | 1 us ramp | 1 ms ramp | CF to VDD: 1 us ramp | CF to VDD: 1 ms ramp |
+|---|---|---|---|---|
+| tt | 52.55 / 43.55 | 0 / 0 | 38.44 / 29.91 | 108.65 / 110.54 |
+| ss | 64.70 / 47.93 | 0 / 0 | 45.61 / 34.04 | 111.79 / 114.16 |
+| ff | 36.51 / 39.64 | 0 / 0 | 29.94 / 32.26 | 105.76 / 107.11 |
+| sf | 54.09 / 40.08 | 0 / 0 | 44.27 / 45.07 | 108.28 / 110.20 |
+| fs | 44.49 / 45.95 | 0 / 0 | 22.76 / 37.45 | 109.17 / 110.99 |
 
-The startup row is met everywhere. The stretch row startup_fast is not
-met anywhere. On the 1 ms ramp VDD takes 100 us from 1.62 V to 1.8 V, and
-during the ramp VREF sits some 10 mV (1.7 %) from its final value: CF, the
-PMOS capacitor that filters A7's gate BIAS2, is tied to VDD, so the
-supply's slope moves BIAS2 (about 7 mV high during the ramp at tt, 0 C)
-and with it A7's current. VREF enters its band 5 to 15 us after the ramp
-ends. On the 1 us ramp VREF spends some 20 us near 0.25 V after its first
-rise before the loop takes it up (tt, 27 C). The same coupling of BIAS2
-to VDD is the likely cause of the supply rejection's miss at ss
-(section 14); it is a finding, not yet mended.
+The startup row is met everywhere. On the 1 ms ramp VREF is inside its
+band by the time VDD crosses 1.62 V and stays there (0 us). With CF tied
+to VDD it was not: the supply's slope moved BIAS2 (about 7 mV high during
+the ramp at tt, 0 C), VREF sat some 10 mV (1.7 %) from its final value
+until the ramp ended, and the figure was the ramp's last 100 us and 5 to
+15 us more. The stretch row startup_fast is met on the 1 ms ramp and
+missed on the 1 us ramp (36.5 to 64.7 us), where VREF spends some 20 us
+near 0.25 V after its first rise before the loop takes it up (tt, 27 C,
+CF to VDD; the trace with CF to VSS is not studied). CF's move changed the
+fast ramp's figure by -5 to +22 us and made the slow one 106 to 114 us
+shorter.
 
 The sizing's start-up constraint asks the injected current to slew the
 gate bus by 1.2 V within 100 us (7.6 us at tt, 27 C for the continuous solution, docs/sizing.md). The drawn
@@ -662,22 +681,28 @@ each sign of 4.5 x 6.5 mV / 5.803 = 5.0405 mV (the sigma(VREF) budget over
 the offset gain that the schematic read, section 12; the sizing's gain of
 5.956 would give 4.911 mV, so the larger is used), at every corner, 0 and
 100 C: 20 runs in CI, each to start and settle within the start-up row's
-200 us. The run above read 104.86 to 115.35 us; all 20 started.
+200 us. Run "signoff bandgap 2026-12-26 07:08 UTC" read 0 us for all
+20 (run "signoff bandgap 2026-12-26 06:41 UTC", CF to VDD, 104.86 to
+115.35 us); all 20 started in both.
 
 `make startup-hazard` (benches/hazard.tcl, outside CI) runs the startup
 bench over the 30 fixed-seed mismatch samples (seeds 1 to 30, the kit's
 mismatch section of each corner, the seed set as signoff sets it) at every
 corner, 0 and 100 C and both ramps: 600 runs.
-Its run "startup-hazard 2026-12-26 06:41 UTC" (`make startup-hazard
-JOBS=4`, 426 s on four cores) started all 600 runs:
+Its run "startup-hazard 2026-12-26 07:12 UTC" (`make startup-hazard
+JOBS=6`, 273 s on six cores, CF to VSS) started all 600 runs:
 
 | corner | runs started | 1 us ramp (us) | 1 ms ramp (us) |
 |---|---|---|---|
-| tt | 120 of 120 | 26.9 to 48.8 | 108.2 to 111.0 |
-| ss | 120 of 120 | 33.5 to 56.0 | 111.2 to 114.6 |
-| ff | 120 of 120 | 18.6 to 42.4 | 105.3 to 107.5 |
-| sf | 120 of 120 | 34.9 to 56.8 | 107.8 to 110.6 |
-| fs | 120 of 120 | 22.5 to 38.7 | 108.7 to 111.4 |
+| tt | 120 of 120 | 43.1 to 54.9 | 0 |
+| ss | 120 of 120 | 47.4 to 67.1 | 0 |
+| ff | 120 of 120 | 35.7 to 42.6 | 0 |
+| sf | 120 of 120 | 39.6 to 56.0 | 0 |
+| fs | 120 of 120 | 43.6 to 49.7 | 0 |
+
+Run "startup-hazard 2026-12-26 06:41 UTC" (CF to VDD) had started all
+600 too, the 1 us ramp reading 18.6 to 56.8 us and the 1 ms ramp 105.3 to
+114.6 us.
 
 An earlier run of the same list, whose final .op was not seeded from the
 transient, voided 6 of the 600 (ss, 0 C, seed 8; ss, 100 C, seed 21;
