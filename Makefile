@@ -105,11 +105,19 @@ $(B)/gds/%.gds: cells/%.tcl $(LIB) scripts/build_cell.tcl
 # ---- own checks on the built layouts --------------------------------------
 # Centroid check (checks/centroid.py): the nets of each matched array share
 # one centroid; the probe is the unit's emitter pad, from its cell's origin.
+# Any built PNP array: make check-centroid CELL=NAME CENTRE=NET OUTER=NET,
+# with GDS=PATH for a layout outside build/gds. A cell of cells/ is built
+# first. Any other GDS must exist, or the check fails.
+CELL    := kc_pnp_cc3x3
+CENTRE  := E1
+OUTER   := E2
+GDS      = $(B)/gds/$(CELL).gds
+
 checks: check-centroid
 
-check-centroid: $(B)/gds/kc_pnp_cc3x3.gds
-	@$(PY) checks/centroid.py $(B)/gds/kc_pnp_cc3x3.gds \
-	    --device sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 --probe 3.35,3.35 --nets E1,E2
+check-centroid: $(if $(wildcard cells/$(CELL).tcl),$(B)/gds/$(CELL).gds)
+	@$(PY) checks/centroid.py $(GDS) \
+	    --device sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 --probe 3.35,3.35 --nets $(CENTRE),$(OUTER)
 
 # ---- sign-off: signoff run, whole, on each configuration -----------------
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means
@@ -149,14 +157,18 @@ test-unit: test-tcl test-magic test-sizing-suite
 
 # The sign-off runs start in the background as soon as the layouts and
 # netlists exist, and the unit tests run beside them; their output is
-# printed after the tests, so the last lines are the verdicts and the
-# pending list.
+# printed after the tests, and after the pending list come each
+# configuration's verdict and the figures of its rows met on the layout
+# (scripts/signoff_figures.py). The reports of an earlier run are removed
+# first, so that a run that writes none fails instead of showing old ones.
 test: layout netlists
 	@mkdir -p $(B)/log; rm -f $(B)/log/signoff.out $(B)/log/signoff.status
+	@rm -f $(CONFIGS:%=$(B)/signoff/%/report.json)
 	@status=0; \
 	    ( $(MAKE) -s signoff >$(B)/log/signoff.out 2>&1; echo $$? >$(B)/log/signoff.status ) & \
 	    $(MAKE) -s test-unit || status=1; $(MAKE) -s checks || status=1; \
 	    wait; cat $(B)/log/signoff.out; \
+	    $(PY) scripts/signoff_figures.py $(B)/signoff $(CONFIGS) || status=1; \
 	    [ "$$(cat $(B)/log/signoff.status 2>/dev/null)" = 0 ] || { echo "make test: signoff failed"; status=1; }; \
 	    exit $$status
 

@@ -1,4 +1,8 @@
-# kc_nwell_ring: showcase of kouri::nwell_ring. A closed n-tap ring (tap,
+# ============================================================================
+#  kc_nwell_ring.tcl -- n-well ring holding a PMOS capacitor
+# ============================================================================
+#
+# A showcase of kouri::nwell_ring. A closed n-tap ring (tap,
 # n+ implant, li1, met1) 0.5 um wide in n-well around a 7 um x 6 um inner
 # box, the well filling the inner box, joined to VDD; it holds a PMOS
 # capacitor (pfet_01v8, two fingers of W 2 um, L 1 um, from Magic's
@@ -7,6 +11,9 @@
 # it. Schematic: cells/kc_nwell_ring.spice.
 package require kouri
 kouri::nwell_ring kc_nwell_ring {0.7 0.7 7.7 6.7} -width 0.5 -net VDD -fill 1
+# The ring's proc leaves the caller's edit cell as it was: open the new
+# cell to draw the device and its port into it
+load kc_nwell_ring
 # The device with its origin at the inner box's centre. In the device's
 # own coordinates (um) the generator draws the three source/drain met1
 # strips at x -1.405..-1.175, -0.115..0.115, 1.175..1.405 from y -1.18 to

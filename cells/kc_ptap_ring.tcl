@@ -1,4 +1,8 @@
-# kc_ptap_ring: showcase of kouri::ptap_ring. A closed p-tap ring (tap,
+# ============================================================================
+#  kc_ptap_ring.tcl -- p-tap ring guarding an NMOS capacitor
+# ============================================================================
+#
+# A showcase of kouri::ptap_ring. A closed p-tap ring (tap,
 # p+ implant, li1, met1) 0.5 um wide around a 7 um x 6 um inner box,
 # joined to VSS, guarding an NMOS capacitor (nfet_01v8, two fingers of
 # W 2 um, L 1 um, from Magic's generator) whose drain, source and body are
@@ -6,6 +10,9 @@
 # shows that the ring reaches it. Schematic: cells/kc_ptap_ring.spice.
 package require kouri
 kouri::ptap_ring kc_ptap_ring {0.5 0.5 7.5 6.5} -width 0.5 -net VSS
+# The ring's proc leaves the caller's edit cell as it was: open the new
+# cell to draw the device and its port into it
+load kc_ptap_ring
 # The device with its origin at the inner box's centre. In the device's
 # own coordinates (um) the generator draws the three source/drain met1
 # strips at x -1.405..-1.175, -0.115..0.115, 1.175..1.405 from y -1.155 to

@@ -1,9 +1,8 @@
 """centroid: matched units of an array share one centroid.
 
-Own placement check of kouri-cells (second review of the plan, case 2):
-LVS merges parallel units and the kit's mismatch ignores position, so an
-array whose units are swapped between nets keeps its counts and passes
-every other check. This check reads the streamed GDS, finds every instance
+Own placement check of kouri-cells. LVS merges parallel units and the
+kit's mismatch ignores position, so an array whose units are swapped
+between nets keeps its counts and passes every other check. This check reads the streamed GDS, finds every instance
 of the device cell, traces the net of each unit's terminal through the
 metal and via layers to a port label, and requires that the centroid (the
 mean of the unit centres) of every listed net is the same point.

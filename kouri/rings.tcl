@@ -1,26 +1,39 @@
-# kouri guard rings: closed rings of tap (with its implant), li1 and met1
-# around an inner box, each side contacted along its whole length, joined
-# to one net. ptap rings tie the substrate (p+ tap); nwell rings are n+
-# taps in an n-well that covers the ring and, by default, the inner box.
+# ============================================================================
+#  rings.tcl -- closed p-tap and n-tap guard rings
+# ============================================================================
 
 namespace eval kouri {
-    # Tap and contact of each ring kind (Magic's sky130A types).
+    variable defaults
+    dict set defaults ptap_ring  {width 0.5 net VSS}
+    dict set defaults nwell_ring {width 0.5 net VDD fill 1}
+    # Tap and contact of each ring kind (Magic's sky130A types)
     variable ringkind {
         ptap {tap psd cont psc}
         ntap {tap nsd cont nsc}
     }
-    # Inset of the contact areas from each edge of the ring, um.
+    # Inset of the contact areas from each edge of the ring, um
     variable ringinset 0.125
-    # n-well enclosure of the n+ tap, um.
+    # n-well enclosure of the n+ tap, um (diff/tap.10)
     variable nwellenc 0.18
-    # Least ring width: a 0.17 um contact with its inset each side, um;
-    # an n-well ring that is not filled also needs the well's 0.84 um.
+    # Least ring width, um
     variable ringmin {ptap 0.42 ntap 0.42 ntap_open 0.48}
+    # Least inner box side, um
+    variable innermin {ptap 0.27 ntap 0.27 ntap_open 1.63}
+    # Magic writes the tap's implant 0.125 um past the tap and closes
+    # implant gaps of up to 0.37 um in the GDS; psdm.1 and nsdm.1 want
+    # 0.38 um, so one inner box side of 0.625 um is left between the two.
+    variable implant {enclosure 0.125 closed 0.37 space 0.38}
+    # Rules behind the least values
+    variable ringwhy {
+        width      "a 0.17 um tap contact, licon.1, with 0.125 um of tap on each side, licon.7"
+        width_open "an open n-well ring, 0.36 um wider than the tap, diff/tap.10, is 0.84 um wide at least, nwell.1"
+        inner      "the ring's facing taps are 0.27 um apart at least, difftap.3"
+        inner_open "the open n-well's hole, 0.36 um narrower than the inner box, is 1.27 um wide at least, nwell.2a"
+    }
 }
 
-# The four sides of a ring of width w around box b, as rectangles:
-# bottom and top span the whole outer width, left and right the inner
-# height, so that the four meet in the corners.
+# The four sides of a ring of width w around box b: bottom and top span
+# the whole outer width, left and right the inner height
 proc kouri::ring_sides {b w} {
     lassign $b x1 y1 x2 y2
     return [list \
@@ -30,28 +43,47 @@ proc kouri::ring_sides {b w} {
         [list $x2 $y1 [expr {$x2 + $w}] $y2]]
 }
 
-# Check the arguments of a ring; returns {box width}.
+# Ring arguments, returned as {box width}
 proc kouri::ring_args {kind inner w net fill} {
     variable ringmin
     variable ringkind
+    variable innermin
+    variable ringwhy
+    variable implant
     if {![dict exists $ringkind $kind]} {
-        error "kouri: unknown ring kind '$kind' (known: [join [dict keys $ringkind] {, }])"
+        kouri::refuse "unknown ring kind '$kind' (known: [join [dict keys $ringkind] {, }])"
     }
+    if {$fill ni {0 1}} {
+        kouri::refuse "-fill must be 0 or 1, got '$fill'"
+    }
+    set open [expr {$kind eq "ntap" && !$fill}]
+    set key [expr {$open ? "ntap_open" : $kind}]
     set b [kouri::box4 "inner box" $inner]
-    set least [dict get $ringmin $kind]
-    if {$kind eq "ntap" && !$fill} {
-        set least [dict get $ringmin ntap_open]
+    set w [kouri::dim -width $w [dict get $ringmin $key] \
+        [dict get $ringwhy [expr {$open ? "width_open" : "width"}]]]
+    lassign $b x1 y1 x2 y2
+    set least [dict get $innermin $key]
+    set why [dict get $ringwhy [expr {$open ? "inner_open" : "inner"}]]
+    set rule [dict get {ptap psdm.1 ntap nsdm.1} $kind]
+    set sign [dict get {ptap p+ ntap n+} $kind]
+    dict with implant {}
+    foreach {side size} [list width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]] {
+        set n [kouri::steps "inner box $side" $size]
+        if {$n < [kouri::steps least $least]} {
+            kouri::refuse "inner box $side = [kouri::fmt $size] um is below its least value of $least um ($why)"
+        }
+        set gap [expr {$n - 2 * [kouri::steps implant $enclosure]}]
+        if {$gap > [kouri::steps implant $closed] && $gap < [kouri::steps implant $space]} {
+            kouri::refuse "inner box $side = [kouri::fmt $size] um leaves a [kouri::fmt [expr {$gap * $kouri::grid}]] um\
+                gap in the ring's $sign implant, which Magic's GDS output does not close ($closed um at most)\
+                and $rule forbids ($space um at least)"
+        }
     }
-    set w [kouri::dim "ring width" $w $least]
-    kouri::name net $net
-    if {![string is boolean -strict $fill]} {
-        error "kouri: fill must be 0 or 1, got '$fill'"
-    }
+    kouri::name -net $net
     return [list $b $w]
 }
 
-# Paint a ring into the edit cell. Returns its terminal dict:
-# net -> the met1 and li1 rectangles of the four sides.
+# Ring painted into the edit cell; returns its terminal dict
 proc kouri::ring_draw {kind inner w net {fill 1}} {
     variable ringkind
     variable ringinset
@@ -80,9 +112,9 @@ proc kouri::ring_draw {kind inner w net {fill 1}} {
         kouri::term_add terms $net m1 {*}$s
         kouri::term_add terms $net li {*}$s
     }
-    # Contacts: a ring of contact area inset by ringinset from both edges;
-    # its sides are ring_sides of the grown inner box, so they meet in the
-    # corners and the contact ring is one piece.
+
+    # Contacts on the inner box grown by the inset, so that the sides meet
+    # in the corners and the contact ring is one piece
     lassign $b x1 y1 x2 y2
     set i $ringinset
     set cb [list [expr {$x1 - $i}] [expr {$y1 - $i}] [expr {$x2 + $i}] [expr {$y2 + $i}]]
@@ -94,32 +126,34 @@ proc kouri::ring_draw {kind inner w net {fill 1}} {
     return $terms
 }
 
-# kouri::ptap_ring CELL {x1 y1 x2 y2} ?-width 0.5? ?-net VSS?
-# A new cell holding a closed p-tap ring around the inner box, labelled
-# as port 'net' on met1.
-proc kouri::ptap_ring {cell inner args} {
-    set o [kouri::options ptap_ring {width 0.5 net VSS} $args]
-    kouri::name cell $cell
-    kouri::ring_args ptap $inner [dict get $o width] [dict get $o net] 1
-    return [kouri::ring_cell ptap $cell $inner [dict get $o width] [dict get $o net] 1 ground]
-}
-
-# kouri::nwell_ring CELL {x1 y1 x2 y2} ?-width 0.5? ?-net VDD? ?-fill 1?
-# A new cell holding a closed n-tap ring in n-well around the inner box;
-# with -fill 1 the n-well covers the inner box too, as for PMOS inside.
-proc kouri::nwell_ring {cell inner args} {
-    set o [kouri::options nwell_ring {width 0.5 net VDD fill 1} $args]
-    kouri::name cell $cell
-    kouri::ring_args ntap $inner [dict get $o width] [dict get $o net] [dict get $o fill]
-    return [kouri::ring_cell ntap $cell $inner [dict get $o width] [dict get $o net] [dict get $o fill] power]
-}
-
+# Ring cell, port on the bottom side's met1
 proc kouri::ring_cell {kind cell inner w net fill use} {
     kouri::new_cell $cell {
         set terms [kouri::ring_draw $kind $inner $w $net $fill]
-        # The port label on the bottom side's met1.
         lassign [lindex [kouri::terminal $terms $net] 0] layer x1 y1 x2 y2
         kouri::label_port $net m1 $x1 $y1 $x2 $y2 $use
         set terms
+    }
+}
+
+# ---- public procs ----------------------------------------------------------
+
+proc kouri::ptap_ring {cell inner args} {
+    variable defaults
+    kouri::guard ptap_ring {
+        set o [kouri::options ptap_ring [dict get $defaults ptap_ring] $args]
+        kouri::cell_name_check $cell
+        kouri::ring_args ptap $inner [dict get $o width] [dict get $o net] 1
+        kouri::ring_cell ptap $cell $inner [dict get $o width] [dict get $o net] 1 ground
+    }
+}
+
+proc kouri::nwell_ring {cell inner args} {
+    variable defaults
+    kouri::guard nwell_ring {
+        set o [kouri::options nwell_ring [dict get $defaults nwell_ring] $args]
+        kouri::cell_name_check $cell
+        kouri::ring_args ntap $inner [dict get $o width] [dict get $o net] [dict get $o fill]
+        kouri::ring_cell ntap $cell $inner [dict get $o width] [dict get $o net] [dict get $o fill] power
     }
 }

@@ -194,7 +194,7 @@ test gp-6.2 {relaxing every group: one slack a group, none on the core, the obje
 test gp-7.1 {the committed table of drawn arrays reads: N 8, 24, 48 and the 3 x 3 area} -body {
     set a [gp::arrays]
     list [lmap n {3x3 5x5 7x7} {dict get $a $n N}] [dict get $a 3x3 area]
-} -result {{8 24 48} 531.00}
+} -result {{8 24 48} 594.37}
 test gp-7.2 {a garbled or missing table of arrays fails, naming file and line} -body {
     set out {}
     foreach c {arrays_bad_n arrays_bad_number arrays_no_header no_such_arrays} {

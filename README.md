@@ -16,8 +16,13 @@ arrays for every block; here each structure is drawn by one call:
 Units are um on the 5 nm grid, origin at the lower left; every port is
 labelled on metal in the top cell; one substrate net. A primitive returns a
 dict of its terminals (net -> list of {layer x1 y1 x2 y2}). A bad argument
-(negative or off-grid width, a centre that does not fit, an unknown net)
-stops with an error and leaves no half-drawn cell.
+(a negative, off-grid or too small size, an option given twice or
+misspelt, net names that differ only in case, a cell name that is taken)
+stops with an error that names the argument and the rule, leaves no new
+cell, and leaves the caller's edit cell as it was; so does every call on
+success. The usage page is [docs/kouri.md](docs/kouri.md): loading the
+package, an example of every proc with its result, options, return values
+and device names.
 
 The first block is `kc_bandgap`, the current-mode sub-1 V bandgap reference
 of the thesis on sizing this circuit with a geometric program: its
@@ -117,8 +122,9 @@ ideal element. `checks/modelcheck.tcl` runs one .op of a cell at a corner
 with ngspice's BSIM4 parameter check on and fails on a fatal parameter, a
 NaN or a missing result; the unit tests run it on both bandgap schematics
 at the five corners. `checks/centroid.py`
-(`make check-centroid`) checks on the built GDS that the nets of a matched
-array share one centroid, which LVS cannot see.
+(`make check-centroid CELL=... CENTRE=... OUTER=...`, kc_pnp_cc3x3 with E1
+and E2 by default) checks on a built GDS that the nets of a matched array
+share one centroid, which LVS cannot see.
 
 ## Use
 

@@ -47,7 +47,7 @@ show it with unequal values in both orders.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| W1 | a pending row under a stretch row fails the run | stretch rows psrr, startup_fast and area stand only as `todo:` rows in signoff/pending; the bandgap run prints each as a note | holds in CI (signoff run of signoff/bandgap.toml) |
+| W1 | a pending row under a stretch row fails the run | stretch rows keep only `todo:` rows in signoff/pending (startup_fast, missed on the 1 us ramp, and area, not drawn; psrr is met and has none); the bandgap run prints each stretch row as a note | holds in CI (signoff run of signoff/bandgap.toml) |
 | W2 | the NMOS pair's tail is checked only where it has most room | sizing/gp.tcl holds the NMOS pair's VGS + Vsat of its tail under the tap at ss and fs, 100 C (hr_in_ss_100, hr_in_fs_100) and noise at sf, 0 and 100 C; `tests/sizing/gp_corners.test` gp_corners-2.4 (by hand); docs/sizing.md names the corner of each bound | sizing built; the crossing run's saturation table (docs/bandgap.md section 13, run "crossing 2026-12-26 05:33 UTC"): the NMOS pair's tail A5 keeps 142.9 mV at fs, 100 C and 158.3 mV at ss, 100 C at VDD 1.3 V |
 | W3 | "start-up removed must void" does not make a dead reference for .op | the .op benches' dead case ties GATE_BUS of kc_bandgap_open to VDD (bandgap_bench-7.5 to 7.7); the copy without start-up (tests/faults/drop_startup.tcl) serves the upward VDD sweep (7.10) and the transient from 0 V (startup_bench tests) | built; passes in `make test-unit` |
 | W4 | the start-up hazard list was too mild | forced offset of 4.5 times the input-referred budget, both signs, every corner, 0 and 100 C | built: the project row startup_hazard of signoff/bandgap.toml runs the startup bench with A1's offset forced to each sign of 4.5 x 6.5 mV / 5.803 = 5.0405 mV at every corner, 0 and 100 C, 1 ms ramp, in CI; `make startup-hazard` runs the 30 mismatch samples at every corner, 0 and 100 C, both ramps (docs/bandgap.md section 15) |
@@ -72,6 +72,7 @@ show it with unequal values in both orders.
 | P3 | MS1 sat in a model bin that BSIM4's parameter check calls fatal at ss | MS1 drawn 18 um long; `checks/modelcheck.tcl` and `tests/tcl/modelcheck.test` (both bandgap schematics at five corners with the check on; the kit's W 0.42 um, L 20 um pfet and nfet at ss must fail) | built |
 | P4 | the sizing counts only the PNPs' shot noise, while the kit's card gives them flicker noise that is two thirds of VREF's noise power at sf, 0 C | the noise bench's device table (docs/bandgap.md section 14): Q1 0.874 and Q2 0.604 uV/rtHz at sf, 0 C, flicker 99 %; the sizing's Q1 term 63 nV/rtHz at ss, 100 C against 412 on the bench | found; the sizing is not mended (no PNP flicker fit yet); the noise row is met with 13 % to spare |
 | P5 | kc_bandgap has an unstable DC point near VREF 0.3 V that a plain .op can land on | with mismatch at ss and fs the .op of 3 of 30 samples landed there (1 % MS5); transients from it left for the live state within 50 us (two samples run); with MS5 at 2 % or 4 % other runs landed there instead (docs/bandgap.md section 15). The startup bench seeds its final .op from the transient's end; the other benches keep a plain .op, and their guards void a run that lands there | found; the vref bench over mismatch at ss and fs is not in CI, where the samples are at tt |
+| P6 | usability, first use: kouri was hard to start with, accepted bad input silently, and pnp_array routed its two emitter nets unlike each other | kouri's public procs refuse bad input with an error that names the argument and the rule and leave Magic's cell list, edit cell and box as they were (`tests/magic/refusals.test`, one or more cases a refusal, each asserting the text and the unchanged state; `tests/magic/kouri.test`); docs/kouri.md, every example run by `tests/magic/usage.test`; pnp_array routes both nets on met2 with the same via stack at every unit and mirror-image spines (`tests/magic/pnp_route.test`: 3 x 3, 5 x 5, 4 x 4 with a 2 x 2 centre and 1 x 3 drawn, mirror symmetry per net and `make check-centroid` on each); pnp_dveb unchanged at the five corners (54.3873 to 54.4466 mV before and after) | built; refuse-10.2 (a subcell opened in place at its parent's origin is not told from its parent) is a listed miss |
 
 ## Second review of the plan
 
