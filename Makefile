@@ -10,9 +10,9 @@ endif
 B       := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3
+CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3 kc_res_pair kc_bandgap_res kc_mim
 CONFIGS := primitives bandgap
-NETLISTS := cells/kc_bandgap_open.spice cells/kc_bandgap.spice
+NETLISTS := cells/kc_bandgap_open.spice cells/kc_bandgap.spice cells/kc_bandgap_res.spice cells/kc_mim.spice
 LIB     := $(wildcard kouri/*.tcl)
 PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv

@@ -16,10 +16,29 @@ PASS and 1 on FAIL. A missing or unreadable GDS, no unit, a unit whose
 terminal reaches no label or a net not listed, a listed net with no unit,
 or fewer than two nets is a FAIL: nothing unread passes.
 
+With --strings the units are two-terminal resistors joined in series
+(the interdigitation rule):
+
+    python3 checks/centroid.py GDS --device GLOB --strings A1:A2,B1:B2 [--dummy VSS]
+                               [--tol-pitch 0.01] [--report]
+
+Each unit's two terminals are the two met1 pieces of its cell. Units
+joined through nets that carry no port label form one string, named by
+the two labelled nets at its ends; a unit with both ends on the --dummy
+net is a dummy. Each listed string's centroid is given in unit pitches
+from the array's centre (the middle of all unit centres, dummies too),
+along x and y, and must lie within --tol-pitch of it on both axes. A
+string that is not listed, a listed one not found or found twice, a unit
+end that reaches no label and no other unit, a branch, or a shorted unit
+is a FAIL. --report prints the offsets and ends on 'centroid REPORT'
+without judging them, but fails on the same faults.
+
 Runs in a Python that has the klayout module ($PYTHON_EXE).
 """
 import argparse
+import fnmatch
 import os
+import statistics
 import sys
 
 # sky130 GDS layers (layer, datatype): drawing and label of each metal,
@@ -28,7 +47,24 @@ METALS = [("met1", (68, 20), (68, 5)), ("met2", (69, 20), (69, 5)),
           ("met3", (70, 20), (70, 5)), ("met4", (71, 20), (71, 5)),
           ("met5", (72, 20), (72, 5))]
 CUTS = [(68, 44), (69, 44), (70, 44), (71, 44)]
+# li1 and its contact to met1, traced too in string mode, where a strap
+# may be drawn in li1
+LI = ("li1", (67, 20), (67, 5))
+MCON = (67, 44)
 
+
+
+def connect(l2n, layout, drawn, texts, cut_layers):
+    """Joins each drawn layer to its labels and, through the cut above
+    it, to the next layer, then extracts the nets."""
+    cuts = [l2n.make_layer(layout.layer(*c), "cut%d" % i) for i, c in enumerate(cut_layers)]
+    for i, m in enumerate(drawn):
+        l2n.connect(m)
+        l2n.connect(m, texts[i])
+        if i < len(cuts):
+            l2n.connect(m, cuts[i])
+            l2n.connect(cuts[i], drawn[i + 1])
+    l2n.extract_netlist()
 
 def fail(reason):
     print("centroid FAIL: " + reason)
@@ -51,14 +87,7 @@ def unit_nets(path, device, probe):
     for name, dr, lb in METALS:
         drawn.append(l2n.make_layer(layout.layer(*dr), name))
         texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
-    cuts = [l2n.make_layer(layout.layer(*c), "cut%d" % i) for i, c in enumerate(CUTS)]
-    for i, m in enumerate(drawn):
-        l2n.connect(m)
-        l2n.connect(m, texts[i])
-        if i < len(cuts):
-            l2n.connect(m, cuts[i])
-            l2n.connect(cuts[i], drawn[i + 1])
-    l2n.extract_netlist()
+    connect(l2n, layout, drawn, texts, CUTS)
     units = []
     for inst in top.each_inst():
         if inst.cell.name != device:
@@ -106,14 +135,172 @@ def judge(units, nets, tol):
     return 0
 
 
+def string_units(path, device):
+    """[(net name or None, net name or None, (cx, cy))] for each unit."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(path)
+    tops = [c for c in layout.top_cells() if not fnmatch.fnmatchcase(c.name, device)]
+    if len(tops) != 1:
+        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
+    top = tops[0]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = [LI] + METALS
+    drawn, texts = [], []
+    for name, dr, lb in layers:
+        drawn.append(l2n.make_layer(layout.layer(*dr), name))
+        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
+    connect(l2n, layout, drawn, texts, [MCON] + CUTS)
+    met1 = layout.layer(*METALS[0][1])
+    ends = {}
+    units = []
+    for inst in top.each_inst():
+        cell = inst.cell
+        if not fnmatch.fnmatchcase(cell.name, device):
+            continue
+        if cell.cell_index() not in ends:
+            pieces = list(db.Region(cell.begin_shapes_rec(met1)).merged().each())
+            if len(pieces) != 2:
+                raise ValueError("the unit cell %s has %d met1 pieces, not two ends" % (cell.name, len(pieces)))
+            points = []
+            for poly in pieces:
+                centre = poly.bbox().center()
+                if not poly.inside(centre):
+                    raise ValueError("an end of the unit cell %s holds no point at its middle" % cell.name)
+                points.append(db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))
+            ends[cell.cell_index()] = points
+        trans = inst.dcplx_trans
+        centre = trans * cell.dbbox().center()
+        names = []
+        for point in ends[cell.cell_index()]:
+            net = l2n.probe_net(drawn[1], trans * point)
+            if net is None:
+                raise ValueError("a unit end at (%.3f, %.3f) has no met1" % ((trans * point).x, (trans * point).y))
+            names.append((net.cluster_id, net.name or None))
+        units.append((names[0], names[1], (centre.x, centre.y)))
+    return units
+
+
+def pitch(values):
+    """Median spacing of distinct coordinates, or None for one line."""
+    distinct = sorted(set(round(v, 3) for v in values))
+    gaps = [b - a for a, b in zip(distinct, distinct[1:]) if b - a > 1e-3]
+    return statistics.median(gaps) if gaps else None
+
+
+def judge_strings(units, wanted, dummy, tol, report):
+    """Group units into strings, print each offset, return the exit status."""
+    if not units:
+        return fail("no instance of the device cell")
+    if not wanted:
+        return fail("no string to compare")
+    # Units that share an unlabelled net are one string
+    parent = list(range(len(units)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    joints = {}
+    for i, (a, b, centre) in enumerate(units):
+        for cluster, name in (a, b):
+            if name is None:
+                joints.setdefault(cluster, []).append(i)
+    for cluster, members in joints.items():
+        if len(members) == 1:
+            return fail("a unit at (%.3f, %.3f) ends on a net that reaches no label and no other unit"
+                        % units[members[0]][2])
+        if len(members) > 2:
+            return fail("%d unit ends meet at one unlabelled net near (%.3f, %.3f), a branch"
+                        % ((len(members),) + units[members[0]][2]))
+        parent[root(members[0])] = root(members[1])
+    groups = {}
+    for i in range(len(units)):
+        groups.setdefault(root(i), []).append(i)
+
+    strings = {}
+    for members in groups.values():
+        labelled = [name for i in members for cluster, name in units[i][:2] if name is not None]
+        first = units[members[0]][2]
+        if dummy is not None and all(n == dummy for n in labelled) and len(labelled) == 2 * len(members):
+            continue
+        if len(labelled) != 2:
+            return fail("a string at (%.3f, %.3f) has %d labelled ends, not two" % (first + (len(labelled),)))
+        if labelled[0] == labelled[1]:
+            return fail("a string at (%.3f, %.3f) has both ends on %s, shorted" % (first + (labelled[0],)))
+        key = frozenset(labelled)
+        name = wanted.get(key)
+        if name is None:
+            return fail("a string from %s to %s at (%.3f, %.3f) is not listed" % (tuple(sorted(key)) + first))
+        if name in strings:
+            return fail("string %s is found twice" % name)
+        strings[name] = members
+    for name in wanted.values():
+        if name not in strings:
+            return fail("string %s has no unit" % name)
+
+    xs = [u[2][0] for u in units]
+    ys = [u[2][1] for u in units]
+    x0 = (min(xs) + max(xs)) / 2
+    y0 = (min(ys) + max(ys)) / 2
+    px, py = pitch(xs), pitch(ys)
+    worst, where = -1.0, None
+    for name in wanted.values():
+        members = strings[name]
+        cx = sum(xs[i] for i in members) / len(members)
+        cy = sum(ys[i] for i in members) / len(members)
+        dx = (cx - x0) / px if px else 0.0
+        dy = (cy - y0) / py if py else 0.0
+        print("string %s: %d units, centroid offset (%+.4f, %+.4f) pitches" % (name, len(members), dx, dy))
+        for axis, d in (("x", dx), ("y", dy)):
+            if abs(d) > worst:
+                worst, where = abs(d), (name, d, axis)
+    if report:
+        print("centroid REPORT: %d strings, offsets up to %.4f pitches" % (len(wanted), worst))
+        return 0
+    if worst > tol:
+        return fail("string %s lies %+.4f pitches from the centre along %s (at most %.4f)" % (where + (tol,)))
+    print("centroid PASS: %d strings, offsets within %.4f pitches" % (len(wanted), worst))
+    return 0
+
+
+def main_strings(a):
+    wanted = {}
+    for item in a.strings.split(","):
+        ends = item.split(":")
+        if len(ends) != 2 or not all(ends) or ends[0] == ends[1]:
+            return fail("--strings must list FROM:TO pairs of two nets, got %r" % a.strings)
+        key = frozenset(ends)
+        if key in wanted:
+            return fail("--strings lists %s twice" % item)
+        wanted[key] = item
+    if not os.path.isfile(a.gds):
+        return fail("no GDS at %s" % a.gds)
+    try:
+        units = string_units(a.gds, a.device)
+    except Exception as e:  # an unreadable layout is a failure, never a pass
+        return fail("can't read %s: %s" % (a.gds, e))
+    return judge_strings(units, wanted, a.dummy, a.tol_pitch, a.report)
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("gds")
     ap.add_argument("--device", required=True)
-    ap.add_argument("--probe", required=True, help="x,y in um from the device cell's origin")
-    ap.add_argument("--nets", required=True, help="comma-separated net names")
+    ap.add_argument("--probe", help="x,y in um from the device cell's origin")
+    ap.add_argument("--nets", help="comma-separated net names")
     ap.add_argument("--tol", type=float, default=0.01, help="um")
+    ap.add_argument("--strings", help="FROM:TO pairs of the series strings, comma-separated")
+    ap.add_argument("--dummy", help="net of both ends of a dummy unit")
+    ap.add_argument("--tol-pitch", type=float, default=0.01, help="unit pitches")
+    ap.add_argument("--report", action="store_true", help="print the offsets without judging them")
     a = ap.parse_args(argv)
+    if a.strings is not None:
+        return main_strings(a)
+    if a.probe is None or a.nets is None:
+        return fail("--probe and --nets are needed without --strings")
     try:
         probe = tuple(float(v) for v in a.probe.split(","))
         if len(probe) != 2:

@@ -9,9 +9,9 @@ namespace eval kouri {
     variable dir [file dirname [file normalize [info script]]]
     # Procs of the public interface
     variable public {
-        ptap_ring nwell_ring pnp_array
+        ptap_ring nwell_ring pnp_array res_string mim_cap
         new_cell device rect via_stack strap label_port
-        terminal pnp_args pnp_net
+        terminal pnp_args pnp_net res_trail
     }
     namespace export {*}$public
     # Options of each public proc that takes them, with their defaults
@@ -113,3 +113,5 @@ source [file join $kouri::dir route.tcl]
 source [file join $kouri::dir rings.tcl]
 source [file join $kouri::dir pnp.tcl]
 source [file join $kouri::dir pnp_draw.tcl]
+source [file join $kouri::dir res_string.tcl]
+source [file join $kouri::dir mim_cap.tcl]

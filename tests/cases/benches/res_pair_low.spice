@@ -1,0 +1,9 @@
+* Stand-in for kc_res_pair in the res bench's known cases: string B 0.11 % high (44 Ohm more in its last unit), so R(A) / R(B) is low: 1 / 1.0011 - 1 = -0.10988 % by hand
+.subckt kc_res_pair A1 A2 B1 B2 VSS
+RA1 A1 A_1 10k
+RA2 A_1 A2 10k
+RB1 B1 B_1 10k
+RB2 B_1 B_2 10k
+RB3 B_2 B_3 10k
+RB4 B_3 B2 10.044k
+.ends kc_res_pair

@@ -1,0 +1,4 @@
+* kit case: a negative cpmimc
+.param
++ camimc=  2.00e-15  ; Units: farad/micrometer^2
++ cpmimc = -0.19e-15 ; Units: farad/micrometer

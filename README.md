@@ -11,7 +11,9 @@ arrays for every block; here each structure is drawn by one call:
 | `kouri::ptap_ring` | closed p-tap ring (tap, p+ implant, li1, met1) around any inner box, joined to a named net | built |
 | `kouri::nwell_ring` | closed n-tap ring in n-well around any inner box, joined to a named net; the well may fill the box | built |
 | `kouri::device`, `rect`, `via_stack`, `strap`, `label_port` | placing generator devices, via stacks, straps and port labels on metal | built |
-| `kouri::res_string`, `kouri::mos_array`, `kouri::mim_cap` | resistor strings, mirror and differential-pair arrays, MiM capacitors | not built yet |
+| `kouri::res_string` | rows of res_xhigh_po units from Magic's generator in a pattern of net letters, end dummies, series straps, taps, a closed p-tap ring | built |
+| `kouri::mim_cap` | an array of cap_mim_m3_1 units, top plates strapped to one net and bottom plates to another, a p-tap ring and a shield plane | built |
+| `kouri::mos_array` | mirror and differential-pair arrays | not built yet |
 
 Units are um on the 5 nm grid, origin at the lower left; every port is
 labelled on metal in the top cell; one substrate net. A primitive returns a
@@ -111,6 +113,9 @@ point from the one before (docs/bandgap.md, section 4).
 | kc_pnp_cc3x3 | cells/kc_pnp_cc3x3.tcl | cells/kc_pnp_cc3x3.spice | 3 x 3 common-centroid PNP array, N = 8: Q1 the centre unit (E1), Q2 the eight around it (E2), guard ring at VSS |
 | kc_ptap_ring | cells/kc_ptap_ring.tcl | cells/kc_ptap_ring.spice | p-tap ring at VSS around an NMOS capacitor whose only body tie it is |
 | kc_nwell_ring | cells/kc_nwell_ring.tcl | cells/kc_nwell_ring.spice | n-tap ring in n-well at VDD around a PMOS capacitor whose only well tie it is |
+| kc_res_pair | cells/kc_res_pair.tcl | cells/kc_res_pair.spice | two res_xhigh_po strings of 2 and 4 units interdigitated about one centre, end dummies, p-tap ring; extracted with wire resistance for the row res_ratio |
+| kc_bandgap_res | cells/kc_bandgap_res.tcl | cells/kc_bandgap_res.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap's whole resistor array from the sizes file, the schematic's nets as ports |
+| kc_mim | cells/kc_mim.tcl | cells/kc_mim.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap's Cc from the sizes file: 18 MiM units, CZ on the top plates, OTA_OUT on the bottom |
 | kc_bandgap_open | not drawn | cells/kc_bandgap_open.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference with the OTA output (OTA_OUT) apart from the mirror gate bus (GATE_BUS) |
 | kc_bandgap | not drawn | cells/kc_bandgap.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference, VDD VSS VREF: kc_bandgap_open with OTA_OUT on GATE_BUS |
 
@@ -124,7 +129,8 @@ NaN or a missing result; the unit tests run it on both bandgap schematics
 at the five corners. `checks/centroid.py`
 (`make check-centroid CELL=... CENTRE=... OUTER=...`, kc_pnp_cc3x3 with E1
 and E2 by default) checks on a built GDS that the nets of a matched array
-share one centroid, which LVS cannot see.
+share one centroid, which LVS cannot see; with `--strings` it holds each
+resistor string's centroid in unit pitches from the array's centre.
 
 ## Use
 
@@ -157,7 +163,8 @@ every row, cell, bench, view and fault of the specification not built yet.
     benches/    ngspice decks; kit.tcl (corrected res_xhigh_po body, deck head); bandgap.tcl
                 (the bandgap's command benches: vref, idd, tc, vdd, loop, noise, psrr); startup.tcl
                 (the start-up transient); hazard.tcl (start-up over mismatch); bodies.tcl (linear against
-                whole body); predictions.tcl (predictions against simulation); crossing.tcl (VDD 1.3 V);
+                whole body); res.sp (R(A) / R(B) of kc_res_pair); mim.tcl (kc_mim's capacitance);
+                predictions.tcl (predictions against simulation); crossing.tcl (VDD 1.3 V);
                 runs.tcl (run folders, benches and .op runs shared by those three)
     checks/     own checks (units.tcl, devices.tcl, modelcheck.tcl, centroid.py)
     sizing/     fit.tcl, gp.tcl, core.tcl, posy.tcl, solve.py, size.tcl, quantise.tcl, predict.tcl, pnp_area.tcl,

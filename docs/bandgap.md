@@ -715,3 +715,63 @@ for the live state within 50 us (ss, 0 C, seed 8 and fs, 0 C, seed 3), so
 it is an unstable DC point (review row P5). MS5 at 2 % of M1's width
 removed those three but put the loop bench's .op at tt, 0 C there, and
 4 % the one at ss, 0 C; MS5 stays at 1 %.
+
+## 16. Layout parts drawn so far
+
+Three parts of kc_bandgap's layout are drawn as cells of their own and
+signed off in signoff/primitives.toml (run "signoff primitives 2026-12-26
+07:42 UTC": DRC, LVS with sizes and extraction clean on all six cells).
+Their schematics are written from cells/kc_bandgap.sizes.tcl by
+cells/kc_bandgap_spice.tcl, beside the bandgap's own.
+
+kc_res_pair (kouri::res_string, 891.92 um2) holds two strings of 2 and 4
+units of the bandgap's res_xhigh_po unit (2.85 um by 14.6 um),
+interdigitated about one centre with end dummies, extracted with wire
+resistance. The bench res reads |R(A) / R(B) / 0.5 - 1| with 1 uA through
+each string: 0.0307 % at tt, sf and fs, 0.0269 % at ss and 0.0359 % at ff
+(row res_ratio, 0.1 %). Over 30 fixed-seed mismatch samples at tt the
+ratio's sigma is 0.556 %, against 0.618 % by hand from the kit's
+coefficients (a unit's body of 10.41 kOhm at 0.0464 / sqrt(w l) = 0.719 %
+and its heads of 89.5 Ohm at 0.063 / sqrt(w) = 3.73 % give 0.714 % a
+unit, times sqrt(1/2 + 1/4) for 2 units against 4); the project's row
+res_ratio_sigma holds it to 0.8 %.
+
+kc_bandgap_res (10,280 um2, 87 units with their dummies) is the whole
+resistor array of the bandgap (R1, Ra and Rb, Rc and Rd, R3a and R3b, Rz)
+with the schematic's nets as ports. The centroid check reports each
+string's centroid in unit pitches (x, y) from the array's centre:
+
+| string | units | offset |
+|---|---|---|
+| R1 | 3 | (-0.1667, +0.1667) |
+| Ra | 1 | (+0.5, +0.5) |
+| Rb | 28 | (0, 0) |
+| Rc | 1 | (+0.5, -0.5) |
+| Rd | 28 | (0, 0) |
+| R3a | 3 | (-0.1667, -0.1667) |
+| R3b | 19 | (-0.0789, -0.0263) |
+| Rz | 4 | (0, 0) |
+
+Strings of one or three units cannot sit on the centre of an even array.
+An .op of the extracted netlist (tt, 27 C, a study run of 2026-12-26)
+read TAP3 - TAP4 = 45 uV with 0.5 V across each divider, the output
+divider 0.011 % below its schematic value, R1 0.26 % and Rz 0.18 % high
+through their long port tracks. The 45 uV between the taps is worth some
+0.26 mV at VREF through the offset gain; R1's 0.26 % moves I_Q and VREF by
+about that share.
+
+kc_mim (kouri::mim_cap, 19,740 um2) is Cc: 18 cap_mim_m3_1 units of
+29.86 um a side in 6 rows of 3, top plates (CZ) strapped on met4, bottom
+plates (OTA_OUT) on met4 buses below, a p-tap ring and a met2 shield
+under it. The bench mim reads the capacitance between the plates of the
+extracted netlist against 18 (camimc w l + 2 cpmimc (w + l)) of the
+kit's card: 33.860 pF against 32.507 pF at tt, sf and fs (+4.16 %), 37.818
+against 36.558 pF at ss (+3.45 %), 30.111 against 28.600 pF at ff
+(+5.28 %). The units alone read -0.49 to +0.26 % of the hand figure; the
+rest is 1.438 pF of extracted wiring between the plates, 1.31 pF of it
+met4 over the top plates that Magic's rules count against met3 though
+the plate screens it. The bottom plate has 1.645 pF to VSS, on OTA_OUT,
+the gate bus, some 35 % on top of its 4.7 pF: the loop bench has not run
+with it (the bandgap is not drawn), and the phase-margin budget (section
+11) does not count it. The project's stretch row mim_c (within 1 %) is
+missed and printed.

@@ -152,6 +152,147 @@ of unit (ROW, COL), counted from the lower left, for such a dict:
 E2
 ```
 
+### 3.4 kouri::mim_cap
+
+`kouri::mim_cap CELL ?options?` draws a new cell holding rows x cols
+units of the kit's MiM capacitor cap_mim_m3_1, all of one size, each
+placed by Magic's generator. The top plates (met4) of each column are
+strapped on met4 and run up to a met4 bus above the array. Each unit
+reaches its bottom plate (met3) through its own contact column on its
+right side, and these columns run down to a met4 bus below the array. A
+closed p-tap guard ring surrounds the units and both buses, and a shield
+plane under the whole cell is joined to the ring. Other wiring can then
+pass under the array, but it faces the tie net and not a plate. The top
+plate net is labelled on the upper bus, the bottom plate net on the lower
+bus and the tie net on the ring's bottom met1. It returns the terminal
+dict of the two plate nets and the tie net, whose rectangles end with the
+shield plane. Its options are these:
+
+| option | default | unit | meaning |
+|---|---|---|---|
+| `-rows` | `2` | units | rows of units |
+| `-cols` | `2` | units | columns of units |
+| `-w` | `10` | um | plate width of each unit, along x |
+| `-l` | `10` | um | plate length of each unit, along y |
+| `-gap` | `1.2` | um | space between the cells of neighbouring units |
+| `-nets` | `{TOP BOTTOM}` | names | the top plate's net, then the bottom plate's |
+| `-tie` | `VSS` | name | net of the guard ring and the shield |
+| `-shield` | `m2` | layer | layer of the shield plane, `m1`, `m2` or `none` |
+| `-ring_width` | `0.5` | um | guard ring width |
+| `-ring_gap` | `1` | um | space from the units and buses to the ring |
+
+```tcl
+% kouri::mim_cap demo_mim -rows 1 -cols 2 -w 5 -l 5 -nets {TOP BOT} -tie VSS -shield m2
+TOP {{m4 1.500 9.900 16.420 11.900}} BOT {{m4 1.500 1.500 16.420 3.500}}
+VSS {{m1 0.000 0.000 17.920 0.500} {li 0.000 0.000 17.920 0.500}
+{m1 0.000 12.900 17.920 13.400} {li 0.000 12.900 17.920 13.400}
+{m1 0.000 0.500 0.500 12.900} {li 0.000 0.500 0.500 12.900}
+{m1 17.420 0.500 17.920 12.900} {li 17.420 0.500 17.920 12.900}
+{m2 0.000 0.000 17.920 13.400}}
+```
+
+The unit's cell is w + 1.86 um wide and l + 0.4 um long, because the
+bottom plate's met3 reaches 0.2 um past the plate and its contact column
+lies 1.66 um past the plate on the right. The sides and the gap are held
+to the limits of this table:
+
+| argument | limit | rule |
+|---|---|---|
+| `-w`, `-l` | 2 to 30 um | the generator's range for cap_mim_m3_1, outside which its check changes the side |
+| `-w`, `-l` | a multiple of 0.01 um | the generator centres the plate on its origin, so half a side must lie on the 5 nm grid |
+| `-gap` | 1.14 um at least | a plate lies 0.2 um inside its cell, and capm.11 keeps unrelated met3 1.34 um from a plate |
+
+The shield loads the bottom plate. In Magic's sky130A extraction rules
+met3 couples 86.19 aF/um^2 to met2, 34.54 aF/um^2 to met1 and 12.37
+aF/um^2 to the substrate. Those rules also place the plane of the MiM
+plate last in their plane order, so the plate does not screen met4 from
+met3. The met4 over each top plate then counts 84.03 aF/um^2 against the
+bottom plate in addition to the device, although the plate lies between
+them at the top plate's potential. On a unit of 30 um a side this adds
+about 4 % to the capacitance between the plates.
+
+### 3.5 kouri::res_string
+
+`kouri::res_string CELL ?options?` draws a new cell holding rows of
+res_xhigh_po units of one width and length, each placed by Magic's
+generator without its own guard ring. The pattern gives each row as a
+word of letters, one letter a unit (`BABBAB`, or `ABBA BAAB` for two
+rows). Each letter names a string of `-strings`, whose units are joined in
+series from its first net to its second, and `D` is a dummy unit. Every
+row gets `-dummies` more dummies at each end, and both ends of every
+dummy are tied to the tie net. A closed p-tap guard ring on the tie net
+surrounds the array. Two strings that share a net meet there, which is
+how a tap is drawn (Ra from N3 to TAP3 and Rb from TAP3 to VSS give the
+tap TAP3). It returns the terminal dict of the string nets and the tie
+net. Its options are these:
+
+| option | default | unit | meaning |
+|---|---|---|---|
+| `-w` | `2.85` | um | unit width, 1.41, 2.85 or 5.73 |
+| `-l` | `10` | um | unit length, the generator's l |
+| `-pattern` | `BABBAB` | letters | the rows, lowest first, each a word of string letters and `D` |
+| `-strings` | `{A {A1 A2} B {B1 B2}}` | names | each string's letter and its two end nets |
+| `-dummies` | `1` | units | dummies added at each end of every row |
+| `-tie` | `VSS` | name | net of the dummies, the units' substrate and the guard ring |
+| `-ring_width` | `0.5` | um | guard ring width |
+| `-ring_gap` | `1.0` | um | space from the units to the ring |
+
+```tcl
+% lsort [dict keys [kouri::res_string demo_res -w 2.85 -l 5 -pattern {BABBAB} -strings {A {A1 A2} B {B1 B2}} -dummies 1 -tie VSS]]
+A1 A2 B1 B2 VSS
+% kouri::terminal [kouri::res_string demo_div -w 1.41 -l 2 -pattern {ABBA} -strings {A {TOP TAP} B {TAP VSS}} -dummies 0] TAP
+{m3 11.880 0.125 12.680 12.285}
+```
+
+Units stand upright at a pitch of w + 0.48 um (the generator's own), so
+each row has a channel below it and one above, and two rows share the
+channel between them. Straps run in the channels on met2 tracks, each unit
+end reaching its track through a met1 stub and via1. A stub leaves a top
+end on the left part of its pad and a bottom end on the right part, so
+that the two rows beside a channel never meet, which needs two stubs of
+0.4 um and 0.4 um between them on the pad. Tracks are shared by the
+left-edge rule. Each net of a string end runs along its tracks to a met3
+spine of its own outside the ring, on the side nearer its units, and is
+labelled there. The tie net's tracks end on the ring's met1 through via1,
+and its port is the ring's bottom side.
+
+The straps add to each string. In the signoff 1.6c run of
+signoff/primitives.toml with wire resistance (`parasitics = "rc"`),
+Magic's extraction of kc_res_pair gave about 9 Ohm from each port to its
+unit and 8 to 14 Ohm a strap, and R(A) / R(B) read 0.027 to 0.036 % above
+its count ratio at the five corners. A port's track runs from its unit to
+the spine, so a short string far from the ring gains most. On the
+extracted kc_bandgap_res of the same run, an ngspice .op at tt and 27 C
+read R1 (three units) 0.26 % above its schematic value.
+
+A strap joins two unit ends in one channel, and a unit joins the channels
+below and above its row. A string is therefore a walk through its units
+among the channels, and `kouri::res_trail` finds it. The walk always goes
+to the nearest unit that leaves the remaining units connected, so straps
+stay short:
+
+```tcl
+% kouri::res_trail B {DBABBABD}
+{0 1 bottom} {0 3 top} {0 4 bottom} {0 6 top}
+```
+
+Each step is a unit (row, column, counted with the dummies) and the end
+at which the string enters it. Such a walk exists when a string's rows
+are contiguous and at most two row boundaries meet an odd number of its
+units. Any split of a string between two rows meets that, and in more
+rows each row should hold an even count but for one run of rows. A call
+that breaks the rule is refused.
+
+The arguments are held to the limits of this table:
+
+| argument | limit | rule |
+|---|---|---|
+| `-w` | 1.41, 2.85 or 5.73 um | the end pads of 0.35 and 0.69 um units are narrower than two 0.4 um stubs 0.4 um apart |
+| `-l` | 0.5 um at least | the generator's least xhigh_po length |
+| `-ring_gap` | 0.48 um at least | a poly resistor 0.48 um from diffusion, here the ring's tap (poly.9) |
+| `-pattern` | rows of one length | units stand in columns, so the stubs of two rows never meet |
+| `-strings` | letters other than `D`, two end nets that differ | `D` is the dummy, and a string from a net to itself is a loop |
+
 ## 4. Helpers
 
 ### 4.1 kouri::new_cell
@@ -230,6 +371,7 @@ kit's model. The cell it places is named as the table shows:
 |---|---|---|
 | PNP unit of pnp_array | sky130_fd_pr__pnp_05v5_W3p40L3p40 | sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 |
 | NMOS and PMOS | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | the generator's name with a suffix from a hash of the parameters (sky130_fd_pr__nfet_01v8_4HRU9R above) |
+| resistor unit of res_string | sky130_fd_pr__res_xhigh_po_1p41, _2p85, _5p73 | the generator's name with a suffix from a hash of the parameters |
 
 The PNP is a fixed layout, and the kit holds it only under the rf_ name.
 Its layout library (libs.ref/sky130_fd_pr/mag) and its GDS

@@ -57,8 +57,8 @@ show it with unequal values in both orders.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | not built yet (the cells are not drawn) |
-| X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | not built yet |
+| X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | built for the resistors: kc_res_pair and kc_bandgap_res are extracted with `parasitics = "rc"` (156 and 1427 wire resistors); fault res_strap_li1 (string B strapped in li1, about 0.60 % by hand at tt) fails spec:res_ratio at 0.53 to 0.71 % in CI; the MOS arrays, kc_pmos_mirror and the bandgap cells are not drawn yet |
+| X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | built for the resistors and Cc: cells/kc_bandgap_spice.tcl writes kc_bandgap_res.spice and kc_mim.spice from the sizes file beside the bandgap's netlists; a copy with R3b re-sized from 19 to 20 units passed LVS with 88 devices and failed it against the old schematic (L 277.4 against 292), a study run of 2026-12-26; the layout does not yet rebuild when the sizes file changes (the Makefile lists no such dependency), which a clean build hides |
 | X3 | the CI budget was argued from a false premise and gated loosely | docs/bandgap.md, section 8: each bench's CPU time at each corner (one thread, `signoff sim` under one core), the projection of the bandgap run with every row extracted, the benches of the open issues, 30 samples and every fault copy (1650 CPU-s, 14 minutes on two cores against 30), and the clean-clone CI run on two cores; the known case of the two resistor bodies runs .op points at tt in CI (`tests/tcl/bodies.test`), all corners through `make body-compare` | cost table and projection built; the projection rests on decks written for it and a synthetic wire network, and is to be measured again once kc_bandgap is extracted |
 | X4 | MB and MS5 do not belong to the mirror array | kc_pmos_mirror holds M1, M2, M3 only; mirror_ratio at five corners; LVS of kc_bandgap | not built yet |
 | X5 | mis_sized_mirror cannot be drawn by an array of one unit width | kouri::mos_array with a per-unit size; the faults check on the extracted netlist | not built yet |
@@ -73,6 +73,7 @@ show it with unequal values in both orders.
 | P4 | the sizing counts only the PNPs' shot noise, while the kit's card gives them flicker noise that is two thirds of VREF's noise power at sf, 0 C | the noise bench's device table (docs/bandgap.md section 14): Q1 0.874 and Q2 0.604 uV/rtHz at sf, 0 C, flicker 99 %; the sizing's Q1 term 63 nV/rtHz at ss, 100 C against 412 on the bench | found; the sizing is not mended (no PNP flicker fit yet); the noise row is met with 13 % to spare |
 | P5 | kc_bandgap has an unstable DC point near VREF 0.3 V that a plain .op can land on | with mismatch at ss and fs the .op of 3 of 30 samples landed there (1 % MS5); transients from it left for the live state within 50 us (two samples run); with MS5 at 2 % or 4 % other runs landed there instead (docs/bandgap.md section 15). The startup bench seeds its final .op from the transient's end; the other benches keep a plain .op, and their guards void a run that lands there | found; the vref bench over mismatch at ss and fs is not in CI, where the samples are at tt |
 | P6 | usability, first use: kouri was hard to start with, accepted bad input silently, and pnp_array routed its two emitter nets unlike each other | kouri's public procs refuse bad input with an error that names the argument and the rule and leave Magic's cell list, edit cell and box as they were (`tests/magic/refusals.test`, one or more cases a refusal, each asserting the text and the unchanged state; `tests/magic/kouri.test`); docs/kouri.md, every example run by `tests/magic/usage.test`; pnp_array routes both nets on met2 with the same via stack at every unit and mirror-image spines (`tests/magic/pnp_route.test`: 3 x 3, 5 x 5, 4 x 4 with a 2 x 2 centre and 1 x 3 drawn, mirror symmetry per net and `make check-centroid` on each); pnp_dveb unchanged at the five corners (54.3873 to 54.4466 mV before and after) | built; refuse-10.2 (a subcell opened in place at its parent's origin is not told from its parent) is a listed miss |
+| P7 | an interdigitated string pair can lose its common centroid while keeping its counts, which LVS passes | checks/centroid.py --strings: each string's centroid along the array in unit pitches from the array's centre; kc_res_pair holds it exactly (A and B at 0.0000); fault res_pattern_side_by_side (A at -2.0000, B at +1.0000 pitches, as by hand) prints centroid FAIL in CI; `tests/tcl/centroid_strings.test` | built; kc_bandgap_res's offsets are reported, not gated (docs/bandgap.md section 16) |
 
 ## Second review of the plan
 
