@@ -12,6 +12,7 @@ a spec check that ran without a values table, and a garbled table line
 fail (exit 1).
 """
 import csv
+import re
 import json
 import os
 import sys
@@ -72,9 +73,15 @@ def figure_lines(folder, config, data):
     if spec is None or spec.get("status") == "n/a":
         return lines + ["  no spec row"]
     passed = {i.get("name"): i.get("status") for i in spec.get("items", [])}
+    # A stretch row makes no item; signoff names it in a note and prints it
+    stretch = set()
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\S+),", note)
+        if m:
+            stretch.add(m.group(1))
     figures = {}
     for row in values(folder, config):
-        if row["netlist"] != "layout":
+        if row["netlist"] != "layout" or row["row"] in stretch:
             continue
         if row["row"] not in passed:
             raise Unread("%s: row %s of the values table has no spec item" % (config, row["row"]))

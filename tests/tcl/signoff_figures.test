@@ -69,6 +69,9 @@ test signoff-figures-2.7 {a layout row with no spec item fails} -body {
     lassign [sf_run orphan] status lines
     list $status [lindex $lines end]
 } -result {1 {signoff_figures: orphan: row speed of the values table has no spec item}}
+test signoff-figures-1.9 {a stretch row, named in a note and with no item, is no layout figure and no error} -body {
+    sf_run stretch
+} -result {0 {{---- signoff verdicts and the figures met on the layout} {SIGNOFF OPEN stretch} {  gain  mV  tt 54.1}}}
 test signoff-figures-2.8 {a report whose checks are garbled fails} -body {
     lassign [sf_run badchecks] status lines
     list $status [string match {signoff_figures: badchecks: garbled report*} [lindex $lines end]]
