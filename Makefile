@@ -10,9 +10,10 @@ endif
 B       := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3 kc_res_pair kc_bandgap_res kc_mim
+CELLS   := kc_ptap_ring kc_nwell_ring kc_pnp_cc3x3 kc_res_pair kc_bandgap_res kc_mim kc_pmos_mirror kc_nmos_diffpair
 CONFIGS := primitives bandgap
-NETLISTS := cells/kc_bandgap_open.spice cells/kc_bandgap.spice cells/kc_bandgap_res.spice cells/kc_mim.spice
+NETLISTS := cells/kc_bandgap_open.spice cells/kc_bandgap.spice cells/kc_bandgap_res.spice cells/kc_mim.spice \
+            cells/kc_pmos_mirror.spice cells/kc_nmos_diffpair.spice
 LIB     := $(wildcard kouri/*.tcl)
 PY      := $(or $(PYTHON_EXE),python3)
 VENV    := $(B)/venv
@@ -113,11 +114,31 @@ CENTRE  := E1
 OUTER   := E2
 GDS      = $(B)/gds/$(CELL).gds
 
-checks: check-centroid
+# The MOS arrays by the drain nets of their devices (the MOS mode). The
+# pair's five units a device cannot centre along y in two rows, so its
+# devices' centroids need only coincide (--shared).
+checks: check-centroid check-rings-all $(B)/gds/kc_pmos_mirror.gds $(B)/gds/kc_nmos_diffpair.gds
+	@status=0; echo "centroid kc_pmos_mirror"; $(PY) checks/centroid.py $(B)/gds/kc_pmos_mirror.gds \
+	    --device 'sky130_fd_pr__pfet_01v8_*' --mos N3,N4,N5 --dummy VDD || status=1; \
+	    echo "centroid kc_nmos_diffpair"; $(PY) checks/centroid.py $(B)/gds/kc_nmos_diffpair.gds \
+	    --device 'sky130_fd_pr__nfet_01v8_*' --mos XD,X --dummy VSS --shared || status=1; exit $$status
 
 check-centroid: $(if $(wildcard cells/$(CELL).tcl),$(B)/gds/$(CELL).gds)
 	@$(PY) checks/centroid.py $(GDS) \
 	    --device sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 --probe 3.35,3.35 --nets $(CENTRE),$(OUTER)
+
+# Ring check (checks/rings.py): every array lies in a closed guard ring of
+# its kind, drawn outside the device cells and joined to its rail. Any
+# built cell: make check-rings CELL=NAME (GDS=PATH as above). CI runs it
+# on every cell of CELLS and fails if any fails.
+.PHONY: check-rings check-rings-all
+
+check-rings: $(if $(wildcard cells/$(CELL).tcl),$(B)/gds/$(CELL).gds)
+	@$(PY) checks/rings.py $(GDS) --cell $(CELL)
+
+check-rings-all: $(CELLS:%=$(B)/gds/%.gds)
+	@status=0; for c in $(CELLS); do echo "rings $$c"; \
+	    $(PY) checks/rings.py $(B)/gds/$$c.gds --cell $$c || status=1; done; exit $$status
 
 # ---- sign-off: signoff run, whole, on each configuration -----------------
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means

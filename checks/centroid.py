@@ -1,3 +1,6 @@
+# ============================================================================
+#  centroid.py -- matched units of an array share one centroid
+# ============================================================================
 """centroid: matched units of an array share one centroid.
 
 Own placement check of kouri-cells. LVS merges parallel units and the
@@ -33,6 +36,29 @@ end that reaches no label and no other unit, a branch, or a shorted unit
 is a FAIL. --report prints the offsets and ends on 'centroid REPORT'
 without judging them, but fails on the same faults.
 
+With --mos the units are MOS transistors, each the drain of one device:
+
+    python3 checks/centroid.py GDS --device GLOB --mos N3,N4,N5 [--dummy VDD]
+                               [--shared] [--tol 0.01]
+
+Every met1 piece of a unit cell is one of its terminals, traced to a port
+label. A unit belongs to the one listed net that one of its terminals
+reaches (its drain), and a unit whose terminals all reach the --dummy net
+is a dummy. A unit's centre is the middle of its channel (poly over
+diffusion), not of its cell, whose gate contact lies on one side, and its
+weight is the channel's W/L (its share of the device's current), W being
+half the length of the channel's edges on source and drain diffusion.
+Each listed net's centroid, weighted so, is given in um from the array's
+centre (the middle of all unit centres, dummies
+too), along x and y, and must lie within --tol of it on both axes.
+With --shared the centroids need only coincide: no two may lie more than
+--tol apart along x or along y, wherever they lie in the array (for a
+device whose units cannot split evenly over the rows). A terminal that
+reaches no label, a unit on no listed net that is not a
+dummy, a unit on two listed nets, a listed net with no unit, fewer than
+two nets, or a unit cell with no channel or a channel with no source or
+drain edge is a FAIL.
+
 Runs in a Python that has the klayout module ($PYTHON_EXE).
 """
 import argparse
@@ -51,6 +77,9 @@ CUTS = [(68, 44), (69, 44), (70, 44), (71, 44)]
 # may be drawn in li1
 LI = ("li1", (67, 20), (67, 5))
 MCON = (67, 44)
+# A MOS unit's channel, poly over diffusion
+POLY = (66, 20)
+DIFF = (65, 20)
 
 
 
@@ -285,18 +314,171 @@ def main_strings(a):
     return judge_strings(units, wanted, a.dummy, a.tol_pitch, a.report)
 
 
+# ---- MOS units: each unit on the drain net of one device -------------------
+
+def piece_point(poly, cell_name):
+    """A point inside a met1 piece, its middle where the piece holds it."""
+    centre = poly.bbox().center()
+    if poly.inside(centre):
+        return centre
+    for box in poly.decompose_trapezoids():
+        inner = box.bbox().center()
+        if box.inside(inner):
+            return inner
+    raise ValueError("a met1 piece of the unit cell %s holds no point to probe" % cell_name)
+
+
+def mos_units(path, device):
+    """[(terminal net names, (cx, cy), W/L)] for each MOS unit, None for
+    a terminal that reaches no label."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(path)
+    tops = [c for c in layout.top_cells() if not fnmatch.fnmatchcase(c.name, device)]
+    if len(tops) != 1:
+        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
+    top = tops[0]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = [LI] + METALS
+    drawn, texts = [], []
+    for name, dr, lb in layers:
+        drawn.append(l2n.make_layer(layout.layer(*dr), name))
+        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
+    connect(l2n, layout, drawn, texts, [MCON] + CUTS)
+    met1 = layout.layer(*METALS[0][1])
+    poly = layout.layer(*POLY)
+    diff = layout.layer(*DIFF)
+    seen = {}
+    units = []
+    for inst in top.each_inst():
+        cell = inst.cell
+        if not fnmatch.fnmatchcase(cell.name, device):
+            continue
+        index = cell.cell_index()
+        if index not in seen:
+            pieces = list(db.Region(cell.begin_shapes_rec(met1)).merged().each())
+            if not pieces:
+                raise ValueError("the unit cell %s has no met1 terminal" % cell.name)
+            points = [piece_point(p, cell.name) for p in pieces]
+            channel = db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(diff))
+            if channel.is_empty():
+                raise ValueError("the unit cell %s has no channel (poly over diffusion)" % cell.name)
+            middle = channel.bbox().center()
+            # W/L of each channel piece from its edges on source and drain
+            sd_edges = (db.Region(cell.begin_shapes_rec(diff)) - db.Region(cell.begin_shapes_rec(poly))).edges()
+            weight = 0.0
+            for piece in channel.merged().each():
+                width = (db.Region(piece).edges() & sd_edges).length() / 2.0
+                if width == 0:
+                    raise ValueError("a channel of the unit cell %s has no source or drain edge" % cell.name)
+                weight += width * width / piece.area()
+            seen[index] = ([db.DPoint(p.x * layout.dbu, p.y * layout.dbu) for p in points],
+                           db.DPoint(middle.x * layout.dbu, middle.y * layout.dbu), weight)
+        points, middle, weight = seen[index]
+        trans = inst.dcplx_trans
+        names = []
+        for point in points:
+            net = l2n.probe_net(drawn[1], trans * point)
+            names.append(net.name if net is not None and net.name else None)
+        centre = trans * middle
+        units.append((names, (centre.x, centre.y), weight))
+    return units
+
+
+def judge_mos(units, nets, dummy, tol, shared=False):
+    """Group units by drain net, print each offset, return the exit status."""
+    if not units:
+        return fail("no instance of the device cell")
+    if len(nets) < 2:
+        return fail("fewer than two nets to compare")
+    groups = {n: [] for n in nets}
+    for names, centre, weight in units:
+        if None in names:
+            return fail("a unit at (%.3f, %.3f) has a terminal that reaches no port label" % centre)
+        listed = sorted(set(n for n in names if n in groups))
+        if len(listed) > 1:
+            return fail("a unit at (%.3f, %.3f) is on the listed nets %s" % (centre + (" and ".join(listed),)))
+        if listed:
+            groups[listed[0]].append((centre, weight))
+            continue
+        if dummy is not None and all(n == dummy for n in names):
+            continue
+        return fail("a unit at (%.3f, %.3f) is on no listed net (its terminals reach %s) and is no dummy"
+                    % (centre + (", ".join(sorted(set(names))),)))
+    for n in nets:
+        if not groups[n]:
+            return fail("net %s has no unit" % n)
+    xs = [u[1][0] for u in units]
+    ys = [u[1][1] for u in units]
+    x0 = (min(xs) + max(xs)) / 2
+    y0 = (min(ys) + max(ys)) / 2
+    worst, where = -1.0, None
+    offsets = {}
+    for n in nets:
+        pts = groups[n]
+        total = sum(w for c, w in pts)
+        # Rounded far below any tolerance, so that a sum's last bit
+        # prints no -0.0000
+        dx = round(sum(c[0] * w for c, w in pts) / total - x0, 9) + 0.0
+        dy = round(sum(c[1] * w for c, w in pts) / total - y0, 9) + 0.0
+        offsets[n] = (dx, dy)
+        print("net %s: %d units of W/L %.4f in all, centroid offset (%+.4f, %+.4f) um from the array's centre"
+              % (n, len(pts), total, dx, dy))
+        for axis, d in (("x", dx), ("y", dy)):
+            if abs(d) > worst:
+                worst, where = abs(d), (n, d, axis)
+    if shared:
+        worst, pair = -1.0, None
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                for k, axis in enumerate("xy"):
+                    d = abs(offsets[a][k] - offsets[b][k])
+                    if d > worst:
+                        worst, pair = d, (a, b, d, axis)
+        if worst > tol:
+            return fail("centroids of %s and %s lie %.4f um apart along %s (at most %.4f)" % (pair + (tol,)))
+        print("centroid PASS: %d nets, centroids within %.4f um of each other" % (len(nets), worst))
+        return 0
+    if worst > tol:
+        return fail("net %s lies %+.4f um from the array's centre along %s (at most %.4f)" % (where + (tol,)))
+    print("centroid PASS: %d nets, offsets within %.4f um of the array's centre" % (len(nets), worst))
+    return 0
+
+
+def main_mos(a):
+    nets = a.mos.split(",")
+    if not all(nets) or len(set(nets)) != len(nets):
+        return fail("--mos must list distinct drain nets, comma-separated, got %r" % a.mos)
+    if not os.path.isfile(a.gds):
+        return fail("no GDS at %s" % a.gds)
+    try:
+        units = mos_units(a.gds, a.device)
+    except Exception as e:  # an unreadable layout is a failure, never a pass
+        return fail("can't read %s: %s" % (a.gds, e))
+    return judge_mos(units, nets, a.dummy, a.tol, a.shared)
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("gds")
     ap.add_argument("--device", required=True)
     ap.add_argument("--probe", help="x,y in um from the device cell's origin")
     ap.add_argument("--nets", help="comma-separated net names")
-    ap.add_argument("--tol", type=float, default=0.01, help="um")
+    ap.add_argument("--tol", type=float, default=0.01, help="um, in PNP and MOS modes")
     ap.add_argument("--strings", help="FROM:TO pairs of the series strings, comma-separated")
-    ap.add_argument("--dummy", help="net of both ends of a dummy unit")
+    ap.add_argument("--mos", help="drain nets of the MOS devices, comma-separated")
+    ap.add_argument("--shared", action="store_true",
+                    help="MOS mode: the centroids coincide, wherever they lie")
+    ap.add_argument("--dummy", help="net of every terminal of a dummy unit")
     ap.add_argument("--tol-pitch", type=float, default=0.01, help="unit pitches")
     ap.add_argument("--report", action="store_true", help="print the offsets without judging them")
     a = ap.parse_args(argv)
+    if a.strings is not None and a.mos is not None:
+        return fail("--strings and --mos are two modes, give one")
+    if a.mos is not None:
+        return main_mos(a)
+    if a.shared:
+        return fail("--shared is an option of --mos alone")
     if a.strings is not None:
         return main_strings(a)
     if a.probe is None or a.nets is None:

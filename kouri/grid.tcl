@@ -183,3 +183,55 @@ proc kouri::term_add {termsVar net layer x1 y1 x2 y2} {
     upvar 1 $termsVar terms
     dict lappend terms $net [list $layer [kouri::fmt $x1] [kouri::fmt $y1] [kouri::fmt $x2] [kouri::fmt $y2]]
 }
+
+# Names of one call that differ in case alone are refused; names holds
+# {what name} pairs
+proc kouri::names_distinct {names} {
+    set seen {}
+    foreach pair $names {
+        lassign $pair what name
+        foreach other $seen {
+            lassign $other what_o name_o
+            if {$name ne $name_o && [string equal -nocase $name $name_o]} {
+                kouri::distinct [list $pair $other]
+            }
+        }
+        lappend seen $pair
+    }
+}
+
+# Rows of a -pattern of capital letters, each given dummies units of the
+# dummy letter at both ends. kind and option name what the letters stand
+# for ("device" of -devices, "string" of -strings); every letter of
+# letters must have a unit. Returns the rows.
+proc kouri::pattern_rows {pattern letters dummy dummies kind option} {
+    if {![string is list $pattern] || [llength $pattern] == 0} {
+        kouri::refuse "-pattern must be a list of rows of letters, got '$pattern'"
+    }
+    set end [string repeat $dummy $dummies]
+    set rows {}
+    foreach row $pattern {
+        if {![regexp {^[A-Z]+$} $row]} {
+            kouri::refuse "-pattern row '$row' is not a word of capital letters"
+        }
+        foreach ch [split $row ""] {
+            if {$ch ne $dummy && $ch ni $letters} {
+                kouri::refuse "-pattern row '$row' holds '$ch', which is no $kind of $option\
+                    (known: [join $letters {, }]; $dummy is a dummy)"
+            }
+        }
+        lappend rows $end$row$end
+    }
+    set cols [string length [lindex $rows 0]]
+    foreach row $rows {
+        if {[string length $row] != $cols} {
+            kouri::refuse "-pattern rows '[join $pattern { }]' differ in length (every row holds as many units)"
+        }
+    }
+    foreach letter $letters {
+        if {![string match *$letter* [join $rows ""]]} {
+            kouri::refuse "$kind $letter has no unit in -pattern"
+        }
+    }
+    return $rows
+}

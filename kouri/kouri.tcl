@@ -9,7 +9,7 @@ namespace eval kouri {
     variable dir [file dirname [file normalize [info script]]]
     # Procs of the public interface
     variable public {
-        ptap_ring nwell_ring pnp_array res_string mim_cap
+        ptap_ring nwell_ring pnp_array res_string mim_cap mos_array
         new_cell device rect via_stack strap label_port
         terminal pnp_args pnp_net res_trail
     }
@@ -115,3 +115,4 @@ source [file join $kouri::dir pnp.tcl]
 source [file join $kouri::dir pnp_draw.tcl]
 source [file join $kouri::dir res_string.tcl]
 source [file join $kouri::dir mim_cap.tcl]
+source [file join $kouri::dir mos_array.tcl]

@@ -89,48 +89,11 @@ proc kouri::res_args {arglist} {
             lappend names [list "string $letter from-net" $from] [list "string $letter to-net" $to]
         }
         # Shared nets are taps; names may not differ in case alone
-        set seen {}
-        foreach pair $names {
-            lassign $pair what name
-            foreach other $seen {
-                lassign $other what_o name_o
-                if {$name ne $name_o && [string equal -nocase $name $name_o]} {
-                    kouri::distinct [list $pair $other]
-                }
-            }
-            lappend seen $pair
-        }
+        kouri::names_distinct $names
 
         # Pattern
         set dummies [kouri::count -dummies $dummies 0]
-        if {![string is list $pattern] || [llength $pattern] == 0} {
-            kouri::refuse "-pattern must be a list of rows of letters, got '$pattern'"
-        }
-        set end [string repeat $res_dummy $dummies]
-        set rows {}
-        foreach row $pattern {
-            if {![regexp {^[A-Z]+$} $row]} {
-                kouri::refuse "-pattern row '$row' is not a word of capital letters"
-            }
-            foreach ch [split $row ""] {
-                if {$ch ne $res_dummy && $ch ni $letters} {
-                    kouri::refuse "-pattern row '$row' holds '$ch', which is no string of -strings\
-                        (known: [join $letters {, }]; $res_dummy is a dummy)"
-                }
-            }
-            lappend rows $end$row$end
-        }
-        set cols [string length [lindex $rows 0]]
-        foreach row $rows {
-            if {[string length $row] != $cols} {
-                kouri::refuse "-pattern rows '[join $pattern { }]' differ in length (every row holds as many units)"
-            }
-        }
-        foreach letter $letters {
-            if {![string match *$letter* [join $rows ""]]} {
-                kouri::refuse "string $letter has no unit in -pattern"
-            }
-        }
+        set rows [kouri::pattern_rows $pattern $letters $res_dummy $dummies string -strings]
         kouri::dim -ring_width $ring_width [dict get $ringmin ptap] [dict get $ringwhy width]
         kouri::dim -ring_gap $ring_gap $res_gap_min "a poly resistor 0.48 um from diffusion, the ring's tap, poly.9"
 

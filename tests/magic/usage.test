@@ -172,7 +172,7 @@ test usage-1.4 {every option of a drawing proc is in its table with its default}
         }
     }
     list [llength [dict keys $kouri::defaults]] $bad
-} -result {5 {}}
+} -result {6 {}}
 test usage-1.5 {the page starts Magic as the Makefile does} -body {
     set make [ku_lines [file join $kt_root Makefile]]
     set rc [lindex [regexp -inline -line {^MAGICRC\s*:=\s*(.*)$} [join $make \n]] 1]

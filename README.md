@@ -13,7 +13,7 @@ arrays for every block; here each structure is drawn by one call:
 | `kouri::device`, `rect`, `via_stack`, `strap`, `label_port` | placing generator devices, via stacks, straps and port labels on metal | built |
 | `kouri::res_string` | rows of res_xhigh_po units from Magic's generator in a pattern of net letters, end dummies, series straps, taps, a closed p-tap ring | built |
 | `kouri::mim_cap` | an array of cap_mim_m3_1 units, top plates strapped to one net and bottom plates to another, a p-tap ring and a shield plane | built |
-| `kouri::mos_array` | mirror and differential-pair arrays | not built yet |
+| `kouri::mos_array` | rows of nfet_01v8 or pfet_01v8 units in a pattern of device letters, dummies at the rails, gate, drain and source straps, a unit's own size where given, tap strips and a ring of the right kind | built |
 
 Units are um on the 5 nm grid, origin at the lower left; every port is
 labelled on metal in the top cell; one substrate net. A primitive returns a
@@ -116,6 +116,8 @@ point from the one before (docs/bandgap.md, section 4).
 | kc_res_pair | cells/kc_res_pair.tcl | cells/kc_res_pair.spice | two res_xhigh_po strings of 2 and 4 units interdigitated about one centre, end dummies, p-tap ring; extracted with wire resistance for the row res_ratio |
 | kc_bandgap_res | cells/kc_bandgap_res.tcl | cells/kc_bandgap_res.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap's whole resistor array from the sizes file, the schematic's nets as ports |
 | kc_mim | cells/kc_mim.tcl | cells/kc_mim.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap's Cc from the sizes file: 18 MiM units, CZ on the top plates, OTA_OUT on the bottom |
+| kc_pmos_mirror | cells/kc_pmos_mirror.tcl | cells/kc_pmos_mirror.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap's M1, M2, M3 in one palindromic row, dummies, n-well ring; extracted with wire resistance for the row mirror_ratio |
+| kc_nmos_diffpair | cells/kc_nmos_diffpair.tcl | cells/kc_nmos_diffpair.spice (written by cells/kc_bandgap_spice.tcl) | the OTA's input pair A1, A2 in two rows with one shared centroid, dummies, p-tap ring |
 | kc_bandgap_open | not drawn | cells/kc_bandgap_open.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference with the OTA output (OTA_OUT) apart from the mirror gate bus (GATE_BUS) |
 | kc_bandgap | not drawn | cells/kc_bandgap.spice (written by cells/kc_bandgap_spice.tcl) | the bandgap reference, VDD VSS VREF: kc_bandgap_open with OTA_OUT on GATE_BUS |
 
@@ -130,7 +132,11 @@ at the five corners. `checks/centroid.py`
 (`make check-centroid CELL=... CENTRE=... OUTER=...`, kc_pnp_cc3x3 with E1
 and E2 by default) checks on a built GDS that the nets of a matched array
 share one centroid, which LVS cannot see; with `--strings` it holds each
-resistor string's centroid in unit pitches from the array's centre.
+resistor string's centroid in unit pitches from the array's centre, and
+with `--mos` each MOS device's centroid by its drain net.
+`checks/rings.py` (`make check-rings CELL=...`, every built cell in `make
+checks`) holds every guard ring closed in tap, li1 and met1 and every
+array inside one ring of the right kind.
 
 ## Use
 

@@ -775,3 +775,32 @@ the gate bus, some 35 % on top of its 4.7 pF: the loop bench has not run
 with it (the bandgap is not drawn), and the phase-margin budget (section
 11) does not count it. The project's stretch row mim_c (within 1 %) is
 missed and printed.
+
+kc_pmos_mirror (kouri::mos_array, 2,983 um2) holds M1, M2 and M3 as one
+row of pfet_01v8 units, ABCABCBACBA (M1 = A, M2 = B, M3 = C), a dummy at
+each end with every terminal at VDD, tap strips between the columns and
+an n-well ring, extracted with wire resistance. The bench mirror feeds
+M1 4 uA and holds N4 and N5 at N3's voltage: row mirror_ratio reads
+0.0179 % at every corner (limit 0.5 %). With the sizes file's adjustment
+of mis_sized_mirror (one of M1's units twice as wide) the layout and the
+schematic change together and LVS passes (5,419 um2).
+
+The ring check (checks/rings.py) finds one closed ring and one array in
+each built cell: p-tap on VSS around the NMOS capacitor of kc_ptap_ring,
+the nine PNP units of kc_pnp_cc3x3, the eight resistor units of
+kc_res_pair, the 92 of kc_bandgap_res and kc_mim's 18 MiM units (listed,
+no ring rule for them); n-well on VDD around the PMOS capacitor of
+kc_nwell_ring and the 13 PMOS units of kc_pmos_mirror.
+
+kc_nmos_diffpair (kouri::mos_array, 7,140 um2) holds A1 and A2 (5 units
+each of 83.05 um by 1.56 um) in two rows of seven, `B A A D B B A` below
+`D A B D B A D` (A = A1, B = A2, D a dummy), with a dummy at each row's
+ends and a p-tap ring. Five units cannot split evenly over two rows, so
+the two devices share one centroid 8.882 um below the array's centre. Its
+input offset on the extracted netlist (the tail sinking 1 uA, the drains
+held at 0.9 V, TAP4 swept about TAP3 until the drain currents are equal)
+reads 5.5e-5 mV at every corner without mismatch, and a sigma of
+0.177 mV over 30 fixed-seed samples at tt (the project's row
+pair_offset_sigma, 0.24 mV) against 0.186 mV by hand: the kit's combined
+library varies nfet_01v8's threshold alone, 3.356 mV um / sqrt(w l) a
+unit, 0.1318 mV for a device of 647.79 um2, times sqrt(2).

@@ -293,6 +293,63 @@ The arguments are held to the limits of this table:
 | `-pattern` | rows of one length | units stand in columns, so the stubs of two rows never meet |
 | `-strings` | letters other than `D`, two end nets that differ | `D` is the dummy, and a string from a net to itself is a loop |
 
+### 3.6 kouri::mos_array
+
+`kouri::mos_array CELL ?options?` draws a new cell holding rows of
+nfet_01v8 or pfet_01v8 units, each placed by Magic's generator with one
+finger, no ring of its own and its gate contact on top. The pattern gives
+each row as a word of letters, one letter a unit (`ABCABCBACBA`, or
+`ABBA BAAB` for two rows). Each letter names a device of `-devices` with
+its drain, gate and source nets, and `D` is a dummy unit. Every row gets
+`-dummies` more dummies at each end, and every terminal of a dummy is
+tied to the tie net. A closed guard ring on the tie net surrounds the
+array, a p-tap ring around NMOS and an n-well ring around PMOS, whose
+well fills the ring. Body tap strips join the ring's bottom and top sides
+between neighbouring columns. It returns the terminal dict of the device
+nets and the tie net. Its options are these:
+
+| option | default | unit | meaning |
+|---|---|---|---|
+| `-type` | `pfet` | name | `nfet` or `pfet` |
+| `-w` | `1` | um | unit width, the generator's w |
+| `-l` | `0.5` | um | unit length, the generator's l |
+| `-pattern` | `ABBA` | letters | the rows, lowest first, each a word of device letters and `D` |
+| `-devices` | `{A {D1 G S} B {D2 G S}}` | names | each device's letter and its {drain gate source} nets |
+| `-sizes` | `{}` | list | units with their own size, each {letter unit w-or-l value} |
+| `-dummies` | `1` | units | dummies added at each end of every row |
+| `-tie` | `{}` | name | net of the dummies, the bodies and the ring (empty takes VSS for nfet, VDD for pfet) |
+| `-ring_width` | `0.5` | um | guard ring width |
+| `-ring_gap` | `1.0` | um | space from the units to the ring |
+
+```tcl
+% lsort [dict keys [kouri::mos_array demo_mos -type nfet -w 1 -l 0.5 -pattern {ABBA BAAB} -devices {A {D1 G1 S} B {D2 G2 S}} -dummies 1 -tie VSS]]
+D1 D2 G1 G2 S VSS
+```
+
+A device's units are counted from 1 in the pattern's order, rows lowest
+first and left to right, so `-sizes {{A 1 w 2}}` draws the first A unit
+2 um wide. The sizes file of kc_bandgap gives such a unit through its
+adjustments entry, and the cell scripts pass it on, so that the layout
+changes as the schematic does. A row takes the height of its tallest
+unit.
+
+Each row has a channel below it and one above. The drain and source
+contacts reach met2 tracks in the channel below through met1 stubs and
+via1, and the gate contacts reach tracks in the channel above. Each net
+has a track of its own in each channel. A net other than the tie net
+runs along its tracks to a met3 spine outside the ring, on the side
+nearer its units, and is labelled there. The tie net's tracks end on the
+ring's met1 through via1, and its port is the ring's bottom side.
+
+The arguments are held to the limits of this table:
+
+| argument | limit | rule |
+|---|---|---|
+| `-w`, `-l` and each size of `-sizes` | 0.42 and 0.15 um at least | the kit's least MOS width and length |
+| `-ring_gap` | 0.3 um at least | a unit's diffusion 0.27 um from the ring's tap (difftap.3) |
+| `-devices` | no net both a gate net and a drain or source net, but for the tie net | gates are joined above the rows and drains and sources below them, so a diode-connected device is joined outside the cell |
+| `-pattern` | rows of one length | units stand in columns, so that the stubs of two rows never meet |
+
 ## 4. Helpers
 
 ### 4.1 kouri::new_cell

@@ -12,7 +12,7 @@ repository; its row is in `signoff/pending` under `todo:`.
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | O1 | a short in R3 or a resized M3 unit only scales VREF, so box TC cannot catch it | fault mis_sized_mirror of signoff/bandgap.toml (one of M1's four units twice as wide, through the sizes file; its build reruns the netlist writer), fails = spec:tc; hand figure in docs/bandgap.md, section 7: about 56 ppm/C at first order; the fault copy of sign-off run "signoff bandgap 2026-12-26 05:33 UTC" read 91.6 ppm/C at tt (88.8 to 95.3 at the five corners). A 25 % wider unit read only 28.5 ppm/C on an earlier netlist (the added PTAT term is nearly flat over temperature), which is why the fault doubles the unit. shorted_divider_tc and shorted_divider_vref are layout shorts | mis_sized_mirror built, caught by signoff's faults check in CI; the two layout faults not built yet (need kc_bandgap drawn) |
-| O2 | the kit PNP's own collector ring hides a deleted segment of the array's ring | the ring check, fault ring_segment_deleted, a C-shaped ring case that must fail | not built yet |
+| O2 | the kit PNP's own collector ring hides a deleted segment of the array's ring | checks/rings.py on the streamed GDS (`make check-rings CELL=...`, every built cell in `make checks`): rings are found only outside the kit's device cells, so the PNP's own collector ring never counts; every tap figure with a hole must be closed in tap, li1 and met1, one net with one port label; every array inside one ring of the right kind; `tests/tcl/rings.test` (a C-shaped ring, a ring in two pieces, an array with no ring, a ring of the wrong kind, a ring closed in tap but not in metal, a missing file, a GDS without the cell); fault ring_segment_deleted (the PNP ring's top side erased) prints rings FAIL in CI | built; a flat-drawn device (no kit cell) is not seen by the check, a weakness not yet written as a case |
 | O3 / B1 | supply current fitted at tt fails at ff, low R | sizing/gp.tcl holds the supply current at ff, low R, 100 C (supply_ff_100, <= 20 uA), every branch scaled by the leg current there from the corrected resistor body; `tests/sizing/gp_corners.test` gp_corners-1.2 (18.414 uA by hand with rho 0.85), 10.9 (0.1 % below the least current is infeasible), `tests/sizing/size.test` size-2.1; docs/sizing.md prints the supply at every corner (run "size" named there) | sizing built; supply current predicted 13.44 uA against 14.29 uA simulated at tt, 27 C (met, 10 %), run "predictions 2026-12-26 05:32 UTC" (docs/bandgap.md, section 12); the idd row is met on the schematic (19.75 uA at ff, 100 C); its extracted item waits for the layout (`bandgap:spec:idd`) |
 | O4 | with area only as the objective, a tight offset never comes back infeasible | `tests/sizing/size.test`: size-1.2 (vrefos_max 0.2 mV with a_max 1000 um^2 comes back infeasible, exit 3, no sizes written, and the report names the groups mismatch and area as the conflict), size-1.3 (the same offset with a large area is optimal), size-1.5 and 1.6 (a tight noise limit with a tight supply limit is infeasible and names noise and supply; each alone is feasible); area <= a_max is a constraint of sizing/gp.tcl | built; passes in `make test-sizing` (on the made-up fit table of tests/cases/gp) |
 | O5 | a model-against-itself case passes a wrong error measure | vamodel cases: 0.4 mV passes, 0.6 mV fails, unequal errors in both orders | not built yet |
@@ -57,11 +57,11 @@ show it with unequal values in both orders.
 
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | built for the resistors: kc_res_pair and kc_bandgap_res are extracted with `parasitics = "rc"` (156 and 1427 wire resistors); fault res_strap_li1 (string B strapped in li1, about 0.60 % by hand at tt) fails spec:res_ratio at 0.53 to 0.71 % in CI; the MOS arrays, kc_pmos_mirror and the bandgap cells are not drawn yet |
+| X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | built for the resistors and the MOS arrays: kc_res_pair, kc_bandgap_res, kc_pmos_mirror and kc_nmos_diffpair are extracted with `parasitics = "rc"`; fault res_strap_li1 (string B strapped in li1, about 0.60 % by hand at tt) fails spec:res_ratio at 0.53 to 0.71 %; faults mos_mirror_side_by_side (N3 -19.215, N4 +2.745, N5 +21.960 um from the centre, as by hand) and mos_pair_side_by_side (15.664 um apart, as by hand) pass LVS and fail the centroid check (checks/centroid.py --mos, tests/tcl/centroid_mos.test); the bandgap cells are not drawn yet |
 | X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | built for the resistors and Cc: cells/kc_bandgap_spice.tcl writes kc_bandgap_res.spice and kc_mim.spice from the sizes file beside the bandgap's netlists; a copy with R3b re-sized from 19 to 20 units passed LVS with 88 devices and failed it against the old schematic (L 277.4 against 292), a study run of 2026-12-26; the layout does not yet rebuild when the sizes file changes (the Makefile lists no such dependency), which a clean build hides |
 | X3 | the CI budget was argued from a false premise and gated loosely | docs/bandgap.md, section 8: each bench's CPU time at each corner (one thread, `signoff sim` under one core), the projection of the bandgap run with every row extracted, the benches of the open issues, 30 samples and every fault copy (1650 CPU-s, 14 minutes on two cores against 30), and the clean-clone CI run on two cores; the known case of the two resistor bodies runs .op points at tt in CI (`tests/tcl/bodies.test`), all corners through `make body-compare` | cost table and projection built; the projection rests on decks written for it and a synthetic wire network, and is to be measured again once kc_bandgap is extracted |
-| X4 | MB and MS5 do not belong to the mirror array | kc_pmos_mirror holds M1, M2, M3 only; mirror_ratio at five corners; LVS of kc_bandgap | not built yet |
-| X5 | mis_sized_mirror cannot be drawn by an array of one unit width | kouri::mos_array with a per-unit size; the faults check on the extracted netlist | not built yet |
+| X4 | MB and MS5 do not belong to the mirror array | kc_pmos_mirror (kouri::mos_array) holds M1, M2 and M3 only, a palindromic row ABCABCBACBA with a dummy at each end, n-well ring; row mirror_ratio on its extracted netlist with wire resistance, each output drain held at the reference's drain voltage: 0.0179 % at every corner (limit 0.5 %), run signoff primitives of 2026-12-26; MB and MS5 stay for kc_bandgap's layout | built for the mirror; kc_bandgap's LVS waits for its layout |
+| X5 | mis_sized_mirror cannot be drawn by an array of one unit width | kouri::mos_array takes a size for each unit: with the sizes file's adjustment of one of M1's units twice as wide, kc_pmos_mirror's layout changes with its schematic and LVS passes (11 devices, a study run of 2026-12-26) | built for kc_pmos_mirror; the faults check on the extracted bandgap waits for its layout |
 
 ## The project's own findings
 
@@ -74,6 +74,7 @@ show it with unequal values in both orders.
 | P5 | kc_bandgap has an unstable DC point near VREF 0.3 V that a plain .op can land on | with mismatch at ss and fs the .op of 3 of 30 samples landed there (1 % MS5); transients from it left for the live state within 50 us (two samples run); with MS5 at 2 % or 4 % other runs landed there instead (docs/bandgap.md section 15). The startup bench seeds its final .op from the transient's end; the other benches keep a plain .op, and their guards void a run that lands there | found; the vref bench over mismatch at ss and fs is not in CI, where the samples are at tt |
 | P6 | usability, first use: kouri was hard to start with, accepted bad input silently, and pnp_array routed its two emitter nets unlike each other | kouri's public procs refuse bad input with an error that names the argument and the rule and leave Magic's cell list, edit cell and box as they were (`tests/magic/refusals.test`, one or more cases a refusal, each asserting the text and the unchanged state; `tests/magic/kouri.test`); docs/kouri.md, every example run by `tests/magic/usage.test`; pnp_array routes both nets on met2 with the same via stack at every unit and mirror-image spines (`tests/magic/pnp_route.test`: 3 x 3, 5 x 5, 4 x 4 with a 2 x 2 centre and 1 x 3 drawn, mirror symmetry per net and `make check-centroid` on each); pnp_dveb unchanged at the five corners (54.3873 to 54.4466 mV before and after) | built; refuse-10.2 (a subcell opened in place at its parent's origin is not told from its parent) is a listed miss |
 | P7 | an interdigitated string pair can lose its common centroid while keeping its counts, which LVS passes | checks/centroid.py --strings: each string's centroid along the array in unit pitches from the array's centre; kc_res_pair holds it exactly (A and B at 0.0000); fault res_pattern_side_by_side (A at -2.0000, B at +1.0000 pitches, as by hand) prints centroid FAIL in CI; `tests/tcl/centroid_strings.test` | built; kc_bandgap_res's offsets are reported, not gated (docs/bandgap.md section 16) |
+| P8 | a differential pair of 5 units a device in two rows cannot put either device's centroid at the array's centre along y | kc_nmos_diffpair rows `B A A D B B A` over `D A B D B A D` put A1's and A2's centroids together, 8.882 um below the array's centre; the centroid check holds it with --shared (centroids coincide) rather than at the centre; a linear gradient along either axis moves both alike | built; a curved gradient is not cancelled, and 8 of the 18 units are dummies |
 
 ## Second review of the plan
 
