@@ -103,6 +103,10 @@ $(B)/gds/%.gds: cells/%.tcl $(LIB) scripts/build_cell.tcl
 	@KOURI_CELL=$* KOURI_OUT=$(B) $(MAGIC) scripts/build_cell.tcl </dev/null \
 	    >$(B)/log/layout_$*.log 2>&1 || { tail -n 40 $(B)/log/layout_$*.log; exit 1; }
 
+# The cells drawn from the sizes file are drawn again when it changes
+SIZED := kc_bandgap_res kc_mim kc_pmos_mirror kc_nmos_diffpair
+$(SIZED:%=$(B)/gds/%.gds): cells/kc_bandgap.sizes.tcl cells/kc_bandgap_spice.tcl
+
 # ---- own checks on the built layouts --------------------------------------
 # Centroid check (checks/centroid.py): the nets of each matched array share
 # one centroid; the probe is the unit's emitter pad, from its cell's origin.

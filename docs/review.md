@@ -58,7 +58,7 @@ show it with unequal values in both orders.
 | id | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | X1 | under the default extraction every unit is the same instance, so ratio rows read exactly nominal | kc_res_pair, kc_bandgap_res, kc_pmos_mirror and both bandgap cells with `parasitics = "rc"`; fault res_strap_li1 must fail spec:res_ratio; the two MOS pattern faults must fail the centroid check | built for the resistors and the MOS arrays: kc_res_pair, kc_bandgap_res, kc_pmos_mirror and kc_nmos_diffpair are extracted with `parasitics = "rc"`; fault res_strap_li1 (string B strapped in li1, about 0.60 % by hand at tt) fails spec:res_ratio at 0.53 to 0.71 %; faults mos_mirror_side_by_side (N3 -19.215, N4 +2.745, N5 +21.960 um from the centre, as by hand) and mos_pair_side_by_side (15.664 um apart, as by hand) pass LVS and fail the centroid check (checks/centroid.py --mos, tests/tcl/centroid_mos.test); the bandgap cells are not drawn yet |
-| X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | built for the resistors and Cc: cells/kc_bandgap_spice.tcl writes kc_bandgap_res.spice and kc_mim.spice from the sizes file beside the bandgap's netlists; a copy with R3b re-sized from 19 to 20 units passed LVS with 88 devices and failed it against the old schematic (L 277.4 against 292), a study run of 2026-12-26; the layout does not yet rebuild when the sizes file changes (the Makefile lists no such dependency), which a clean build hides |
+| X2 | the sized primitives' layouts and schematics came from different sources | their schematics written by cells/kc_bandgap_spice.tcl from the sizes file; LVS after a re-size | built for the resistors and Cc: cells/kc_bandgap_spice.tcl writes kc_bandgap_res.spice and kc_mim.spice from the sizes file beside the bandgap's netlists; a copy with R3b re-sized from 19 to 20 units passed LVS with 88 devices and failed it against the old schematic (L 277.4 against 292), a study run of 2026-12-26; the Makefile draws kc_bandgap_res, kc_mim, kc_pmos_mirror and kc_nmos_diffpair again when the sizes file or its writer changes |
 | X3 | the CI budget was argued from a false premise and gated loosely | docs/bandgap.md, section 8: each bench's CPU time at each corner (one thread, `signoff sim` under one core), the projection of the bandgap run with every row extracted, the benches of the open issues, 30 samples and every fault copy (1650 CPU-s, 14 minutes on two cores against 30), and the clean-clone CI run on two cores; the known case of the two resistor bodies runs .op points at tt in CI (`tests/tcl/bodies.test`), all corners through `make body-compare` | cost table and projection built; the projection rests on decks written for it and a synthetic wire network, and is to be measured again once kc_bandgap is extracted |
 | X4 | MB and MS5 do not belong to the mirror array | kc_pmos_mirror (kouri::mos_array) holds M1, M2 and M3 only, a palindromic row ABCABCBACBA with a dummy at each end, n-well ring; row mirror_ratio on its extracted netlist with wire resistance, each output drain held at the reference's drain voltage: 0.0179 % at every corner (limit 0.5 %), run signoff primitives of 2026-12-26; MB and MS5 stay for kc_bandgap's layout | built for the mirror; kc_bandgap's LVS waits for its layout |
 | X5 | mis_sized_mirror cannot be drawn by an array of one unit width | kouri::mos_array takes a size for each unit: with the sizes file's adjustment of one of M1's units twice as wide, kc_pmos_mirror's layout changes with its schematic and LVS passes (11 devices, a study run of 2026-12-26) | built for kc_pmos_mirror; the faults check on the extracted bandgap waits for its layout |
