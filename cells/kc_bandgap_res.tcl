@@ -45,7 +45,7 @@ proc bgres::rows {} {
     set rows {}
     foreach k {0 1} {
         set counts [lindex $in_row $k]
-        set half [bgres::spread [dict map {letter c} $counts {expr {$c / 2}}]]
+        set half [bgspice::spread [dict map {letter c} $counts {expr {$c / 2}}]]
         set middle ""
         dict for {letter c} $counts {
             if {$c % 2} { append middle $letter }
@@ -55,29 +55,6 @@ proc bgres::rows {} {
         lappend rows $half$middle[string reverse $half]
     }
     return $rows
-}
-
-# Units of each letter spread evenly along a word: each slot takes the
-# letter whose next unit lies earliest in its own even spacing
-proc bgres::spread {counts} {
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-    set placed [dict map {letter c} $counts {lindex 0}]
-    set word ""
-    for {set j 0} {$j < $total} {incr j} {
-        set best ""
-        dict for {letter c} $counts {
-            set p [dict get $placed $letter]
-            if {$p >= $c} continue
-            set at [expr {($p + 0.5) / $c}]
-            if {$best eq "" || $at < $best_at - 1e-12} {
-                set best $letter
-                set best_at $at
-            }
-        }
-        append word $best
-        dict incr placed $best
-    }
-    return $word
 }
 
 # Strings: letter -> {from to}, from the schematic's net table

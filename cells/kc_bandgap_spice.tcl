@@ -518,6 +518,45 @@ proc bgspice::write {sizes_path dir} {
 #  Command line
 # ----------------------------------------------------------------------------
 
+
+# ---- helpers of the array cells ----------------------------------------------
+
+# Units of each letter spread evenly along a word: each slot takes the
+# letter whose next unit lies earliest in its own even spacing
+proc bgspice::spread {counts} {
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set placed [dict map {letter c} $counts {lindex 0}]
+    set word ""
+    for {set j 0} {$j < $total} {incr j} {
+        set best ""
+        dict for {letter c} $counts {
+            set p [dict get $placed $letter]
+            if {$p >= $c} continue
+            set at [expr {($p + 0.5) / $c}]
+            if {$best eq "" || $at < $best_at - 1e-12} {
+                set best $letter
+                set best_at $at
+            }
+        }
+        append word $best
+        dict incr placed $best
+    }
+    return $word
+}
+
+# Unit sizes of the sizes file's hand adjustments that fall on an array:
+# devices maps each schematic device to {letter nets}
+proc bgspice::adjusted {sizes devices} {
+    set out {}
+    foreach a [dict get $sizes adjustments] {
+        lassign $a dev unit key value
+        if {[dict exists $devices $dev]} {
+            lappend out [list [lindex [dict get $devices $dev] 0] $unit $key $value]
+        }
+    }
+    return $out
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set opts [dict create -sizes [file join $bgspice::root cells kc_bandgap.sizes.tcl] \
         -out [file join $bgspice::root cells]]

@@ -38,20 +38,6 @@ namespace eval bgpair {
     variable pattern {BAADBBA DABDBAD}
 }
 
-# Unit sizes of the hand adjustments that fall on this array
-proc bgpair::adjusted {} {
-    variable sizes
-    variable devices
-    set out {}
-    foreach a [dict get $sizes adjustments] {
-        lassign $a dev unit key value
-        if {[dict exists $devices $dev]} {
-            lappend out [list [lindex [dict get $devices $dev] 0] $unit $key $value]
-        }
-    }
-    return $out
-}
-
 # The pattern holds each device's unit count from the sizes file
 proc bgpair::counts {} {
     variable sizes
@@ -75,5 +61,5 @@ bgpair::counts
 lassign $bgpair::spec type w l
 puts "kc_nmos_diffpair: pattern $bgpair::pattern"
 kouri::mos_array kc_nmos_diffpair -type nfet -w $w -l $l -pattern $bgpair::pattern \
-    -devices [concat {*}[dict values $bgpair::devices]] -sizes [bgpair::adjusted] \
+    -devices [concat {*}[dict values $bgpair::devices]] -sizes [bgspice::adjusted $bgpair::sizes $bgpair::devices] \
     -dummies 1 -tie VSS -ring_width 0.5 -ring_gap 1.0

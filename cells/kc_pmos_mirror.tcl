@@ -39,44 +39,8 @@ proc bgmirror::row {} {
         dict set half [lindex $d 0] [expr {$n / 2}]
         if {$n % 2} { append middle [lindex $d 0] }
     }
-    set left [bgmirror::spread $half]
+    set left [bgspice::spread $half]
     return $left$middle[string reverse $left]
-}
-
-# Units of each letter spread evenly along a word
-proc bgmirror::spread {counts} {
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-    set placed [dict map {letter c} $counts {lindex 0}]
-    set word ""
-    for {set j 0} {$j < $total} {incr j} {
-        set best ""
-        dict for {letter c} $counts {
-            set p [dict get $placed $letter]
-            if {$p >= $c} continue
-            set at [expr {($p + 0.5) / $c}]
-            if {$best eq "" || $at < $best_at - 1e-12} {
-                set best $letter
-                set best_at $at
-            }
-        }
-        append word $best
-        dict incr placed $best
-    }
-    return $word
-}
-
-# Unit sizes of the hand adjustments that fall on this array
-proc bgmirror::adjusted {} {
-    variable sizes
-    variable devices
-    set out {}
-    foreach a [dict get $sizes adjustments] {
-        lassign $a dev unit key value
-        if {[dict exists $devices $dev]} {
-            lappend out [list [lindex [dict get $devices $dev] 0] $unit $key $value]
-        }
-    }
-    return $out
 }
 
 set bgmirror::spec [dict get $bgmirror::sizes mos M1]
@@ -89,5 +53,5 @@ lassign $bgmirror::spec type w l
 set bgmirror::pattern [bgmirror::row]
 puts "kc_pmos_mirror: pattern $bgmirror::pattern"
 kouri::mos_array kc_pmos_mirror -type pfet -w $w -l $l -pattern [list $bgmirror::pattern] \
-    -devices [concat {*}[dict values $bgmirror::devices]] -sizes [bgmirror::adjusted] \
+    -devices [concat {*}[dict values $bgmirror::devices]] -sizes [bgspice::adjusted $bgmirror::sizes $bgmirror::devices] \
     -dummies 1 -tie VDD -ring_width 0.5 -ring_gap 1.0
