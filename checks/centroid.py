@@ -83,6 +83,27 @@ DIFF = (65, 20)
 
 
 
+def traced(path, device, layers, cut_layers):
+    """The GDS at path read, its one top cell besides the device cells
+    (a name or a glob; a device cell left unplaced is a top cell too),
+    and the nets of layers joined through cut_layers. Returns (layout,
+    top, l2n, the drawn layers)."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(path)
+    tops = [c for c in layout.top_cells() if not fnmatch.fnmatchcase(c.name, device)]
+    if len(tops) != 1:
+        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
+    top = tops[0]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn, texts = [], []
+    for name, dr, lb in layers:
+        drawn.append(l2n.make_layer(layout.layer(*dr), name))
+        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
+    connect(l2n, layout, drawn, texts, cut_layers)
+    return layout, top, l2n, drawn
+
+
 def connect(l2n, layout, drawn, texts, cut_layers):
     """Joins each drawn layer to its labels and, through the cut above
     it, to the next layer, then extracts the nets."""
@@ -103,20 +124,7 @@ def fail(reason):
 def unit_nets(path, device, probe):
     """[(net name or None, (cx, cy))] for each instance of device."""
     import klayout.db as db
-    layout = db.Layout()
-    layout.read(path)
-    # The array is the one top cell that is not the device cell itself
-    # (a device cell left unplaced is a top cell too).
-    tops = [c for c in layout.top_cells() if c.name != device]
-    if len(tops) != 1:
-        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
-    top = tops[0]
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    drawn, texts = [], []
-    for name, dr, lb in METALS:
-        drawn.append(l2n.make_layer(layout.layer(*dr), name))
-        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
-    connect(l2n, layout, drawn, texts, CUTS)
+    layout, top, l2n, drawn = traced(path, device, METALS, CUTS)
     units = []
     for inst in top.each_inst():
         if inst.cell.name != device:
@@ -167,19 +175,7 @@ def judge(units, nets, tol):
 def string_units(path, device):
     """[(net name or None, net name or None, (cx, cy))] for each unit."""
     import klayout.db as db
-    layout = db.Layout()
-    layout.read(path)
-    tops = [c for c in layout.top_cells() if not fnmatch.fnmatchcase(c.name, device)]
-    if len(tops) != 1:
-        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
-    top = tops[0]
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = [LI] + METALS
-    drawn, texts = [], []
-    for name, dr, lb in layers:
-        drawn.append(l2n.make_layer(layout.layer(*dr), name))
-        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
-    connect(l2n, layout, drawn, texts, [MCON] + CUTS)
+    layout, top, l2n, drawn = traced(path, device, [LI] + METALS, [MCON] + CUTS)
     met1 = layout.layer(*METALS[0][1])
     ends = {}
     units = []
@@ -332,19 +328,7 @@ def mos_units(path, device):
     """[(terminal net names, (cx, cy), W/L)] for each MOS unit, None for
     a terminal that reaches no label."""
     import klayout.db as db
-    layout = db.Layout()
-    layout.read(path)
-    tops = [c for c in layout.top_cells() if not fnmatch.fnmatchcase(c.name, device)]
-    if len(tops) != 1:
-        raise ValueError("%s has %d top cells besides %s, not one" % (path, len(tops), device))
-    top = tops[0]
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = [LI] + METALS
-    drawn, texts = [], []
-    for name, dr, lb in layers:
-        drawn.append(l2n.make_layer(layout.layer(*dr), name))
-        texts.append(l2n.make_text_layer(layout.layer(*lb), name + "_label"))
-    connect(l2n, layout, drawn, texts, [MCON] + CUTS)
+    layout, top, l2n, drawn = traced(path, device, [LI] + METALS, [MCON] + CUTS)
     met1 = layout.layer(*METALS[0][1])
     poly = layout.layer(*POLY)
     diff = layout.layer(*DIFF)
