@@ -15,9 +15,10 @@ The two cells and their ports are listed below.
 | kc_bandgap | VDD VSS VREF | the reference |
 | kc_bandgap_open | VDD VSS VREF OTA_OUT GATE_BUS | the same circuit with the OTA's output apart from the mirror gate bus, for the loop bench |
 
-VREF is the tap of the output divider R3a + R3b fed by M3, so it has an
-output resistance of the order of R3a parallel R3b and needs a buffer to
-drive a load.
+VREF is the tap of the output divider R3a + R3b fed by M3, a current
+source, so its output resistance is close to that of R3b alone (19 units)
+and it needs a buffer to drive a load. No bench of the project measures
+it yet.
 
 ## 2. Circuit
 
