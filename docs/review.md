@@ -86,4 +86,4 @@ built parts allow.
 |---|---|---|---|
 | R2-1 | A start-up stage that releases on leg current can let go while only the dividers conduct (PNPs off, both taps equal), so the OTA's offset alone steers the loop. | The start-up as built releases on Q1's conduction (MS2 gated by N3). In the first sign-off run, two of 30 mismatch samples at tt still held VREF near 0.26 V with the PTAT voltage at 0.7 mV: at N3 near 0.52 V the PNPs all but stop, the dividers set N3 and N4 alike and mismatch chose the state. MS5 now feeds N3 some 60 nA, which raises TAP3 over TAP4 there; the next run's 30 samples all held. The startup bench runs the transient from 0 V over the hazard list (A1's offset forced to each sign of 5.0405 mV, every corner, 0 and 100 C) in CI and over 600 mismatch runs through `make startup-hazard`. | release rule built; the start-up transient over the hazard list (20 runs, in CI) and over 600 mismatch runs (`make startup-hazard`) started every time (docs/bandgap.md section 15) |
 | R2-2 | LVS merges parallel units and the kit's mismatch ignores position, so an array whose centre unit is swapped with a corner unit keeps its 1:8 count and passes every check while losing its gradient cancellation; the planned fault (2:7) is caught by count alone and says nothing of placement. | Run "second-review case 2 probe" (2026-12-25, signoff 1.6c, `signoff run signoff/primitives.toml --only lvs,drc,spec` on a copy whose `kouri::pnp_net` puts E1 on unit (0, 0) and E2 on the centre): lvs passed (9 devices, 3 ports), drc passed, pnp_dveb read 54.387 mV at sf, the same as the clean design; the case held. Fix: the own centroid check `checks/centroid.py` (`make check-centroid`, run by `make test`) traces each unit's emitter to its port label in the GDS and requires coincident centroids; tests in `tests/tcl/centroid.test`. The swap is now the fault pnp_swapped_centroid of `signoff/primitives.toml`, which the check catches ('centroid FAIL'), beside pnp_out_of_centroid (2:7), which lvs catches. | fixed for PNP arrays; resistor strings and MOS arrays (interdigitation patterns) get their rule when `kouri::res_string` and `kouri::mos_array` are built |
-| R2-3 | VREF is a divider tap fed by M3, a current source, not a stiff source (docs/bandgap.md section 1); a model of VREF(T, VDD) alone shows an ideal source, and the unloaded model_err grid cannot see a small DC load moving VREF. | Nothing: the model and kc_bandgap are not built. The rule is in `docs/bandgap.md` (fitted output resistance per corner and temperature; model vs extracted netlist under a small DC load; resistance and permitted load in the datasheet). | not built yet; `todo:views:verilog_a`, `todo:views:datasheet` |
+| R2-3 | VREF is a divider tap fed by M3, a current source, so VREF is not a stiff node (docs/bandgap.md section 1); a model of VREF(T, VDD) alone shows an ideal source, and the unloaded model_err grid cannot see a small DC load moving VREF. | Nothing: the model and kc_bandgap are not built. The rule is in `docs/bandgap.md` (fitted output resistance per corner and temperature; model vs extracted netlist under a small DC load; resistance and permitted load in the datasheet). | not built yet; `todo:views:verilog_a`, `todo:views:datasheet` |
